@@ -40,7 +40,4 @@ Xmbd vbdet vbdet vss vss sg13_lv_nmos w=1u l=0.3u ng=1      ; Mbd: the detector'
 Xmpd vbdet denb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; pulls vbdet to vss with det_en = 0
 * end of detector bias branch (vbdet)
 
-* --- estimated wire loads (removed once drawn) --------------------------------------------------------------
-Xwb  vbmon vss cparasitic c=5f               ; mirror node to M3, Riso and the mux
-Xwv  vg    vss cparasitic c=5f               ; Riso to the core's gate bus
 .ends lna_bias

@@ -32,10 +32,4 @@ Xcc  tank rfout cap_cmim w=36.5u l=36.5u ; Cc = 2.0 pF >= 10 x 150 fF: the mixer
 Xcdv vdd vss cap_cmim w=51.6u l=51.6u    ; vdd decoupling 4 pF: the tank's AC ground on chip (K >= 1.5)
 Xcdc vcas vss cap_cmim w=36.5u l=36.5u   ; cascode gate decoupling 2 pF: 33 ohm at 2.44 GHz, M2's gate an AC ground (K)
 
-* --- estimated wire loads (removed once drawn) --------------------------------------------------------------
-Xwg  vg    vss cparasitic c=10f          ; M1 gate bus across 106 fingers
-Xws  src   vss cparasitic c=10f          ; M1 source bus to the Ls pad
-Xwx  x     vss cparasitic c=5f           ; M1-M2 shared diffusion strap
-Xwt  tank  vss cparasitic c=10f          ; tank bus to Lt, Rt, Ct, Cc and the detector
-Xwo  rfout vss cparasitic c=10f          ; rfout to the macro pin
 .ends lna_core

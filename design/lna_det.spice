@@ -48,8 +48,4 @@ XMf vdd df vdet vss sg13_lv_nmos w=36u l=0.3u ng=6
 XMs vdet vbdet vss vss sg13_lv_nmos w=10u l=0.3u ng=2
 *                                       ; Ms: follower sink, 10x the bias diode; off with vbdet at vss
 
-* --- estimated wire loads (removed once drawn) --------------------------------------------------------------
-Xwin in   vss cparasitic c=2f           ; tank tap to Cd (same with det_en on or off)
-Xwdf df   vss cparasitic c=2f           ; filter to the follower gate
-Xwvd vdet vss cparasitic c=10f          ; vdet to the mux near the pad
 .ends lna_det
