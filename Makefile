@@ -55,3 +55,11 @@ fom: venv
 
 clean:
 	rm -rf build
+
+# Layouts: each script takes its sizes from design/NAME.spice
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_LIB   := layout/spice_sizes.py layout/rules.py layout/floorplan.py
+build/layout/%.gds: layout/%.py design/%.spice $(LAYOUT_LIB)
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<

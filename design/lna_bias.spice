@@ -35,8 +35,6 @@ Xmbs nbs denb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; switch: the branch
 Xrbd nbs vbdet vss rhigh w=0.5u l=25u b=0                   ; Rbd ~74 kOhm from vdd: ~10 uA at typical, (vdd - vbdet)/Rbd,
 *                                                           ; so that the detector's RL drop is a ratio of rhigh
 *                                                           ; resistors times (vdd - vbdet) (see lna_det's header)
-Xmbd vbdet vbdet vss vss sg13_lv_nmos w=1u l=0.3u ng=1      ; Mbd: the detector's bias diode (vbdet ~0.46 V), L of
-*                                                           ; lna_det's Md and follower, IC ~6
 Xmpd vbdet denb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; pulls vbdet to vss with det_en = 0
 * end of detector bias branch (vbdet)
 

@@ -28,6 +28,7 @@
 XCd in gd cap_cmim w=6u l=6u            ; Cd ~54 fF: 0.9 of the tank swing reaches Md's ~6 fF gate; in series
 *                                       ; with it the tank sees ~8 fF on, ~6 fF off (det_en = 0, gate at 0)
 XRb gd vbdet vss rhigh w=0.5u l=30u b=0 ; Rb ~89 kOhm: gate DC = vbdet; 40x the 2.2 kOhm of 30 fF at 2.44 GHz
+XMbd vbdet vbdet vss vss sg13_lv_nmos w=1u l=0.3u ng=1   ; bias diode beside Md: their gate voltages track for the law
 XMd dd gd vss vss sg13_lv_nmos w=2u l=0.3u ng=1
 *                                       ; Md: 2x the bias diode (20 uA at typical), IC ~6: the law stays square
 *                                       ; (fit error <= 0.2 dB on the drain) up to ~0.16 V peak at its gate;
