@@ -3,7 +3,7 @@
 #   make test       what CI runs: the project's own tests, then `signoff run` on every configuration,
 #                   then the pending list
 #   make sim BENCH=sp CORNER=tt_27C_1v20    one bench at one corner, while designing
-#   make fom        the figure-of-merit sizing table and docs/fom.png
+#   make fom        the figure-of-merit sizing table and doc/fom.png
 # Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is listed
 # in signoff/pending.
 
@@ -15,7 +15,7 @@ BENCH      ?= sp
 CORNER     ?= tt_27C_1v20
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff sim fom venv pending times clean
+.PHONY: all test pytest signoff sim fom venv pending times clean crossings
 all: venv signoff
 
 venv: $(VENV)/.done
@@ -63,3 +63,14 @@ LAYOUT_LIB   := layout/spice_sizes.py layout/rules.py layout/floorplan.py
 build/layout/%.gds: layout/%.py design/%.spice $(LAYOUT_LIB)
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
+
+# Crossings beyond the five corners, outside CI: the verdicts of `signoff run` on the crossings
+# configuration, then each bench's figures at each crossing (recorded in doc/crossings.md)
+CROSSING_CONFIG  := crossings/prairie_lna.toml
+CROSSING_BENCHES ?= sp noise mux bias_read
+crossings: venv
+	-signoff run $(CROSSING_CONFIG) --only spec -v
+	@for b in $(CROSSING_BENCHES); do \
+	  for c in $$(sed -n 's/^name = "\(.*_[0-9]v[0-9]*.*\)"/\1/p' $(CROSSING_CONFIG)); do \
+	    signoff sim $(CROSSING_CONFIG) $$b --corner $$c --schematic --out build/crossings/$$b-$$c | grep " $$c: " || exit 1; \
+	  done; done

@@ -8,6 +8,12 @@ import numpy as np
 
 F_RTOL = 1e-6  # a frequency "in the data" lies within 1 ppm of a data point (ngspice prints ~10 digits)
 
+# Finite stand-ins for the unbounded figures of ideal networks. A perfect match has |S11| = 0, which is
+# printed as the floor; a unilateral two-port (S12*S21 = 0) has an unbounded K, printed as +K_UNBOUNDED
+# when it is stable (|S11| < 1 and |S22| < 1) and as -K_UNBOUNDED when it is not.
+DB_FLOOR = -300.0
+K_UNBOUNDED = 1e6
+
 
 def voltage_gain(s11, s21, z01_ohm, z02_ohm):
     """V2/V1: output voltage over the voltage at the RF pin, port 2 terminated in its reference.
@@ -20,13 +26,20 @@ def voltage_gain(s11, s21, z01_ohm, z02_ohm):
 
 
 def gain_db(s11, s21, z01_ohm, z02_ohm):
-    """Voltage gain in dB: 20*log10|V2/V1| (a voltage ratio)."""
-    return 20 * np.log10(np.abs(voltage_gain(s11, s21, z01_ohm, z02_ohm)))
+    """Voltage gain in dB: 20*log10|V2/V1| (a voltage ratio), no lower than DB_FLOOR."""
+    return magnitude_db(voltage_gain(s11, s21, z01_ohm, z02_ohm))
+
+
+def magnitude_db(x):
+    """20*log10|x|, with |x| = 0 printed as DB_FLOOR."""
+    magnitude = np.abs(x)
+    with np.errstate(divide="ignore"):
+        return np.maximum(20 * np.log10(magnitude), DB_FLOOR)
 
 
 def reflection_db(s11):
-    """|S11| in dB: 20*log10|S11|."""
-    return 20 * np.log10(np.abs(s11))
+    """|S11| in dB: 20*log10|S11|, a perfect match printed as DB_FLOOR."""
+    return magnitude_db(s11)
 
 
 def index_at(f_hz, f0_hz):
@@ -63,6 +76,17 @@ def rollett_k(ntwk):
     """Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2*|S12*S21|), scikit-rf's Network.stability.
 
     (Rollett, "Stability and Power-Gain Invariants of Linear Twoports", IRE Trans. Circuit Theory, 1962.)
-    K does not change with real reference impedances.
+    K does not change with real reference impedances. Where S12*S21 = 0 the two-port is unilateral and K is
+    unbounded: it is stable exactly when |S11| < 1 and |S22| < 1, and K is then +K_UNBOUNDED, else -K_UNBOUNDED.
     """
-    return np.asarray(ntwk.stability, dtype=float)
+    s = ntwk.s
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    loop = np.abs(s12 * s21)
+    delta = s11 * s22 - s12 * s21
+    numerator = 1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2
+    unilateral = loop == 0
+    stable = (np.abs(s11) < 1) & (np.abs(s22) < 1)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = numerator / (2 * loop)
+    k = np.where(unilateral, np.where(stable, K_UNBOUNDED, -K_UNBOUNDED), np.clip(k, -K_UNBOUNDED, K_UNBOUNDED))
+    return np.asarray(k, dtype=float)

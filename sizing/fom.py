@@ -14,7 +14,7 @@ Steps:
   3. FoM(IC) = gms*fT/id (eq. 4.11, first of that number) and its peak, near IC = 1/lambda_c.
   4. The current-specified design at ID: W, C_G, gm, Ls, Cex, Lg, Cb (eqs. 4.17 to 4.22).
 
-Run from the project root:  python -m sizing.fom   (prints `name = value` lines, writes docs/fom.png;
+Run from the project root:  python -m sizing.fom   (prints `name = value` lines, writes doc/fom.png;
 exits non-zero if a simulation fails).
 """
 
@@ -53,7 +53,7 @@ TANK_RULE = 1.35                     # architecture budget: R_T = 1.35*Av*w0*Ls 
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK_DIR = ROOT / "build" / "fom"
-PLOT_PATH = ROOT / "docs" / "fom.png"
+PLOT_PATH = ROOT / "doc" / "fom.png"
 
 
 def thermal_voltage_v(t_k=T_TYPICAL_K):

@@ -272,3 +272,40 @@ def test_rollett_k_does_not_depend_on_real_references():
     renormalised = ntwk.copy()
     renormalised.renormalize([50.0, 50.0])
     assert np.allclose(figures.rollett_k(renormalised), k_50_2000, rtol=1e-9)
+
+
+def ideal_network(s11, s21, s12, s22, n_points=991):
+    f_hz = np.linspace(0.1e9, 10e9, n_points)
+    s = np.zeros((n_points, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return skrf.Network(frequency=skrf.Frequency.from_f(f_hz, unit="hz"), s=s, z0=np.array(PORTS))
+
+
+def test_unilateral_matched_network_is_judged_stable_and_finite():
+    ntwk = ideal_network(0.0, 2.0, 0.0, 0.3)
+    values = sp.sp_figures(ntwk)
+    assert all(np.isfinite(v) for v in values.values())
+    assert values["k_min"] == figures.K_UNBOUNDED
+    assert values["s11_max_db"] == figures.DB_FLOOR
+    assert values["gain_db"] == pytest.approx(20 * np.log10(2.0 * np.sqrt(2000 / 50)), abs=1e-9)
+
+
+def test_unilateral_network_with_gain_at_port2_above_one_is_unstable():
+    ntwk = ideal_network(0.2, 2.0, 0.0, 1.5)
+    assert sp.sp_figures(ntwk)["k_min"] == -figures.K_UNBOUNDED
+
+
+def test_unilateral_network_with_both_reflections_above_one_is_unstable():
+    # the numerator of K is (1 - |S11|^2)(1 - |S22|^2) > 0 here, yet the two-port is not stable
+    ntwk = ideal_network(1.2, 2.0, 0.0, 1.5)
+    assert sp.sp_figures(ntwk)["k_min"] == -figures.K_UNBOUNDED
+
+
+def test_k_of_a_bilateral_network_is_unchanged_by_the_unilateral_case():
+    ntwk = ideal_network(0.3, 2.0, 0.05, 0.4)
+    assert figures.rollett_k(ntwk) == pytest.approx(np.asarray(ntwk.stability, dtype=float), rel=1e-12)
+
+
+def test_zero_gain_prints_the_floor_and_fails_a_gain_row():
+    ntwk = ideal_network(0.1, 0.0, 0.0, 0.1)
+    assert sp.sp_figures(ntwk)["gain_db"] == figures.DB_FLOOR

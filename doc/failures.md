@@ -93,3 +93,35 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   fallen only 0.23 dB at -10 dBm at typical, so rfpost.p1db had no crossing to report.
 - **Cause:** the cascode's tank swings about 1 V before it compresses; the 1 dB point lies near -6 dBm.
 - **Fix:** the sweep runs to 0 dBm (-30, -20, -14, -10, -7, -4, -2, 0 dBm): -5.6 dBm at typical.
+
+## lna_mux: off leakage 20.6 nA at the fast hot corner (out of reach)
+- **What:** with both selects low, dcout leaked 20.6 nA at ff_85C_1v08 against the 1 nA budget of the
+  architecture (mux bench; 0.33 nA worst at the other four corners). At the crossings it leaked 8.0 nA at
+  sf_85C_1v08, 6.4 nA at fs_85C_1v08 and 3.5 nA at tt_85C_1v20 (`make crossings`).
+- **Cause:** subthreshold conduction of the off pass devices. At ff_85C_1v08 an lv nMOS with Vgs = 0 and
+  1.08 V across it passes 3.2 nA per um of width, an lv pMOS 2.7 nA per um. With dcout held at 0 V the
+  nMOS halves leak, with dcout at vdd the pMOS halves. Gate A passes vbmon (0.68 to 0.86 V over the
+  corners, 0.5 to 0.9 V in the bench) with Vgs of only 0.2 to 0.6 V on either half, so at least about 7 um
+  of lv device must meet it at the pin to hold Ron under 20 kOhm at ss_m40C_1v08.
+- **First attempt:** every pass device at L = 0.5 um with W/L kept. 451 nA: the kit's lv devices have a
+  lower threshold at long channels (reverse short-channel effect), and the widths grew 3.8 times.
+- **Second attempt:** each pass device as a series pair of twice the width. 13.6 nA: the middle node of
+  the pMOS pair sits at 1.045 V, so the outer device still sees most of the supply and the stack gains
+  only a factor of 1.5.
+- **Third attempt:** gate B as an sg13_hv_nmos (w 125 um, l 0.45 um, 10 fingers) and gate A shrunk to a
+  3 um nMOS and a 2 um pMOS. 5.46 nA, but Ron at vbmon's levels rose to 35.8 kOhm at ss_m40C_1v08. The
+  hv gate B with the original gate A gave 16.8 nA with both Ron rows met (vdet 1.48 kOhm, vbmon 9.98 kOhm).
+  An hv pMOS cannot serve gate A: 2.2 MOhm for 10 um passing 0.72 V at ss_m40C_1v08.
+- **State:** out of reach with a gate that passes vbmon itself. The figure stays 20.6 nA (the original
+  mux is kept), listed in signoff/pending. A buffered BIAS path would meet the budget but reads a shifted
+  copy of the mirror gate rather than the gate itself.
+
+## BIAS reading with a tester: 3.1 us, not the 10 us first estimated
+- **What:** entering BIAS with a 100 pF tester holding dcout at 0 V, the reading reaches 0.1 mV of its
+  final value 2.3 us (ff_m40C_1v32) to 3.1 us (ss_85C_1v08) after the mux closes (bias_read bench), longer
+  than the 2 us dwell stated for the other readings.
+- **Cause:** the tester's 100 pF must be charged to about 0.8 V from the mirror node through gate A
+  before the reading settles.
+- **Fix:** none in the circuit, since 3.1 us is short for a production tester: the datasheet states a
+  4 us BIAS dwell with a tester, held by row tester_bias_settle. An estimate made before the bench existed
+  had put it near 10 us.
