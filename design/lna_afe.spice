@@ -1,16 +1,23 @@
-* lna_afe: the analog top of prairie-lna: core, bias, detector, test mux and the three lumped inductors.
-* ports: rfin (RF in from the 50 ohm antenna side, DC-blocked inside), rfout (to the mixer, AC-coupled),
-*        dcout (test DC pin, high-impedance with the test mode off), iref (100 uA bias reference in),
-*        det_en sel_bias sel_det (test-mode controls from lna_seq, 0/vdd), vdd vss.
-* RF benches drive this subcircuit; the macro top prairie_lna adds the sequencer.
+* lna_afe
 .subckt lna_afe rfin rfout dcout iref det_en sel_bias sel_det vdd vss
-* inductors (ind_q10, Q = 10 at 2.44 GHz; outside the drawn core). Values: make fom (sizing/fom.py)
-XLg rfin g   ind_q10 l=6.6n        ; Lg = 1/(w0^2*Ctot) - Ls (eq. 4.22) + Cb's reactance = 6.53 nH (fom lg_h); 6.6 nH centres S11 at 2.45 GHz (sp)
-XLs src  vss ind_q10 l=0.8n        ; Ls = (Rs - R_loss)/wT,eff (eq. 4.19): 0.8 nH in the 0.75 to 0.9 nH budget (fom ls_h)
-XLt vdd  tank ind_q10 l=3n         ; Lt = 3 nH: w0*Lt = 46 ohm, loaded Q = R_T/(w0*Lt) = 2.5 <= 3; resonates with Ct and the loads
+
+* inductors, outside the drawn core
+XLg rfin g   ind_q10 l=6.6n                           ; 6.53 nH by the FoM, 6.6 centres S11 at 2.45 GHz
+XLs src  vss ind_q10 l=0.8n                           ; (Rs - R_loss)/wT,eff
+XLt vdd  tank ind_q10 l=3n                            ; 46 ohm at 2.44 GHz, loaded Q 2.5
+
 * blocks
 Xcore g src tank rfout vg vcas vdd vss lna_core
 Xbias iref vg vbmon vcas vbdet det_en vdd vss lna_bias
 Xdet  tank vdet vbdet det_en vdd vss lna_det
 Xmux  vbmon vdet sel_bias sel_det dcout vdd vss lna_mux
+
+* estimated wire loads between the blocks
+Xwtank tank  vss cparasitic c=5f                      ; core to the detector's tap
+Xwvg   vg    vss cparasitic c=3f                      ; abutted core and bias
+Xwvcas vcas  vss cparasitic c=3f
+Xwbmon vbmon vss cparasitic c=15f                     ; bias to the mux at the pad
+Xwvdet vdet  vss cparasitic c=15f                     ; detector to the mux
+Xwout  rfout vss cparasitic c=10f                     ; core to the macro pin
+
 .ends lna_afe

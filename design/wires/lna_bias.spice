@@ -1,3 +1,3 @@
-* lna_bias: estimated wire loads, added inside the subcircuit by sp_schematic (the layout has its own)
-Xwb  vbmon vss cparasitic c=5f               ; mirror node to M3, Riso and the mux
-Xwv  vg    vss cparasitic c=5f               ; Riso to the core's gate bus
+* lna_bias, estimated wire loads for schematic runs
+Xwb  vbmon vss cparasitic c=5f                        ; mirror node
+Xwv  vg    vss cparasitic c=5f                        ; Riso to the gate bus
