@@ -15,7 +15,9 @@ BENCH      ?= sp
 CORNER     ?= tt_27C_1v20
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff sim fom venv pending times clean crossings
+.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts
+# built layouts and extractions are kept: signoff reads them
+.SECONDARY:
 all: venv signoff
 
 venv: $(VENV)/.done
@@ -28,7 +30,7 @@ pytest: venv
 	$(PY) -m pytest -q tests
 
 # Every configuration, whole; a failing one stops make with its exit code.
-signoff: venv
+signoff: venv layouts
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -60,9 +62,18 @@ clean:
 PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_LIB   := layout/spice_sizes.py layout/rules.py layout/floorplan.py
+DRAWN        := lna_core lna_bias lna_det
+layouts: $(DRAWN:%=build/merged/%.spice)
 build/layout/%.gds: layout/%.py design/%.spice $(LAYOUT_LIB)
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
+
+# Magic's extraction, one device per finger, then the fingers that share all four nets merged
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml design/%.spice
+	signoff extract signoff/$*.toml $*
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py | venv
+	mkdir -p build/merged
+	$(PY) -m layout.merge_fingers $< $@
 
 # Crossings beyond the five corners, outside CI: the verdicts of `signoff run` on the crossings
 # configuration, then each bench's figures at each crossing (recorded in doc/crossings.md)

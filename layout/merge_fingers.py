@@ -1,0 +1,123 @@
+"""Finger-merged copy of an extracted netlist: one device for the fingers that share all four nets.
+
+Magic writes one device per finger. Fingers of one model and length between the same four nets (drain
+and source in either order) become one device with the summed w, ng, ad, as, pd and ps; a finger written
+with drain and source swapped gives its ad and pd to the merged source side. Every other line, and every
+capacitor, is kept as written.
+
+    python -m layout.merge_fingers EXTRACTED.spice MERGED.spice
+"""
+
+import re
+import sys
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+_NUMBER = re.compile(r"([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text, where):
+    match = _NUMBER.match(text.strip())
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a number")
+    return float(match.group(1)) * _SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined, each with the number of its first physical line."""
+    lines = []
+    for count, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+") and lines:
+            lines[-1][1] += " " + raw[1:].strip()
+        else:
+            lines.append([count, raw.rstrip()])
+    return lines
+
+
+def parse_mos(line, where):
+    """(name, nodes, model, params) of a MOS instance line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0].lower() not in "xm":
+        return None
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) != 5 or positional[4].lower() not in MOS_MODELS:
+        return None
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{where}: MOS {words[0]} has no {key}")
+    return words[0], positional[:4], positional[4].lower(), params
+
+
+def merge(text, source="netlist"):
+    """The merged netlist as text; NetlistError for a MOS line that can't be read or an empty netlist."""
+    groups, pending, out, devices, section = {}, [], [], 0, 0
+    for count, line in logical_lines(text):
+        where = f"{source}:{count}"
+        mos = parse_mos(line, where)
+        if mos is None:
+            if line.lower().startswith(".ends"):
+                out.append(("merged", pending))
+                pending, section = [], section + 1
+            out.append(("line", line))
+            continue
+        devices += 1
+        name, (drain, gate, src, bulk), model, params = mos
+        if drain > src:
+            drain, src = src, drain
+            for one, other in (("ad", "as"), ("pd", "ps")):
+                params[one], params[other] = params.get(other, "0"), params.get(one, "0")
+        others = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED))
+        key = (section, model, drain, gate, src, bulk, others)
+        if key not in groups:
+            groups[key] = {"name": name, "sums": dict.fromkeys(SUMMED, 0.0)}
+            pending.append(key)
+        sums = groups[key]["sums"]
+        for field in SUMMED:
+            sums[field] += number(params.get(field, "1" if field == "ng" else "0"), where)
+    if devices == 0:
+        raise NetlistError(f"{source}: no MOS device")
+    if pending:
+        raise NetlistError(f"{source}: MOS devices outside a .subckt ... .ends")
+    lines = []
+    for kind, value in out:
+        if kind == "line":
+            lines.append(value)
+            continue
+        for key in value:
+            _, model, drain, gate, src, bulk, others = key
+            sums = groups[key]["sums"]
+            fields = [f"w={sums['w'] * 1e6:.6g}u", f"ng={int(round(sums['ng']))}",
+                      f"ad={sums['ad'] * 1e12:.6g}p", f"as={sums['as'] * 1e12:.6g}p",
+                      f"pd={sums['pd'] * 1e6:.6g}u", f"ps={sums['ps'] * 1e6:.6g}u"]
+            fields += [f"{k}={v}" for k, v in others]
+            lines.append(" ".join([groups[key]["name"], drain, gate, src, bulk, model] + fields))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m layout.merge_fingers EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[0]) as handle:
+            merged = merge(handle.read(), argv[0])
+    except (OSError, NetlistError) as err:
+        print(f"merge_fingers: {err}", file=sys.stderr)
+        return 1
+    with open(argv[1], "w") as handle:
+        handle.write(merged)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
