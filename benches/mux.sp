@@ -1,15 +1,13 @@
 mux: lna_mux alone - Ron at vdet's and vbmon's levels, off leakage, and BIAS -> ZERO settling at dcout (review R2, R3)
-* DUT: three copies of lna_mux, each with its own select buffers (kit cells, real edges):
-*   Xon  - static: a and b from ideal sources, out forced, for Ron and leakage (op);
-*   X100 - transient into a production tester's load, 100 pF || 10 MOhm;
-*   X5   - transient into the 5 pF pad and test bus, 5 pF || 10 MOhm.
+* Three copies of the mux: Xon for Ron and leakage at an operating point, X100 into a 100 pF tester
+* and X5 into the 5 pF pad, each with its own select buffers.
 .include $ROOT/design/lna_afe.spice
 
-* supply through 1 ohm
+* supply
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
-* --- static copy: selects held by sources on buffers, a and b forced, out forced ---
+* static copy
 Vsa_s sa_s_in 0 0
 Vsb_s sb_s_in 0 0
 Xbsa_s sa_s sa_s_in vdd 0 sg13g2_buf_1
@@ -19,9 +17,8 @@ Vb_s b_s 0 0.2
 Vo_s out_s 0 0
 Xon a_s b_s sa_s sb_s out_s vdd 0 lna_mux
 
-* --- transient copies: a at a vbmon-like 0.60 V and b at a vdet-like 0.20 V, each through 1 kOhm
-*     (the follower's output resistance); sel_a (BIAS) falls at 100 ns, sel_b (ZERO) rises at 200 ns
-*     (one dead clock of the 10 MHz sequencer); the selects come through sg13g2_buf_1 ---
+* transient copies, BIAS to ZERO
+* a and b at vbmon- and vdet-like levels through the follower's 1 kOhm, one dead clock between states
 Vsa sa_in 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Vsb sb_in 0 pwl(0 0 200n 0 200.1n {vdd})
 Va a_src 0 0.6
@@ -36,7 +33,7 @@ Ra2 a_src a2 1k
 Rb2 b_src b2 1k
 X100 a1 b1 sa1 sb1 out100 vdd 0 lna_mux
 X5   a2 b2 sa2 sb2 out5   vdd 0 lna_mux
-* loads: production tester 100 pF || 10 MOhm; pad and test bus 5 pF || 10 MOhm
+* tester and pad loads
 C100 out100 0 100p
 R100 out100 0 10meg
 C5 out5 0 5p
@@ -46,7 +43,7 @@ R5 out5 0 10meg
 set num_threads=1
 save all
 * ron_vdet_kohm: worst over b = 0.10, 0.20, 0.30 V (vdet's window) of 5 mV / I, sel_b high, out forced 5 mV below b
-* ron_vbmon_kohm: worst over a = 0.5 to 0.9 V in 0.1 V steps (vbmon's planned window and its simulated 0.72-0.86 V) of 5 mV / I, sel_a high, out forced 5 mV below a
+* ron_vbmon_kohm: worst over a = 0.5 to 0.9 V in 0.1 V steps of 5 mV / I, sel_a high, out forced 5 mV below a
 * ioff_na: worst |I(out)| with both selects low, out forced to 0 and to vdd; (a, b) at (0.5, 0.1) V,
 * (0.9, 0.3) V and (0.9, 1.0) V (vdet floats near 1 V with the detector off)
 op

@@ -1,22 +1,21 @@
 prairie-lna noise: input-referred added noise of lna_afe in mission mode over 2.40 to 2.48 GHz (rows nf, nf_typical)
-* DUT: the analog top with every block as configured
+* device under test
 .include $ROOT/design/lna_afe.spice
 Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd 0 lna_afe
-* stimulus: the 50 ohm antenna side; its resistance is noiseless so that inoise_spectrum is the added noise
+* noiseless 50 ohm source, so inoise_spectrum is the added noise
 Vin src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
-* loads standing for the next stages: the mixer's 150 fF || 2 kOhm (noiseless: the mixer's own noise is its own),
-* the test bus and pad on dcout
+* mixer load, noiseless, and the pad
 Cmix rfout 0 150f
 Rmix rfout 0 2k noisy=0
 Cpad dcout 0 5p
 Rpad dcout 0 10meg
-* supplies: vdd through 1 ohm; 100 uA reference from vdd into iref with 1 MOhm across it
+* supplies, 100 uA reference
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Iref vdd iref 100u
 Rref vdd iref 1meg
-* mission mode: det_en = sel_bias = sel_det = 0 through 1 kOhm
+* mission mode
 Vlo lo 0 0
 Rden lo det_en 1k
 Rsbi lo sel_bias 1k
@@ -24,7 +23,7 @@ Rsde lo sel_det 1k
 .control
 set num_threads=1
 noise v(rfout) Vin lin 9 2.40e9 2.48e9
-* noise.txt: frequency (Hz) and inoise_spectrum (V/sqrt(Hz)) referred to Vin; read by rfpost.noise, which
+* rfpost.noise prints
 * prints nf_max_db = max over 2.40-2.48 GHz of 10*log10(1 + vn^2/(4k*290K*50 ohm))
 setplot noise1
 set wr_singlescale

@@ -1,20 +1,20 @@
 prairie-lna sp: S-parameters of lna_afe in mission mode, port 1 rfin 50 ohm, port 2 rfout 2 kOhm (rows gain, s11, k)
-* DUT: the analog top with every block as configured
+* device under test
 .include $ROOT/design/lna_afe.spice
 Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd 0 lna_afe
-* stimulus and ports: port 1 is the 50 ohm antenna side, port 2 references the mixer's 2 kOhm
+* ports, 50 ohm and the mixer's 2 kOhm
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 portnum 2 z0 2000
-* loads standing for the next stages: the mixer's 150 fF (its 2 kOhm is port 2's reference), the test bus and pad
+* mixer and pad loads
 Cmix rfout 0 150f
 Cpad dcout 0 5p
 Rpad dcout 0 10meg
-* supplies: vdd through 1 ohm; 100 uA reference from vdd into iref with 1 MOhm across it
+* supplies, 100 uA reference
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Iref vdd iref 100u
 Rref vdd iref 1meg
-* mission mode: det_en = sel_bias = sel_det = 0 through 1 kOhm
+* mission mode
 Vlo lo 0 0
 Rden lo det_en 1k
 Rsbi lo sel_bias 1k
@@ -22,7 +22,7 @@ Rsde lo sel_det 1k
 .control
 set num_threads=1
 sp lin 991 0.1e9 10e9 0
-* lna.s2p: Touchstone 2.0 with both reference impedances (review R1); read by rfpost.sp, which prints
+* Touchstone 2.0 keeps both reference impedances, which version 1 cannot hold. rfpost.sp prints
 * gain_db = 20*log10|S21*sqrt(Z02/Z01)/(1+S11)| at 2.44 GHz, s11_max_db over 2.40-2.48 GHz and k_min over 0.1-10 GHz
 echo "! prairie-lna sp bench: S-parameters of lna_afe, port 1 rfin 50 ohm, port 2 rfout 2000 ohm" > lna.s2p
 echo "[Version] 2.0" >> lna.s2p
