@@ -3,7 +3,6 @@
     python -m rfpost.sp [RUN_DIR]      reads RUN_DIR/lna.s2p (Touchstone 2.0, [Reference] 50 2000)
 
 Prints z0_port1_ohm, z0_port2_ohm (as the file states them), gain_db, s11_max_db, k_min.
-Definitions: prairie-lna architecture, section "Benches" (sp); the references: design review, finding R1.
 """
 
 import os

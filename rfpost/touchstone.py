@@ -1,7 +1,6 @@
 """Read a two-port Touchstone file with scikit-rf, each port at the reference impedance the file states.
 
-Design review, finding R1 (the S-parameter file loses port 2's 2 kOhm reference): ngspice's wrs2p writes
-Touchstone 1.0, which has one R for all ports; read as 50/50 ohm, the gain is 10*log10(2000/50) = 16 dB
+ngspice's wrs2p writes Touchstone 1.0, which has one R for all ports; read as 50/50 ohm, the gain is 10*log10(2000/50) = 16 dB
 low while S11 and K stay right. So a caller that names the ports' impedances gets a network only from a file that states a
 reference for each port ([Reference], Touchstone 2.0) equal to them; anything else is refused.
 Keywords and layout: Touchstone File Format Specification, version 2.0 (IBIS Open Forum), sections on
@@ -116,7 +115,7 @@ def read_two_port(path, z0_expected_ohm=None):
             raise InputError(
                 path,
                 f"states no per-port reference (Touchstone {version}, one R for all ports: '{option}'); "
-                f"the ports must be {_ohms(expected)} ohm (design review R1: read at one R, the gain is wrong)",
+                f"the ports must be {_ohms(expected)} ohm (read at one R, the gain is wrong)",
             )
         if not np.allclose(stated_ohm, expected, rtol=Z0_RTOL, atol=0):
             raise InputError(path, f"states port references {_ohms(stated_ohm)} ohm; expected {_ohms(expected)} ohm")

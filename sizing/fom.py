@@ -5,17 +5,10 @@ Amplifiers", sections 4.1 to 4.3 (the gm*fT/ID figure of merit with velocity sat
 EKV model's normalised quantities) and 5.1 (the current-specified design of the common-source
 stage). Equation numbers below are that text's.
 
-Steps:
-  1. ngspice sweeps sg13_lv_nmos (L = 0.13 um, M1's finger width) over VGS at VDS = 0.6 V with the
-     kit's typical models: ID from the operating point, gm and Cgg from a 1 MHz AC point.
-  2. Fit the EKV constants: slope n (weak-inversion gm/ID), specific current per square I0 and
-     velocity saturation lambda_c = 2UT/(Ec*L) (gms/id against IC, eqs. 4.14, 4.15), then the
-     oxide and overlap capacitances of eq. 4.21 from Cgg.
-  3. FoM(IC) = gms*fT/id (eq. 4.11, first of that number) and its peak, near IC = 1/lambda_c.
-  4. The current-specified design at ID: W, C_G, gm, Ls, Cex, Lg, Cb (eqs. 4.17 to 4.22).
-
-Run from the project root:  python -m sizing.fom   (prints `name = value` lines, writes doc/fom.png;
-exits non-zero if a simulation fails).
+The EKV constants are fitted to an ngspice sweep of sg13_lv_nmos at M1's finger width with the
+kit's typical models; the FoM's peak then sets the inversion level and the current-specified design
+gives W, C_G, gm, Ls, Cex, Lg and Cb. Run as `python -m sizing.fom` from the project root; it prints
+`name = value` lines and writes doc/fom.png.
 """
 
 import os
@@ -27,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-# --- constants of the product and of the kit --------------------------------------------------
+# product and kit constants
 K_BOLTZMANN_J_PER_K = 1.380649e-23
 Q_ELECTRON_C = 1.602176634e-19
 T_TYPICAL_K = 300.15                 # 27 C, the typical corner
@@ -60,7 +53,7 @@ def thermal_voltage_v(t_k=T_TYPICAL_K):
     return K_BOLTZMANN_J_PER_K * t_k / Q_ELECTRON_C
 
 
-# --- the EKV equations (normalised quantities) -----------------------------------------------
+# the EKV equations (normalised quantities)
 def qs_from_ic(ic, lambda_c):
     """eq. 4.14: normalised source charge from the velocity-saturated drain current id = IC."""
     ic = np.asarray(ic, dtype=float)
@@ -122,7 +115,7 @@ def ic_at_fom_peak(lambda_c, n, ic_grid=None):
     return float(ic_grid[np.argmax(fom_norm(ic_grid, lambda_c, n))])
 
 
-# --- the same equations in SI units for a device of width W ----------------------------------
+# the same equations in SI units for a device of width W
 def i_spec_a(i0_a, w_m, l_m=L_M):
     """eq. 4.6: Ispec = 2n*mu*Cox'*UT^2*W/L = I0*W/L (I0: specific current per square)."""
     return i0_a * w_m / l_m
@@ -152,7 +145,7 @@ def fom_si(ic, lambda_c, n, i0_a, cox_f_per_m2, cov_f_per_m, ut_v, w_m=1e-6, l_m
     return gm * ft_hz / (np.asarray(ic) * i_spec_a(i0_a, w_m, l_m))
 
 
-# --- the input network (sec. 5.1) ------------------------------------------------------------
+# the input network (sec. 5.1)
 def omega_t_eff(rs_ohm, r_loss_ohm, ls_h):
     """eq. 4.19 with the inductors' loss: Ls = (Rs - R_loss)/wT,eff, solved for wT,eff."""
     return (rs_ohm - r_loss_ohm) / ls_h
@@ -198,7 +191,7 @@ def input_network(gm, c_g_f, ls_h=LS_H, cb_f=CB_F, rs_ohm=RS_OHM, f0_hz=F0_HZ, q
     }
 
 
-# --- the sweep in ngspice --------------------------------------------------------------------
+# the sweep in ngspice
 def sweep_deck(pdk_root, finger_w_m):
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     w_m = SWEEP_FINGERS * finger_w_m
@@ -257,7 +250,7 @@ def run_sweep(finger_w_m):
     return vgs, id_a, gm, cgg, w_m
 
 
-# --- the fit ---------------------------------------------------------------------------------
+# the fit
 def fit_slope_n(id_a, gm, ut_v):
     """Weak inversion: gm/ID -> 1/(n*UT), so n = 1/(UT*max(gm/ID))."""
     return float(1 / (ut_v * np.max(gm / id_a)))

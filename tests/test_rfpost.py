@@ -46,7 +46,7 @@ def known_text():
         return fh.read()
 
 
-# ---- the gain definition ---------------------------------------------------------------------------------
+# the gain definition
 
 def test_gain_db_of_a_matched_thru_is_the_impedance_ratio():
     # S11 = 0, S21 = 1 at 50/2000 ohm: V2/V1 = sqrt(2000/50), 20*log10 = 16.0206 dB
@@ -90,7 +90,7 @@ def test_sp_figures_z0_as_stated():
     assert values["z0_port2_ohm"] == 2000.0
 
 
-# ---- design review R1: one R for all ports is refused ------------------------------------------------------------
+# design review R1: one R for all ports is refused
 
 def test_version1_labelled_50_with_true_port2_2k_is_refused():
     with pytest.raises(InputError, match="no per-port reference"):
@@ -119,7 +119,7 @@ def test_other_references_are_refused(tmp_path, stated):
         read_two_port(path, PORTS)
 
 
-# ---- garbled Touchstone files are refused, the file named ------------------------------------------------
+# garbled Touchstone files are refused, the file named
 
 def test_touchstone_refuses_missing_data_line(tmp_path):
     # One data line dropped, [End] kept: only the frequency count shows it.
@@ -178,7 +178,7 @@ def test_touchstone_refuses_missing_and_empty(tmp_path):
         read_two_port(write(tmp_path / "b.s2p", "\x00\x01 binary"), PORTS)
 
 
-# ---- a frequency or band the figure needs must be in the data ---------------------------------------------
+# a frequency or band the figure needs must be in the data
 
 def test_frequency_not_in_data_is_an_error():
     f_hz = np.array([2.40e9, 2.43e9, 2.45e9, 2.48e9])
@@ -198,7 +198,7 @@ def test_band_with_fewer_than_two_points_is_an_error():
         figures.max_over_band(f_hz, np.zeros(3), 2.44e9, 2.44e9)
 
 
-# ---- worst over a band, the worst first and last -----------------------------------------------------------
+# worst over a band, the worst first and last
 
 F_BAND_HZ = np.array([2.30e9, 2.40e9, 2.44e9, 2.48e9, 2.60e9])
 
@@ -253,7 +253,7 @@ def test_sp_k_min_picks_the_worst_at_either_band_edge(f_worst_hz):
     assert sp.sp_figures(_network_with_k_least_at(f_worst_hz))["k_min"] == pytest.approx(k_least, rel=1e-12)
 
 
-# ---- Rollett K against a published example -----------------------------------------------------------------
+# Rollett K against a published example
 
 def test_rollett_k_matches_published_example():
     with open(os.path.join(FIXTURES, "pozar_fet_stability.toml"), "rb") as fh:

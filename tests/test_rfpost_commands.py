@@ -39,7 +39,7 @@ def write(path, text):
         fh.write(text)
 
 
-# ---- sp ------------------------------------------------------------------------------------------------------
+# sp
 
 def test_sp_command_prints_its_figures(tmp_path, capsys):
     shutil.copy(KNOWN, tmp_path / "lna.s2p")
@@ -90,7 +90,7 @@ def test_command_without_run_folder_fails(capsys, monkeypatch):
     assert code != 0 and "SIGNOFF_DIR" in err
 
 
-# ---- noise ---------------------------------------------------------------------------------------------------
+# noise
 
 def _noise_text(nf_db, f_hz=None):
     f_hz = np.linspace(2.40e9, 2.48e9, 9) if f_hz is None else f_hz
@@ -127,7 +127,7 @@ def test_noise_command_band_not_covered(tmp_path, capsys):
     assert code != 0 and out == "" and "noise.txt" in err and "not in the data" in err
 
 
-# ---- det -----------------------------------------------------------------------------------------------------
+# det
 
 def _det_text(rows):
     return "state,pin_dbm,v_dcout_v\n" + "".join(f"{r}\n" for r in rows)
@@ -189,7 +189,7 @@ def test_det_command_missing_empty_garbled(tmp_path, capsys, content):
     assert str(tmp_path / "det.csv") in err
 
 
-# ---- p1db ----------------------------------------------------------------------------------------------------
+# p1db
 
 def _p1db_text(pin_dbm, gain_db):
     a_in = np.sqrt(2 * 50.0 * 1e-3 * 10 ** (np.asarray(pin_dbm) / 10))

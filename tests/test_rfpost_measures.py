@@ -9,7 +9,7 @@ K_B = 1.380649e-23
 T0_K = 290.0
 
 
-# ---- noise figure ------------------------------------------------------------------------------------------
+# noise figure
 
 def test_nf_of_noise_equal_to_the_source_is_3_0103_db():
     vn = np.sqrt(4 * K_B * T0_K * 50.0)          # added noise equal to the 50 ohm source's own at 290 K
@@ -45,7 +45,7 @@ def test_nf_band_not_covered_is_an_error():
         noise.noise_figures(np.array([2.40e9, 2.44e9, 2.47e9]), _vn_for_nf_db([2.0, 2.0, 2.0]))
 
 
-# ---- detector law --------------------------------------------------------------------------------------------
+# detector law
 
 PIN_DBM = np.array([-40.0, -35.0, -30.0, -25.0])
 V_ZERO = 0.21
@@ -110,7 +110,7 @@ def test_det_one_reading_of_the_wrong_sign_fails():
         det.detector_figures(PIN_DBM, v, V_ZERO, 0.55, "up")
 
 
-# ---- P1dB ---------------------------------------------------------------------------------------------------
+# P1dB
 
 def test_p1db_piecewise_linear_exact():
     # gain 17 dB flat to -20 dBm, then falling 0.5 dB per dB: 16 dB at -18 dBm exactly.
@@ -161,7 +161,7 @@ def test_tone_gain_is_20_log10_of_the_amplitude_ratio():
     assert p1db.tone_gain_db(0.01, 0.1) == pytest.approx(20.0, abs=1e-12)
 
 
-# ---- IIP3 ---------------------------------------------------------------------------------------------------
+# IIP3
 
 def test_iip3_of_a_cubic_two_tone():
     # Two tones of amplitude A each into y = a1*x + a3*x^3: IM3 amplitude (3/4)|a3|A^3, fundamental a1*A
