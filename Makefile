@@ -15,7 +15,7 @@ BENCH      ?= sp
 CORNER     ?= tt_27C_1v20
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts
+.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts pictures
 # built layouts and extractions are kept: signoff reads them
 .SECONDARY:
 all: venv signoff
@@ -85,3 +85,8 @@ crossings: venv
 	  for c in $$(sed -n 's/^name = "\(.*_[0-9]v[0-9]*.*\)"/\1/p' $(CROSSING_CONFIG)); do \
 	    signoff sim $(CROSSING_CONFIG) $$b --corner $$c --schematic --out build/crossings/$$b-$$c | grep " $$c: " || exit 1; \
 	  done; done
+
+# Layout pictures in doc/, made by layout/picture.py from the built GDS and committed
+pictures: $(DRAWN:%=doc/%.png)
+doc/%.png: build/layout/%.gds layout/picture.py | venv
+	PDK_ROOT=$(PDK_ROOT) $(PY) -m layout.picture $< $@
