@@ -2,7 +2,7 @@
 .subckt lna_afe rfin rfout dcout iref det_en sel_bias sel_det vdd vss
 
 * inductors, outside the drawn core
-XLg rfin g   ind_q10 l=6.6n                           ; 6.53 nH by the FoM, 6.6 centres S11 at 2.45 GHz
+XLg rfin g   ind_q10 l=6.6n                           ; 6.53 nH by the FoM, rounded up
 XLs src  vss ind_q10 l=0.8n                           ; (Rs - R_loss)/wT,eff
 XLt vdd  tank ind_q10 l=3n                            ; 46 ohm at 2.44 GHz, loaded Q 2.5
 
