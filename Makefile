@@ -40,7 +40,7 @@ pending:
 # log's last line (review R11). signoff runs the corners side by side, so these are times under load.
 times:
 	@echo "== bench wall times in the last signoff run (corners run side by side)"
-	@for b in chain det p1db; do for c in tt_27C_1v20 ss_85C_1v08 ss_m40C_1v08 ff_m40C_1v32; do \
+	@for b in chain det p1db; do for c in tt_27C_1v20 ss_85C_1v08 ss_m40C_1v08 ff_m40C_1v32 ff_85C_1v08; do \
 	  d=build/signoff/prairie_lna/spec/$$b/$$c; \
 	  [ -f $$d/run.sp ] && [ -f $$d/run.log ] || { [ $$b = p1db ] && [ $$c != tt_27C_1v20 ] && continue; \
 	    echo "bench $$b at $$c: no run in the last signoff run" >&2; exit 1; }; \
@@ -76,14 +76,14 @@ build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py | venv
 	$(PY) -m layout.merge_fingers $< $@
 
 # Crossings beyond the five corners, outside CI: the verdicts of `signoff run` on the crossings
-# configuration, then each bench's figures at each crossing (recorded in doc/crossings.md)
+# configuration, then each bench's figures at each crossing, on the extracted blocks (doc/crossings.md)
 CROSSING_CONFIG  := crossings/prairie_lna.toml
-CROSSING_BENCHES ?= sp noise mux bias_read
-crossings: venv
+CROSSING_BENCHES ?= sp noise lna_bias lna_det mux bias_read
+crossings: venv layouts
 	-signoff run $(CROSSING_CONFIG) --only spec -v
 	@for b in $(CROSSING_BENCHES); do \
 	  for c in $$(sed -n 's/^name = "\(.*_[0-9]v[0-9]*.*\)"/\1/p' $(CROSSING_CONFIG)); do \
-	    signoff sim $(CROSSING_CONFIG) $$b --corner $$c --schematic --out build/crossings/$$b-$$c | grep " $$c: " || exit 1; \
+	    signoff sim $(CROSSING_CONFIG) $$b --corner $$c --out build/crossings/$$b-$$c | grep " $$c: " || exit 1; \
 	  done; done
 
 # Layout pictures in doc/, made by layout/picture.py from the built GDS and committed
