@@ -1,9 +1,13 @@
-"""Finger-merged copy of an extracted netlist: one device for the fingers that share all four nets.
+"""Finger-merged copy of an extracted netlist: one device for the fingers that are exactly alike.
 
-Magic writes one device per finger. Fingers of one model and length between the same four nets (drain
-and source in either order) become one device with the summed w, ng, ad, as, pd and ps; a finger written
-with drain and source swapped gives its ad and pd to the merged source side. Every other line, and every
-capacitor, is kept as written.
+Magic writes one device per finger. Fingers of one model between the same four nets (drain and source in
+either order) with the same w, l, ng, ad, as, pd and ps become one device with m set to their count; a
+finger written with drain and source swapped has its ad and as, pd and ps exchanged first. Every other
+line, and every capacitor, is kept as written.
+
+The kit's model scales a device by m exactly, mismatch included (its sigma goes with 1/sqrt(m*w*l)). A
+device with the summed w and ng would not do: the model divides the fringe capacitance per width by ng
+when the junctions are given, which took 33 fF from M1's gate at 2.44 GHz.
 
     python -m layout.merge_fingers EXTRACTED.spice MERGED.spice
 """
@@ -12,7 +16,6 @@ import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
 _NUMBER = re.compile(r"([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -75,15 +78,16 @@ def merge(text, source="netlist"):
         if drain > src:
             drain, src = src, drain
             for one, other in (("ad", "as"), ("pd", "ps")):
-                params[one], params[other] = params.get(other, "0"), params.get(one, "0")
-        others = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED))
-        key = (section, model, drain, gate, src, bulk, others)
+                if one in params or other in params:
+                    params[one], params[other] = params.get(other, "0"), params.get(one, "0")
+        multiplier = number(params.pop("m", "1"), where)
+        for key in ("w", "l"):
+            number(params[key], where)
+        key = (section, model, drain, gate, src, bulk, tuple(sorted(params.items())))
         if key not in groups:
-            groups[key] = {"name": name, "sums": dict.fromkeys(SUMMED, 0.0)}
+            groups[key] = {"name": name, "m": 0.0}
             pending.append(key)
-        sums = groups[key]["sums"]
-        for field in SUMMED:
-            sums[field] += number(params.get(field, "1" if field == "ng" else "0"), where)
+        groups[key]["m"] += multiplier
     if devices == 0:
         raise NetlistError(f"{source}: no MOS device")
     if pending:
@@ -94,12 +98,8 @@ def merge(text, source="netlist"):
             lines.append(value)
             continue
         for key in value:
-            _, model, drain, gate, src, bulk, others = key
-            sums = groups[key]["sums"]
-            fields = [f"w={sums['w'] * 1e6:.6g}u", f"ng={int(round(sums['ng']))}",
-                      f"ad={sums['ad'] * 1e12:.6g}p", f"as={sums['as'] * 1e12:.6g}p",
-                      f"pd={sums['pd'] * 1e6:.6g}u", f"ps={sums['ps'] * 1e6:.6g}u"]
-            fields += [f"{k}={v}" for k, v in others]
+            _, model, drain, gate, src, bulk, params = key
+            fields = [f"{k}={v}" for k, v in params] + [f"m={groups[key]['m']:.6g}"]
             lines.append(" ".join([groups[key]["name"], drain, gate, src, bulk, model] + fields))
     return "\n".join(lines) + "\n"
 

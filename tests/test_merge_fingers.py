@@ -5,7 +5,7 @@ from layout.merge_fingers import NetlistError, merge, number
 FOUR_FINGERS = """* extracted
 .subckt tmos d g s vss
 X0 d g s vss sg13_lv_nmos ad=0.1p as=0.2p pd=1u ps=2u w=0.8u l=0.13u
-X1 s g d vss sg13_lv_nmos ad=0.3p as=0.5p pd=3u ps=5u w=0.8u l=0.13u
+X1 s g d vss sg13_lv_nmos ad=0.2p as=0.1p pd=2u ps=1u w=0.8u l=0.13u
 X2 d g s vss sg13_lv_nmos ad=0.1p as=0.2p
 + pd=1u ps=2u w=0.8u l=0.13u
 X3 s g d vss sg13_lv_nmos ad=0.3p as=0.5p pd=3u ps=5u w=0.8u l=0.13u
@@ -25,17 +25,18 @@ def devices(text):
     return found
 
 
-def test_four_fingers_become_one_device_with_summed_geometry():
-    (nodes, params), = devices(merge(FOUR_FINGERS))
-    assert nodes == ["d", "g", "s", "vss"]
-    assert params["w"] == pytest.approx(3.2e-6)
-    assert params["ng"] == 4
-    assert params["l"] == pytest.approx(0.13e-6)
-    # the swapped fingers give their source-side area (as = 0.5p) to the drain d
-    assert params["ad"] == pytest.approx(0.1e-12 * 2 + 0.5e-12 * 2)
-    assert params["as"] == pytest.approx(0.2e-12 * 2 + 0.3e-12 * 2)
-    assert params["pd"] == pytest.approx(1e-6 * 2 + 5e-6 * 2)
-    assert params["ps"] == pytest.approx(2e-6 * 2 + 3e-6 * 2)
+def test_alike_fingers_become_one_device_with_their_count_as_m():
+    merged = devices(merge(FOUR_FINGERS))
+    assert len(merged) == 2
+    (nodes, alike), (other_nodes, edge) = merged
+    assert nodes == other_nodes == ["d", "g", "s", "vss"]
+    # X1, written with drain and source swapped, is X0's finger and joins it
+    assert alike["m"] == 3
+    assert (alike["w"], alike["ad"], alike["as"], alike["pd"], alike["ps"]) == pytest.approx(
+        (0.8e-6, 0.1e-12, 0.2e-12, 1e-6, 2e-6))
+    # X3, swapped, keeps its own junctions, with ad and as exchanged
+    assert edge["m"] == 1
+    assert (edge["ad"], edge["as"], edge["pd"], edge["ps"]) == pytest.approx((0.5e-12, 0.3e-12, 5e-6, 3e-6))
 
 
 def test_every_capacitor_is_kept():
@@ -43,20 +44,26 @@ def test_every_capacitor_is_kept():
     assert "C0 d vss 1.5f" in merged and "C1 g s 0.25f" in merged
 
 
-def test_other_nets_or_length_stay_apart_in_either_order():
-    text = FOUR_FINGERS.replace("X3 s g d vss", "X3 s g2 d vss").replace("X2 d g s vss sg13_lv_nmos", "X2 d g s vss sg13_lv_pmos")
-    assert len(devices(merge(text))) == 3
-    longer = FOUR_FINGERS.replace("X0 d g s vss sg13_lv_nmos ad=0.1p as=0.2p pd=1u ps=2u w=0.8u l=0.13u",
-                                  "X0 d g s vss sg13_lv_nmos ad=0.1p as=0.2p pd=1u ps=2u w=0.8u l=0.3u")
-    widths = sorted(params["w"] for _, params in devices(merge(longer)))
-    assert widths == pytest.approx([0.8e-6, 2.4e-6])
+def test_other_nets_model_or_length_stay_apart():
+    text = FOUR_FINGERS.replace("X2 d g s vss sg13_lv_nmos", "X2 d g2 s vss sg13_lv_nmos")
+    assert sorted(p["m"] for _, p in devices(merge(text))) == [1, 1, 2]
+    text = FOUR_FINGERS.replace("X2 d g s vss sg13_lv_nmos", "X2 d g s vss sg13_lv_pmos")
+    assert sorted(p["m"] for _, p in devices(merge(text))) == [1, 1, 2]
+    text = FOUR_FINGERS.replace("X0 d g s vss sg13_lv_nmos ad=0.1p as=0.2p pd=1u ps=2u w=0.8u l=0.13u",
+                                "X0 d g s vss sg13_lv_nmos ad=0.1p as=0.2p pd=1u ps=2u w=0.8u l=0.3u")
+    assert sorted(p["m"] for _, p in devices(merge(text))) == [1, 1, 2]
+
+
+def test_a_given_m_adds_up():
+    text = FOUR_FINGERS.replace("pd=1u ps=2u w=0.8u l=0.13u\nX1", "pd=1u ps=2u w=0.8u l=0.13u m=4\nX1")
+    assert sorted(p["m"] for _, p in devices(merge(text))) == [1, 6]
 
 
 def test_garbled_or_empty_netlist_fails():
     with pytest.raises(NetlistError):
         merge(FOUR_FINGERS.replace("w=0.8u l=0.13u\nX1", "l=0.13u\nX1"))
     with pytest.raises(NetlistError):
-        merge(FOUR_FINGERS.replace("ad=0.3p as=0.5p pd=3u", "ad=0.3p as=zz pd=3u", 1))
+        merge(FOUR_FINGERS.replace("w=0.8u l=0.13u\nX1", "w=0.8u l=zz\nX1"))
     with pytest.raises(NetlistError):
         merge(".subckt empty a b\nC0 a b 1f\n.ends empty\n")
 
