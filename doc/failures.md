@@ -125,3 +125,49 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Fix:** none in the circuit, since 3.1 us is short for a production tester: the datasheet states a
   4 us BIAS dwell with a tester, held by row tester_bias_settle. An estimate made before the bench existed
   had put it near 10 us.
+
+## lna_core: the drawn core pulled the tank and the match down by 3 %
+- **What:** on the first extracted lna_afe the gain peaked at 2.38 GHz and S11 at 2.41 GHz at typical
+  (2.30 and 2.33 GHz at ss_85C_1v08), and the gain at 2.44 GHz fell to 15.73 dB at ss_85C_1v08 against
+  16.29 dB on the schematic (`signoff sim signoff/prairie_lna.toml sp --corner ...`).
+- **Cause:** wiring capacitance of the drawn core, largest between tank and x (60 fF), vg and vss
+  (42 fF), src and x (26 fF) and tank and vss (22 fF).
+- **Fix:** retuned on the schematic: Ct from 27.1 to 24.9 um a side (1.10 to 0.93 pF) and Cex from 19.2
+  to 17.8 um (0.555 to 0.48 pF). The gain now peaks at 2.44 GHz and S11 at 2.45 GHz at typical, and the
+  gain at ss_85C_1v08 is 16.27 dB.
+
+## Finger merge: summed widths lost 33 fF of M1's gate
+- **What:** the first merged netlist, one device per transistor with the summed w, ng and junctions, gave
+  16.27 dB at ss_85C_1v08 where Magic's netlist of one device per finger gave 15.73 dB. An AC test of M1
+  alone at 2.44 GHz read 70.7 fF of gate capacitance merged against 104 fF per finger.
+- **Cause:** with the junctions given, the kit's model divides the outer fringe capacitance per width by
+  ng and drops part of the overlap (pre_layout = 0), so one device of 106 fingers is not the sum of 106
+  devices of one.
+- **Fix:** fingers that are exactly alike become one device with m set to their count, which the model
+  scales exactly, mismatch included. The merged and per-finger netlists now give the same gain, S11 and
+  K to the printed digit (17.401 dB, -16.909 dB, 10.574 at typical before the retune).
+
+## Extracted netlist one device per finger: det 10 times slower
+- **What:** the det bench on an lna_afe with the per-finger extracted core (318 devices for M1 and M2)
+  took 15 min 48 s at typical, against 1 min 29 s with the core merged (both `signoff sim ... det
+  --corner tt_27C_1v20`, on one core each while other runs shared the machine).
+- **Cause:** every finger is a PSP instance, and the tone needs 10 ps steps for 1.6 us.
+- **Fix:** the sign-off simulates the merged netlists (`extracted` keys, made by `make layouts`).
+
+## Drawn blocks: slips met while drawing
+- **lna_core LVS, x split into 62 nets:** the x stripes between M1 and M2 had no strap across them. A
+  Metal2 strap between the two rows joined them.
+- **lna_core LVS, M1's gates apart:** the poly bars stopped at the outer gates. They run 0.1 um past the
+  outer gates now, and the strap meets their ends.
+- **lna_core DRC V1.b1 to V4.b1:** via arrays larger than 3 by 3 need 0.29 um spacing. Every array uses it.
+- **lna_core DRC TM1.b at the vcas tab:** on the 51.6 um cmim the TopMetal1 plate sits 0.57 um inside its
+  Metal5, not 0.75 um. Tabs are spaced from the plates' real edges.
+- **lna_core bench, one minute at ss_85C_1v08:** the operating point of the extracted core fell back to
+  gmin stepping. A `.nodeset` on the mirror gate, vg and x brought it to 0.9 s with the same figures.
+- **lna_bias DRC TM1.a:** a TopMetal1 bridge from Riso's via stack to Cbm's plate stuck out past the
+  plate, leaving a 1.2 um neck. The stack now lines up with the plate's edge.
+- **lna_det DRC M1.a and M1.b:** the tie strips' Metal1 sat 0.01 um from the stripe extensions, and a
+  patch on gd was narrower than its via stack. Both are wider now.
+- **lna_det offset 0.285 V instead of 0.251 V at typical:** Md was first drawn as two 1 um fingers around
+  Mbd, another current ratio than the schematic's one 2 um finger. The script draws the schematic's
+  finger count.
