@@ -149,8 +149,9 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 
 ## Extracted netlist one device per finger: det 10 times slower
 - **What:** the det bench on an lna_afe with the per-finger extracted core (318 devices for M1 and M2)
-  took 15 min 48 s at typical, against 1 min 29 s with the core merged (both `signoff sim ... det
-  --corner tt_27C_1v20`, on one core each while other runs shared the machine).
+  took 15 min 48 s at typical, against 1 min 29 s with the core's fingers merged (both `signoff sim ...
+  det --corner tt_27C_1v20`, one core each while other runs shared the machine). In the sign-off, with
+  the fingers merged by m and five corners side by side, det takes 107 to 122 s a corner.
 - **Cause:** every finger is a PSP instance, and the tone needs 10 ps steps for 1.6 us.
 - **Fix:** the sign-off simulates the merged netlists (`extracted` keys, made by `make layouts`).
 
