@@ -1,0 +1,227 @@
+Design review
+=============
+
+Each finding of the design reviews, with its severity, its fix or the reason for none, and the test or
+run that covers it. "Sign-off run" means ``signoff run signoff/prairie_lna.toml`` on this revision, with
+lna_core, lna_bias and lna_det extracted from their layouts (fingers merged) and the inductors and the mux
+as schematics, at the five locked corners. Commands run from the project's root.
+
+Review of the plan (R1 to R11)
+------------------------------
+
+Three readers of the plan, each hunting one kind of failure across the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - R1
+     - The S-parameter file loses port 2's 2 kOhm reference: read as 50/50 ohm the gain is 16 dB low
+     - high
+     - sp writes Touchstone 2.0 with [Reference] 50 2000; rfpost refuses a file that states no reference or another one
+     - tests/test_rfpost.py (test_version1_labelled_50_with_true_port2_2k_is_refused, test_version1_read_as_50_50_would_be_16_db_low); sp prints each port's z0
+     - passed; z0_port1_ohm = 50 and z0_port2_ohm = 2000 at every corner
+   * - R2
+     - The ZERO reading is taken before dcout settles from BIAS
+     - high
+     - readings settle to 0.1 mV with the pad and the previous state counted; vdet through a follower; the datasheet's dwells
+     - det and chain read ZERO right after BIAS with the datasheet's dwell; det prints dsettle_uv; mux prints settle_5p_us
+     - sign-off run: detector fit error 0.033 to 0.233 dB at the five corners; settle_5p_us 0.05 to 0.06 us
+   * - R3
+     - The transmission gates have a dead band at ss_m40C_1v08
+     - high
+     - vdet at 0.1 to 0.3 V through the nMOS half with 0.2 V or more of overdrive; each gate sized for its level
+     - mux bench, rows mux_ron_vbmon, mux_ron_vdet
+     - sign-off run: Ron 9.98 kOhm worst at vbmon's levels (bound 20), 0.69 kOhm at vdet's (bound 2)
+   * - R4
+     - The tank's Rt and Ct belonged to no block
+     - high
+     - Rt (rppd) and Ct (cap_cmim) are in lna_core, drawn and extracted
+     - signoff run signoff/lna_core.toml (drc, lvs)
+     - SIGNOFF PASS: zero DRC errors, LVS match with Rt and Ct
+   * - R5
+     - The tank rule left out the losses
+     - medium
+     - R_T = 1.35*Av*w0*Ls (make fom), loaded Q under 3
+     - sp gain at every corner, extracted
+     - sign-off run: 16.27 (ss_85C_1v08) to 18.02 dB (ff_m40C_1v32), 17.57 dB at typical
+   * - R6
+     - The NF split left out the tank and undersized Riso
+     - high
+     - Ls 0.8 nH with 5.3 mA; Riso 24.5 kOhm with M3's gate bypassed by 2 pF
+     - noise at every corner, extracted
+     - sign-off run: NF 2.90 dB at ss_85C_1v08 (limit 4.0), 2.07 dB at typical; the datasheet's list of noise contributions is not built (datasheet in signoff/pending)
+   * - R7
+     - The model's agreement row could not fail
+     - high
+     - the model is to be fitted on the core with its inductors into lumped loads (benches/lna_core.sp, kept) and compared with the whole lna_afe
+     - model bench
+     - not built: model, prairie_lna:spec:model_gain and fault_model_circuit in signoff/pending
+   * - R8
+     - The detector's window could not hold the gain window
+     - high
+     - a window from 1 mV or more at the weakest corner to the law's top at the strongest
+     - det at every corner; lna_det alone at the crossings
+     - sign-off run: fit error 0.033 dB at ss_85C_1v08, 0.141 dB at ff_m40C_1v32 (limit 1.5)
+   * - R9
+     - The locked corners paired resistors the easy way
+     - medium
+     - low R with ss_85C_1v08, high R with ff_m40C_1v32 and ss_m40C_1v08 (locked)
+     - every row at the five locked corners
+     - sign-off run: every built row met at every corner except mux_ioff (F2)
+   * - R10
+     - The gain screen depends on the die's corner
+     - medium
+     - the datasheet's screen limits guard-banded by the law's spread
+     - the datasheet's screen table from det at every corner
+     - not built: datasheet, gain_screen_limits in signoff/pending
+   * - R11
+     - The chain bench cannot run in time with the sequencer as transistors
+     - medium
+     - the sequencer through d_cosim; the carrier only where a figure is taken
+     - make times in the CI log
+     - chain 39 to 45 s a corner, det 107 to 122 s, p1db 75 s (sign-off run, corners side by side); the sequencer is not built
+
+Second review of the plan (cases 1 to 4)
+----------------------------------------
+
+Concrete cases worked through the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - 1
+     - No figure judges the BIAS reading or the chain's test readings; a dead state or swapped selects pass every row
+     - high
+     - chain prints its gain only when dcout is undriven in mission mode, BIAS reads vbmon within 5 mV and the zeroed reading follows the law within 0.25 to 4 times
+     - rows chain_idle_dcout, chain_bias_read, chain_law
+     - sign-off run: idle 1.27 to 20.1 mV, BIAS error 0.038 to 0.055 mV, law ratio 0.52 to 1.61
+   * - 2
+     - The datasheet's dwell holds for the 5 pF pad, not for a tester on the pin
+     - medium
+     - a tester of up to 100 pF is stated; the BIAS to ZERO settling into 100 pF is measured from the mux closing
+     - row tester_settle (2 us)
+     - sign-off run: 0.99 to 1.29 us
+   * - 3
+     - The gain screen's guard band leaves out input mismatch
+     - medium
+     - screen limits from the spread of the reading against the gain row over corners and mismatch
+     - none yet
+     - not built: gain_screen_limits in signoff/pending
+   * - 4
+     - Test mode stays on if the clock stops when test_en falls
+     - high
+     - det_en, sel_bias and sel_det gated combinationally by test_en, rst_n asynchronous, a stopped-clock exit in the bench
+     - none yet
+     - not built: sequencer in signoff/pending
+
+Review of the first cut (F1 to F6)
+----------------------------------
+
+The schematic first cut, read and run at the five corners and at crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - F1
+     - The BIAS reading with a tester: gate A closing onto a pad at 0 V drags the mirror gate
+     - medium
+     - measured rather than mended: 3.1 us at worst is short for a production tester, so the datasheet states a 4 us BIAS dwell with a tester
+     - bench bias_read (100 pF from 0 V, entering BIAS), row tester_bias_settle (4 us)
+     - sign-off run: 2.26 (ff_m40C_1v32) to 3.08 us (ss_85C_1v08); 3.05 us worst at the crossings
+   * - F2
+     - The test mux leaks 20.6 nA at ff_85C_1v08 against its 1 nA budget
+     - low
+     - none: three attempts (long channels, stacks, an hv gate B with a smaller gate A) failed the Ron rows or the budget; a gate that passes vbmon itself needs about 7 um of lv device at the pin
+     - mux at every corner and crossing; the attempts in Design failures
+     - unmet, out of reach: 20.6 nA best, prairie_lna:spec:mux_ioff in signoff/pending
+   * - F3
+     - A row printed in mV can be read as unmeasured
+     - medium
+     - as_printed for idle_dcout_mv and bias_err_mv (chain, bias_read), fit_err_db (det, lna_det) and ioff_na (mux)
+     - the sign-off run, chain at every corner
+     - chain_idle_dcout judged at every corner: 1.35 mV at typical, 1.27 mV at ff_m40C_1v32
+   * - F4
+     - The files do not read as the specification's Style asks
+     - low
+     - block files, benches and Python modules rewritten: short labels, one-line reasons beside devices, no headers, no pointers to the reviews; ports in the README's pin table
+     - reading design/, benches/, rfpost/, sizing/
+     - done for those folders
+   * - F5
+     - The review table is not where the specification puts it
+     - low
+     - one documentation folder, doc/, with this table, the failure notes, the crossings, fom.png and the layout pictures
+     - the files
+     - done
+   * - F6
+     - A legal ideal network is refused: S12 = 0 gives an unbounded K, a perfect match S11 = -inf dB
+     - medium
+     - a unilateral two-port is judged stable exactly when the magnitudes of S11 and S22 are under 1 and printed as K = 1e6 (or -1e6 when unstable); magnitudes of zero print as -300 dB
+     - tests/test_rfpost.py (test_unilateral_*, test_k_of_a_bilateral_network_is_unchanged_by_the_unilateral_case, test_zero_gain_prints_the_floor_and_fails_a_gain_row)
+     - passed
+
+Review of the layout, model and logic stages (G1 to G5)
+-------------------------------------------------------
+
+The plan for the drawn blocks, the model and the sequencer, read with three short runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - G1
+     - Extraction makes the transients too slow for CI
+     - high
+     - the sign-off simulates the extracted netlists with alike fingers merged by m (layout/merge_fingers.py, tests/test_merge_fingers.py); a merge by summed widths was tried first and lost 33 fF of M1's gate
+     - det on the per-finger and on the merged core; make times in the CI log
+     - det 15 min 48 s a corner per finger, 1 min 29 s merged; the merged and per-finger netlists give the same sp figures
+   * - G2
+     - Circuit faults in drawn blocks go blind
+     - high
+     - the circuit fault is aimed at lna_afe's Ls, which stays schematic (ls_decade); the layout fault in lna_core has a build that redraws the GDS
+     - the faults check of signoff/prairie_lna.toml and signoff/lna_core.toml
+     - ls_decade caught by s11 (-3.4 dB at typical); layout_ct_vdd_via_missing caught by lvs
+   * - G3
+     - After a stopped-clock exit the sequencer re-enters in the wrong state
+     - high
+     - test_en and rst_n clear the state and the synchronisers asynchronously, with a synchronised release
+     - the seq bench and the logic fault
+     - not built: sequencer, fault_logic in signoff/pending
+   * - G4
+     - Estimated wire loads vanish from the schematic rows and between the blocks
+     - medium
+     - lna_afe carries estimated loads on the nets between the blocks; sp_schematic puts each drawn block's estimates (design/wires) back before its .ends
+     - the netlists that sp_schematic and the sign-off simulate
+     - k_schematic 31.5 to 43.2 with the estimates; the drawn blocks' extracted wiring is 333 fF (lna_core), 32 fF (lna_bias), 35 fF (lna_det)
+   * - G5
+     - The slack rows' derate is nowhere stated
+     - medium
+     - set_timing_derate for 5 % in the sequencer's SDC
+     - the flow's timing report
+     - not built: flow in signoff/pending
