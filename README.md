@@ -4,9 +4,10 @@ A 2.40 to 2.48 GHz low-noise amplifier hard macro for the receiver of a wireless
 IHP SG13G2 at 1.2 V. An inductively degenerated cascode in sg13_lv nMOS, sized by the gm·fT/ID figure of
 merit with velocity saturation (Papadimitriou, "Tool for Optimized Design of Integrated RF CMOS Low Noise
 Amplifiers", sections 4 and 5.1), drives the mixer input (150 fF || 2 kOhm). A production test mode screens
-the gain through one DC pin: a square-law detector on the tank, read through a transmission-gate mux at
-`dcout` in three states (the mirror's gate voltage, the detector with no signal, the detector with a
--30 dBm tone).
+the gain through one DC pin: a square-law detector on the tank is read through a transmission-gate mux at
+`dcout` in three states (the mirror's gate voltage, the detector with no signal, the detector with a tone).
+The core, the bias and the detector are drawn with KLayout scripts; the inductors are lumped models
+outside the drawn core.
 
 ## Block diagram
 
@@ -22,56 +23,141 @@ the gain through one DC pin: a square-law detector on the tank, read through a t
  det_en sel_bias sel_det (from the sequencer, not built yet; the benches drive them through kit cells) ──┘
 ```
 
-Blocks, one a file in `design/`: `ind_q10` (lumped inductor, Q = 10 at 2.44 GHz, outside the drawn
-core), `lna_core`, `lna_bias`, `lna_det`, `lna_mux`, and the analog top `lna_afe`.
+Blocks, one a file in `design/`: `ind_q10` (lumped inductor, Q = 10 at 2.44 GHz), `lna_core`, `lna_bias`,
+`lna_det`, `lna_mux`, and the analog top `lna_afe`, which also carries estimated wire loads on the nets
+between the blocks.
 
 ## Results
 
-From `signoff run signoff/prairie_lna.toml` as `bash .ci/run` ran it on a fresh clone on 2026-12-24 (the
-revision that added this table; four locked corners: tt_27C_1v20, ss_85C_1v08, ss_m40C_1v08,
-ff_m40C_1v32); each landing's CI log prints the current figures. **Every figure is from the schematic** (no block is drawn yet;
-the specification holds the RF rows on extracted transistors, which stay open until the layouts exist).
+From `signoff run signoff/prairie_lna.toml` on this revision (the run that the review table names too).
+lna_core, lna_bias and lna_det are extracted from their layouts (Magic, capacitance only, alike fingers
+merged by `m`); ind_q10 and lna_mux are schematics. "ext." marks a figure with the drawn blocks extracted,
+"sch." one on the committed schematics with estimated wire loads.
 
-| row | limit | typical | worst (corner) | from |
-|---|---|---|---|---|
-| gain at 2.44 GHz | 14 to 20 dB | 17.18 dB | 15.78 dB (ss_85C_1v08) | schematic, `sp` |
-| gain, 20 mismatch samples | 14 to 20 dB | 17.12 to 17.32 dB | | schematic, `sp` |
-| noise figure, 2.40 to 2.48 GHz | ≤ 4.0 dB (stretch 3.2 at typical) | 2.13 dB | 3.03 dB (ss_85C_1v08) | schematic, `noise` |
-| S11, 2.40 to 2.48 GHz | ≤ -9 dB | -21.4 dB | -14.8 dB (ss_85C_1v08) | schematic, `sp` |
-| Rollett K, 0.1 to 10 GHz | > 1 | 41.9 | 35.3 (ff_m40C_1v32) | schematic, `sp` and `sp_schematic` |
-| detector fit error, -40 to -25 dBm | ≤ 1.5 dB | 0.06 dB | 0.21 dB (ss_m40C_1v08) | schematic, `det` |
-| supply power, test mode off | ≤ 10 mW (typical) | 6.29 mW | | schematic, `power` |
-| whole chain from power-up, tone gain | 14 to 20 dB | 17.07 dB | 15.51 dB (ss_85C_1v08) | schematic, `chain` |
-| input P1dB (stretch) | ≥ -20 dBm (typical) | -5.6 dBm | | schematic, `p1db` |
-| IIP3 from the model | ≥ -12 dBm | not built | | pending |
-| model against transistors | ≤ 1 dB | not built | | pending |
-| sequencer bench, reset, flow | 0 failures, no negative slack | not built | | pending |
+| row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
+|---|---|---|---|---|---|---|---|
+| gain at 2.44 GHz (dB) | 14 to 20 | 17.57 | 16.27 | 17.69 | 18.02 | 17.54 | ext., `sp` |
+| gain, 20 mismatch samples (dB) | 14 to 20 | 17.38 to 17.74 | | | | | ext., `sp` |
+| noise figure, 2.40 to 2.48 GHz (dB) | ≤ 4.0 (stretch 3.2 at tt) | 2.07 | 2.90 | 1.83 | 1.48 | 2.61 | ext., `noise` |
+| S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -17.9 | -13.7 | -15.0 | -16.0 | -14.4 | ext., `sp` |
+| Rollett K, 0.1 to 10 GHz | > 1 | 10.5 | 14.6 | 11.3 | 7.6 | 11.5 | ext., `sp` |
+| Rollett K, 0.1 to 10 GHz | > 1 | 37.5 | 43.2 | 38.8 | 31.5 | 33.9 | sch., `sp_schematic` |
+| detector fit error, -40 to -25 dBm (dB) | ≤ 1.5 | 0.053 | 0.033 | 0.233 | 0.141 | 0.057 | ext., `det` |
+| supply power, test mode off (mW) | ≤ 10 at tt | 6.29 | | | | | ext., `power` |
+| whole chain from power-up, tone gain (dB) | 14 to 20 | 17.47 | 16.04 | 17.47 | 18.05 | 17.30 | ext., `chain` |
+| input P1dB, stretch (dBm) | ≥ -20 at tt | -5.8 | | | | | ext., `p1db` |
+| IIP3 from the model (dBm) | ≥ -12 | not built | | | | | pending |
+| model against transistors (dB) | ≤ 1 | not built | | | | | pending |
+| sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | | | pending |
 
-The project's own rows (test states in the chain, the mux, settling with a 100 pF tester) and every open
-item are in `signoff/pending` and `docs/review.md`.
+K on the extracted core is lower than on the schematic; the extraction adds, among others, about 5 fF
+between g and tank. The project's own rows hold the test mode:
+
+| row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
+|---|---|---|---|---|---|---|---|
+| dcout undriven in mission mode (mV) | ≤ 50 | 1.35 | 2.83 | 20.1 | 1.27 | 8.60 | ext., `chain` |
+| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.043 | ext., `chain` |
+| zeroed reading over the detector's law | 0.25 to 4 | 0.94 | 0.52 | 1.57 | 1.61 | 0.79 | ext., `chain` |
+| mux Ron at vbmon's levels (kOhm) | ≤ 20 | 1.17 | 2.98 | 9.98 | 0.53 | 0.80 | sch., `mux` |
+| mux Ron at vdet's levels (kOhm) | ≤ 2 | 0.32 | 0.61 | 0.69 | 0.21 | 0.41 | sch., `mux` |
+| mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.12 | **20.6** | sch., `mux` |
+| BIAS to ZERO settling, 100 pF tester (us) | ≤ 2 | 1.07 | 1.26 | 1.29 | 0.99 | 1.13 | sch., `mux` |
+| BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.67 | 3.08 | 2.87 | 2.26 | 2.63 | ext., `bias_read` |
+
+The mux's off leakage at ff_85C_1v08 is unmet and out of reach after three recorded attempts (see
+`doc/failures.md`); it stays in `signoff/pending` with its best figure. The crossings beyond the five
+corners are in `doc/crossings.md`.
+
+Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: zero DRC errors in
+the kit's deck, an LVS match and one row on the extracted block at typical and the two process extremes.
+
+| block | area | row (extracted) | tt / ss_85C_1v08 / ff_m40C_1v32 | wiring | LU.b, farthest N+ from a tie | least space beside a wide line |
+|---|---|---|---|---|---|---|
+| lna_core | 13,238 µm² | core gain with its inductors, 14 to 20 dB | 17.58 / 16.33 / 17.98 dB | 333 fF | 8.57 µm | Metal2 0.375, Metal3 0.400, Metal5 0.600 µm |
+| lna_bias | 1,971 µm² | mirror current, 5.0 to 5.5 mA | 5.39 / 5.36 / 5.43 mA | 32 fF | 4.10 µm | Metal1 1.99 µm |
+| lna_det | 908 µm² | detector law fit, ≤ 1.5 dB | 0.050 / 0.033 / 0.087 dB | 35 fF | 7.30 µm | Metal1 10.8, Metal2 1.57, Metal5 5.50 µm |
+
+LU.b and the wide-line spaces are printed by each layout script (`layout/rules.py`); the rules are 20 µm
+for LU.b, 0.22 µm beside Metal1 lines wider than 0.3 µm, 0.24 µm beside Metal2 to Metal5 lines wider than
+0.39 µm (0.6 µm past 10 µm) and 5 µm on TopMetal2. A space wider than 20 µm is not reported.
+
+## Layout
+
+| lna_core | lna_bias | lna_det |
+|---|---|---|
+| ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_det](doc/lna_det.png) |
+
+The pictures are made from the built GDS by `make pictures` (`layout/picture.py`). lna_bias abuts
+lna_core's right edge, its mirror device M3 in line with M1's finger row and between dummy fingers. GDS
+and extracted netlists are built, never committed.
+
+## Pins
+
+The macro's analog top, `lna_afe`:
+
+| pin | direction | function |
+|---|---|---|
+| rfin | in | RF input from the 50 ohm antenna side, DC-blocked inside |
+| rfout | out | RF output to the mixer (150 fF \|\| 2 kOhm), AC-coupled |
+| dcout | out | test pin; high impedance with the test mode off |
+| iref | in | 100 uA bias reference current |
+| det_en | in | detector enable (0 or vdd) |
+| sel_bias | in | BIAS state: the mirror's gate voltage to dcout |
+| sel_det | in | ZERO and SIGNAL states: the detector's output to dcout |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The blocks:
+
+| block | port | function |
+|---|---|---|
+| lna_core | g | M1's gate side of Cb, from Lg |
+| | src | M1's source, to Ls |
+| | tank | the cascode's drain, Rt and Ct to vdd, to Lt |
+| | rfout | AC-coupled output through Cc |
+| | vg | M1's gate bias, through Riso from lna_bias |
+| | vcas | cascode gate bias, decoupled here |
+| lna_bias | iref | reference current into the mirror |
+| | vg | M1's gate bias through Riso (0.76 V at typical) |
+| | vbmon | the mirror's gate, read in BIAS (0.68 to 0.86 V over the corners) |
+| | vcas | cascode gate, vdd through Rcas |
+| | vbdet | detector bias, a diode fed from vdd through rhigh; vss with det_en low |
+| | det_en | detector enable |
+| lna_det | in | the tank, AC-coupled through Cd |
+| | vdet | follower output, 0.25 V with no tone at typical, falling with input power |
+| | vbdet | bias from lna_bias |
+| | det_en | enable (the block switches with vbdet) |
+| lna_mux | a, b | vbmon and vdet |
+| | sel_a, sel_b | selects, never both high |
+| | out | dcout |
+
+Every block also has vdd and vss.
 
 ## Two commands
 
-On a fresh machine with this image's tools (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`):
+On a fresh machine with this image's tools (ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`,
+`signoff`):
 
-    make          # build what the benches need (a Python venv from requirements.txt), then sign off every configuration
-    make test     # the project's tests, then signoff run on every configuration, the bench times and the pending list
+    make          # a Python venv, the layouts, their extraction and merged netlists, then every configuration signed off
+    make test     # the project's tests, then the same sign-off, the bench times and the pending list
 
-`bash .ci/run` is what CI runs: it installs what is missing (apt and the venv) and calls `make test`.
-While designing: `make sim BENCH=sp CORNER=ss_85C_1v08` runs one bench at one corner; `make fom` prints
-the figure-of-merit sizing table and writes `docs/fom.png`.
+`bash .ci/run` is what CI runs: it installs what is missing and calls `make test`. While designing:
+`make sim BENCH=sp CORNER=ss_85C_1v08` runs one bench at one corner; `make crossings` runs the crossings
+outside CI; `make fom` prints the figure-of-merit sizing table and writes `doc/fom.png`.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`). It runs the
 benches at every corner, holds each figure to the specification's limits (locked in
-`signoff/prairie_lna.limits.toml`), plants the faults listed in the configuration, and compares the lock.
-Its last line is the verdict: **only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`, each with its reason; it is not a sign-off.
+`signoff/prairie_lna.limits.toml`), runs DRC, LVS and extraction on the drawn blocks, plants the faults
+listed in the configurations and compares the lock. Its last line is the verdict: **only SIGNOFF PASS is
+signed off.** SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
+reason; it is not a sign-off. Today `signoff/prairie_lna.toml` ends SIGNOFF OPEN (the model, the
+sequencer, the flow and the mux's leakage), and the three block configurations end SIGNOFF PASS.
 
 ## Files
 
-`design/` circuits · `benches/` ngspice decks (sp, sp_schematic, noise, det, mux, power, chain, p1db) ·
-`rfpost/` post-processing (Touchstone, gain with unequal port impedances, S11, K, NF, detector fit, P1dB,
-IIP3) · `sizing/` the FoM sizing · `signoff/` the configuration, the locked limits copy and `pending` ·
-`tests/` (`cases/`, `fixtures/`, `faults/`) · `docs/` `fom.png`, `failures.md`, `review.md`.
+`design/` circuits, `design/wires/` the drawn blocks' estimated wire loads for schematic runs · `layout/`
+the KLayout scripts, the rule figures, the finger merge and the pictures · `benches/` ngspice decks ·
+`rfpost/` post-processing · `sizing/` the FoM sizing · `signoff/` the configurations, the locked limits copy
+and `pending` · `crossings/` the crossings configuration · `tests/` (`cases/`, `fixtures/`, `faults/`) ·
+`doc/` the review table, failure notes, crossings, `fom.png` and the layout pictures.
