@@ -1,11 +1,4 @@
-# prairie-lna: build and sign off.
-#   make            build what the benches need, then `signoff run` on every configuration in signoff/
-#   make test       what CI runs: the project's own tests, then `signoff run` on every configuration,
-#                   then the pending list
-#   make sim BENCH=sp CORNER=tt_27C_1v20    one bench at one corner, while designing
-#   make fom        the figure-of-merit sizing table and doc/fom.png
-# Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is listed
-# in signoff/pending.
+# prairie-lna
 
 PYTHON_SYS ?= /usr/bin/python3
 VENV       := .venv
