@@ -21,7 +21,7 @@ lna_det extracted from their layouts with the fingers merged, ind_q10 and lna_mu
 The configuration is `crossings/prairie_lna.toml`. The figures below are from `make crossings`, which
 runs `signoff run crossings/prairie_lna.toml --only spec -v` for the verdicts and then
 `signoff sim crossings/prairie_lna.toml BENCH --corner CROSSING` for each bench and crossing. The run
-recorded here took 5 min 53 s on this machine. That `signoff run` ends SIGNOFF FAIL as expected: a
+recorded here took 6 min 51 s on this machine. That `signoff run` ends SIGNOFF FAIL as expected: a
 configuration of kind analog asks for a layout of every cell, and ind_q10 and lna_mux are not drawn, so
 each row is judged in its item on the netlists as simulated (named ".../schematic" by signoff, since two
 of the cells are schematics). The project's pending rows, keyed to the sign-off's configuration, are
@@ -36,10 +36,10 @@ stopped working, so no new row or mend came out of the crossings.
 
 | block | bench | row | limit | worst over the crossings | verdict |
 |---|---|---|---|---|---|
-| lna_core with its inductors | sp | gain | 14 to 20 dB | 16.25 dB (ss_85C_1v08_bcs) | met |
-| lna_core with its inductors | sp | s11 | at most -9 dB | -13.07 dB (ss_85C_1v08_bcs) | met |
-| lna_core with its inductors | sp | k | above 1 | 7.57 (ff_m40C_1v32) | met |
-| lna_core with its inductors | noise | nf | at most 4.0 dB | 2.60 dB (sf_85C_1v08) | met |
+| lna_core with its inductors | sp | gain | 14 to 20 dB | 16.29 dB (ss_85C_1v08_bcs) | met |
+| lna_core with its inductors | sp | s11 | at most -9 dB | -13.24 dB (ss_85C_1v08_bcs) | met |
+| lna_core with its inductors | sp | k | above 1 | 7.62 (ff_m40C_1v32) | met |
+| lna_core with its inductors | noise | nf | at most 4.0 dB | 2.61 dB (sf_85C_1v08) | met |
 | lna_bias | lna_bias | mirror_current | 5.0 to 5.5 mA | 5.35 to 5.43 mA | met |
 | lna_det | lna_det | det_law_fit | at most 1.5 dB | 0.145 dB (ss_m40C_1v32) | met |
 | lna_mux | mux | mux_ron_vbmon | at most 20 kOhm | 4.05 kOhm (sf_m40C_1v08) | met |
@@ -55,31 +55,31 @@ The sp, noise and bias_read benches run on the whole lna_afe, so they load each 
 
 | crossing | gain (dB) | S11 worst (dB) | K least |
 |---|---|---|---|
-| tt_27C_1v20 | 17.579 | -18.537 | 10.407 |
-| ss_m40C_1v32 | 17.897 | -17.608 | 10.382 |
-| sf_m40C_1v08 | 17.56 | -18.251 | 10.548 |
-| sf_85C_1v08 | 17.254 | -15.999 | 11.779 |
-| fs_m40C_1v08 | 17.656 | -19.193 | 10.135 |
-| fs_85C_1v08 | 17.372 | -16.799 | 11.249 |
-| tt_m40C_1v20 | 17.701 | -19.693 | 9.9489 |
-| tt_85C_1v20 | 17.418 | -17.174 | 11.069 |
-| ss_85C_1v08_bcs | 16.245 | -13.071 | 11.696 |
-| ff_m40C_1v32 | 17.986 | -15.318 | 7.5676 |
+| tt_27C_1v20 | 17.569 | -17.924 | 10.461 |
+| ss_m40C_1v32 | 17.939 | -16.322 | 10.421 |
+| sf_m40C_1v08 | 17.553 | -17.604 | 10.602 |
+| sf_85C_1v08 | 17.227 | -15.464 | 11.843 |
+| fs_m40C_1v08 | 17.648 | -18.505 | 10.187 |
+| fs_85C_1v08 | 17.345 | -16.212 | 11.311 |
+| tt_m40C_1v20 | 17.7 | -19.069 | 9.999 |
+| tt_85C_1v20 | 17.396 | -16.599 | 11.13 |
+| ss_85C_1v08_bcs | 16.286 | -13.243 | 11.768 |
+| ff_m40C_1v32 | 18.02 | -15.95 | 7.6184 |
 
 ### noise
 
 | crossing | NF worst (dB) |
 |---|---|
-| tt_27C_1v20 | 2.0586 |
-| ss_m40C_1v32 | 1.7017 |
-| sf_m40C_1v08 | 1.6985 |
-| sf_85C_1v08 | 2.5991 |
-| fs_m40C_1v08 | 1.6419 |
-| fs_85C_1v08 | 2.5063 |
-| tt_m40C_1v20 | 1.6146 |
-| tt_85C_1v20 | 2.4745 |
-| ss_85C_1v08_bcs | 2.5684 |
-| ff_m40C_1v32 | 1.4702 |
+| tt_27C_1v20 | 2.0687 |
+| ss_m40C_1v32 | 1.7005 |
+| sf_m40C_1v08 | 1.7062 |
+| sf_85C_1v08 | 2.6133 |
+| fs_m40C_1v08 | 1.6493 |
+| fs_85C_1v08 | 2.5197 |
+| tt_m40C_1v20 | 1.6219 |
+| tt_85C_1v20 | 2.4879 |
+| ss_85C_1v08_bcs | 2.5916 |
+| ff_m40C_1v32 | 1.4815 |
 
 ### lna_bias
 
@@ -100,16 +100,16 @@ The sp, noise and bias_read benches run on the whole lna_afe, so they load each 
 
 | crossing | fit error (dB) | vdet, no tone (V) | zeroed at -40 dBm (mV) | zeroed at -25 dBm (mV) |
 |---|---|---|---|---|
-| tt_27C_1v20 | 0.050162 | 0.25133 | 3.0541 | 91.806 |
-| ss_m40C_1v32 | 0.14466 | 0.20735 | 5.324 | 149.47 |
-| sf_m40C_1v08 | 0.12841 | 0.18543 | 4.3364 | 123.24 |
-| sf_85C_1v08 | 0.038874 | 0.2451 | 2.0581 | 62.514 |
-| fs_m40C_1v08 | 0.099576 | 0.20857 | 4.4478 | 128.86 |
-| fs_85C_1v08 | 0.038107 | 0.26523 | 2.1073 | 64.052 |
-| tt_m40C_1v20 | 0.090307 | 0.21917 | 4.4661 | 130.2 |
-| tt_85C_1v20 | 0.035333 | 0.28126 | 2.1251 | 64.755 |
-| ss_85C_1v08_bcs | 0.030617 | 0.24975 | 1.5872 | 48.588 |
-| ff_m40C_1v32 | 0.087163 | 0.25443 | 5.2887 | 154.1 |
+| tt_27C_1v20 | 0.050169 | 0.25133 | 3.0543 | 91.812 |
+| ss_m40C_1v32 | 0.14468 | 0.20735 | 5.3241 | 149.47 |
+| sf_m40C_1v08 | 0.12843 | 0.18543 | 4.3366 | 123.24 |
+| sf_85C_1v08 | 0.038873 | 0.2451 | 2.0583 | 62.519 |
+| fs_m40C_1v08 | 0.09959 | 0.20857 | 4.448 | 128.87 |
+| fs_85C_1v08 | 0.038107 | 0.26523 | 2.1075 | 64.057 |
+| tt_m40C_1v20 | 0.090327 | 0.21917 | 4.4663 | 130.21 |
+| tt_85C_1v20 | 0.035334 | 0.28126 | 2.1253 | 64.761 |
+| ss_85C_1v08_bcs | 0.030612 | 0.24975 | 1.5875 | 48.595 |
+| ff_m40C_1v32 | 0.087175 | 0.25443 | 5.2888 | 154.1 |
 
 ### mux
 
@@ -131,12 +131,12 @@ The sp, noise and bias_read benches run on the whole lna_afe, so they load each 
 | crossing | BIAS settling, 100 pF from 0 V (us) | BIAS reading (V) |
 |---|---|---|
 | tt_27C_1v20 | 2.6726 | 0.76365 |
-| ss_m40C_1v32 | 2.7573 | 0.84202 |
-| sf_m40C_1v08 | 2.5711 | 0.82924 |
+| ss_m40C_1v32 | 2.7574 | 0.84202 |
+| sf_m40C_1v08 | 2.5712 | 0.82924 |
 | sf_85C_1v08 | 2.7715 | 0.78792 |
 | fs_m40C_1v08 | 2.8342 | 0.76573 |
 | fs_85C_1v08 | 2.9527 | 0.71858 |
-| tt_m40C_1v20 | 2.6041 | 0.79092 |
-| tt_85C_1v20 | 2.7447 | 0.74411 |
-| ss_85C_1v08_bcs | 3.0508 | 0.82259 |
-| ff_m40C_1v32 | 2.2635 | 0.71947 |
+| tt_m40C_1v20 | 2.6042 | 0.79092 |
+| tt_85C_1v20 | 2.7449 | 0.74411 |
+| ss_85C_1v08_bcs | 3.0509 | 0.82259 |
+| ff_m40C_1v32 | 2.2637 | 0.71947 |
