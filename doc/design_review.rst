@@ -206,7 +206,7 @@ The plan for the drawn blocks, the model and the sequencer, read with three shor
      - high
      - the circuit fault is aimed at lna_afe's Ls, which stays schematic (ls_decade); the layout fault in lna_core has a build that redraws the GDS
      - the faults check of signoff/prairie_lna.toml and signoff/lna_core.toml
-     - ls_decade caught by s11 (-3.4 dB at typical); layout_ct_vdd_via_missing caught by lvs
+     - ls_decade caught by row s11 and layout_ct_vdd_via_missing by lvs, in the faults checks of the CI run
    * - G3
      - After a stopped-clock exit the sequencer re-enters in the wrong state
      - high
