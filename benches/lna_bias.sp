@@ -1,4 +1,4 @@
-lna_bias: mirror output current into a replica of M1 and its cascode, and the mirror gate voltage
+prairie-lna lna_bias: mirror output current into a replica of M1 and its cascode, and the mirror gate voltage
 
 * dut
 Xdut iref vg vbmon vcas vbdet det_en vdd 0 lna_bias

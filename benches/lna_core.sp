@@ -1,4 +1,4 @@
-lna_core sp: S-parameters of the core with its three inductors into lumped loads, port 1 rfin 50 ohm, port 2 rfout 2 kOhm (row core_gain)
+prairie-lna lna_core: S-parameters of the core with its three inductors into lumped loads (row core_gain)
 .include $ROOT/design/ind_q10.spice
 
 * core and its inductors
@@ -7,7 +7,7 @@ XLg rfin g ind_q10 l=6.6n
 XLs src 0 ind_q10 l=0.8n
 XLt vdd tank ind_q10 l=3n
 
-* ports
+* 50 ohm source, 2 kOhm mixer reference
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 portnum 2 z0 2000
 

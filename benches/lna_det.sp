@@ -1,5 +1,5 @@
-lna_det bench: the detector's transfer alone, vdet against the tank amplitude at 2.44 GHz (row det_law_fit)
-* DUT
+prairie-lna lna_det: the detector's transfer alone, vdet against the tank amplitude at 2.44 GHz (row det_law_fit)
+* device under test
 Xdut in vdet vbdet det_en vdd vss lna_det
 
 * detector bias as lna_bias draws it: pMOS switch held on, rhigh from vdd into vbdet

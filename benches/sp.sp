@@ -1,8 +1,8 @@
-prairie-lna sp: S-parameters of lna_afe in mission mode, port 1 rfin 50 ohm, port 2 rfout 2 kOhm (rows gain, s11, k)
+prairie-lna sp: S-parameters of lna_afe in mission mode from the 50 ohm antenna side into the mixer (rows gain, s11, k)
 * device under test
 .include $ROOT/design/lna_afe.spice
 Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd 0 lna_afe
-* ports, 50 ohm and the mixer's 2 kOhm
+* 50 ohm source, 2 kOhm mixer reference
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 portnum 2 z0 2000
 * mixer and pad loads

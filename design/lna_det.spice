@@ -18,7 +18,7 @@ XRf dd df vss rhigh w=0.5u l=10u b=0                  ; 30 kOhm
 XCf df vss cap_cmim w=14u l=14u                       ; 0.3 pF, 9 ns: the carrier 300x down
 
 * follower
-XMf vdd df vdet vss sg13_lv_nmos w=36u l=0.3u ng=6    ; weak inversion: gm 1.8 mS, vdet 0.17 to 0.25 V
+XMf vdd df vdet vss sg13_lv_nmos w=36u l=0.3u ng=6    ; weak inversion: gm 1.8 mS, vdet near 0.25 V
 XMs vdet vbdet vss vss sg13_lv_nmos w=10u l=0.3u ng=2 ; 10x Mbd; off with vbdet at vss
 
 .ends lna_det

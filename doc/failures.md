@@ -128,8 +128,8 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 
 ## lna_core: the drawn core pulled the tank and the match down by 3 %
 - **What:** on the first extracted lna_afe the gain peaked at 2.38 GHz and S11 at 2.41 GHz at typical
-  (2.30 and 2.33 GHz at ss_85C_1v08), and the gain at 2.44 GHz fell to 15.73 dB at ss_85C_1v08 against
-  16.29 dB on the schematic (`signoff sim signoff/prairie_lna.toml sp --corner ...`).
+  (2.30 and 2.33 GHz at ss_85C_1v08), where the schematic had them at 2.44 and 2.48 GHz, and the gain at
+  2.44 GHz was 15.73 dB at ss_85C_1v08 (`signoff sim signoff/prairie_lna.toml sp --corner ...`).
 - **Cause:** wiring capacitance of the drawn core, largest between tank and x (60 fF), vg and vss
   (42 fF), src and x (26 fF) and tank and vss (22 fF).
 - **Fix:** retuned on the schematic: Ct from 27.1 to 24.9 um a side (1.10 to 0.93 pF) and Cex from 19.2
