@@ -8,7 +8,7 @@ BENCH      ?= sp
 CORNER     ?= tt_27C_1v20
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts pictures
+.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts pictures curves noise-split model-records
 # built layouts and extractions are kept: signoff reads them
 .SECONDARY:
 all: venv signoff
@@ -22,8 +22,9 @@ $(VENV)/.done: requirements.txt
 pytest: venv
 	$(PY) -m pytest -q tests
 
-# Every configuration, whole; a failing one stops make with its exit code.
-signoff: venv layouts
+# Every configuration, whole; a failing one stops make with its exit code. The flow's routed lna_seq
+# (bench flow, reset test on its netlist) and its cosimulation build (bench chain) come first.
+signoff: venv layouts flow cosim
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -80,6 +81,69 @@ crossings: venv layouts
 	  done; done
 
 # Layout pictures in doc/, made by layout/picture.py from the built GDS and committed
-pictures: $(DRAWN:%=doc/%.png)
+pictures: $(DRAWN:%=doc/%.png) doc/lna_seq.png
+doc/lna_seq.png: build/flow/results/ihp-sg13g2/lna_seq/base/6_final.odb layout/picture.py | venv
+	PDK_ROOT=$(PDK_ROOT) $(PY) -m layout.picture build/flow/results/ihp-sg13g2/lna_seq/base/6_final.gds $@
 doc/%.png: build/layout/%.gds layout/picture.py | venv
 	PDK_ROOT=$(PDK_ROOT) $(PY) -m layout.picture $< $@
+
+# The datasheet's typical curves, from the bench output of the last `make` (signoff run), committed
+curves: venv
+	$(PY) -m rfpost.curves build/signoff/prairie_lna/spec doc
+
+# Noise contributions at 2.44 GHz, at typical and at the noisiest corner (datasheet)
+noise-split: venv layouts
+	@for c in tt_27C_1v20 ss_85C_1v08; do \
+	  signoff sim signoff/prairie_lna.toml noise_split --corner $$c --out build/noise_split/$$c | grep "nf" || exit 1; done
+
+# lna_seq through the kit's OpenROAD flow (flow/run.sh); a changed input reruns it from synthesis
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/lna_seq/base
+.PHONY: flow
+flow: $(FLOW_RESULTS)/6_final.odb
+$(FLOW_RESULTS)/6_final.odb: flow/run.sh flow/config.mk flow/constraint.sdc flow/pdn.tcl rtl/lna_seq.sv
+	rm -rf build/flow
+	bash flow/run.sh
+
+# Gain screen outside CI, on the built layouts: the screen bench at every corner of
+# its configuration with fixed-seed mismatch samples, a corner a job (make -j8 screen), then the fit and
+# the limits in doc/screen.md. signoff sim exits 1 when a sample misses the gain row, and such a die
+# belongs in the spread, so only a worse status stops here; rfpost.screen refuses a run without figures.
+SCREEN_CONFIG  := screen/prairie_lna.toml
+SCREEN_SAMPLES := 20
+SCREEN_CORNERS := $(shell sed -n 's/^name = "\(.*_27C_1v20.*\)"/\1/p' $(SCREEN_CONFIG))
+.PHONY: screen
+screen: $(SCREEN_CORNERS:%=build/screen/%/done) | venv
+	$(PY) -m rfpost.screen record $(SCREEN_CONFIG) build/screen doc/screen.md --samples $(SCREEN_SAMPLES)
+build/screen/%/done: $(SCREEN_CONFIG) benches/screen.sp design/lna_afe.spice design/ind_q10.spice design/lna_mux.spice | layouts
+	mkdir -p build/screen
+	signoff sim $(SCREEN_CONFIG) screen --corner $* --samples $(SCREEN_SAMPLES) -j 1 --out build/screen/$* \
+	  > build/screen/$*.log 2>&1; status=$$?; tail -3 build/screen/$*.log; [ $$status -le 1 ]
+	touch $@
+
+# lna_seq's synthesised netlist (the flow's 1_2_yosys.v) with the kit's cell models, compiled for ngspice's
+# d_cosim in the chain bench. Icarus prints a "sorry" for each edge-sensitive ifnone path of the cells'
+# specify blocks, which it does not use, so its messages go to the log.
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+.PHONY: cosim
+cosim: build/seq/lna_seq_cosim.vvp
+build/seq/lna_seq_cosim.vvp: tb/lna_seq_cosim.sv $(FLOW_RESULTS)/6_final.odb
+	mkdir -p build/seq
+	iverilog -g2012 -s lna_seq_cosim -o $@ tb/lna_seq_cosim.sv $(FLOW_RESULTS)/1_2_yosys.v \
+	  $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v 2> build/seq/lna_seq_cosim.log \
+	  || { cat build/seq/lna_seq_cosim.log; exit 1; }
+
+# The model's long records, outside CI: one and two tones (2.44, 2.46 GHz) over a power sweep, in Icarus at
+# the model's defaults (the model bench at tt_27C_1v20), tabulated in doc/model_records.md with a plot.
+# The sweep stops at -5 dBm: a cubic turns over past its 1 dB point (-4 dBm), where no amplifier does.
+MODEL_LEVELS := -40 -35 -30 -25 -20 -15 -10 -5
+MODEL_RUNS   := build/model_records
+model-records: doc/model_records.md
+doc/model_records.md: model/lna_model.sv tb/lna_model_tones.sv rfpost/model.py | venv
+	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
+	iverilog -g2012 -o $(MODEL_RUNS)/tones.vvp model/lna_model.sv tb/lna_model_tones.sv
+	@for p in $(MODEL_LEVELS); do \
+	  vvp -n $(MODEL_RUNS)/tones.vvp +pin_dbm=$$p +tones=2 +record=$(MODEL_RUNS)/two_$$p.csv \
+	    +params=$(MODEL_RUNS)/params.txt > $(MODEL_RUNS)/two_$$p.log || exit 1; \
+	  vvp -n $(MODEL_RUNS)/tones.vvp +pin_dbm=$$p +tones=1 +record=$(MODEL_RUNS)/one_$$p.csv \
+	    > $(MODEL_RUNS)/one_$$p.log || exit 1; done
+	$(PY) -m rfpost.model records $(MODEL_RUNS) doc/model_tones.png > $@

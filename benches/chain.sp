@@ -1,23 +1,39 @@
-prairie-lna chain bench: the whole analog chain from power-up, tone gain and the test states (rows chain_typical, chain)
+prairie-lna chain bench: the whole chain from power-up, tone gain and the test states stepped by the sequencer (rows chain_typical, chain)
 * device under test
 .include $ROOT/design/lna_afe.spice
 Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd vss lna_afe
 
 * The tone runs from 900 to 1000 ns in mission mode, after M1's gate has settled through Riso and Cb
-* (110 ns). Then BIAS 1.0 to 2.2 us, a dead clock, ZERO 2.3 to 3.5 us and SIGNAL 3.5 to 3.9 us, each
-* read at the end of the datasheet's dwell.
+* (110 ns). test_en rises at 1075 ns and the sequencer enters BIAS three clocks later; each step strobe
+* is held four clocks and moves the state three clocks after it rises. The tone comes back 10 ns after
+* SIGNAL is entered (4100 ns) and the run ends with the SIGNAL reading.
 .param pin_dbm=-30
 .param asrc='2*sqrt(2*50*1e-3*10**(pin_dbm/10))'
 * -30 dBm tone behind 50 ohm
-Bsrc src 0 V = asrc*sin(2*pi*2.44e9*time)*(u(time-900n)*u(1000n-time) + u(time-3500n))
+Bsrc src 0 V = asrc*sin(2*pi*2.44e9*time)*(u(time-900n)*u(1000n-time) + u(time-4110n))
 Rs src rfin 50
-* test controls through kit cells
-Vten c_en 0 pwl(0 0 1000n 0 1000.1n {vdd})
-Vsb  c_sb 0 pwl(0 0 1000n 0 1000.1n {vdd} 2200n {vdd} 2200.1n 0)
-Vsd  c_sd 0 pwl(0 0 2300n 0 2300.1n {vdd})
-Xb1 det_en   c_en vdd vss sg13g2_buf_1
-Xb2 sel_bias c_sb vdd vss sg13g2_buf_1
-Xb3 sel_det  c_sd vdd vss sg13g2_buf_1
+
+* tester: 10 MHz clock, power-on reset, test_en and two step strobes, through kit cells
+Vclk c_clk 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
+Vrst c_rst 0 pwl(0 0 400n 0 400.1n {vdd})
+Vten c_ten 0 pwl(0 0 1075n 0 1075.1n {vdd})
+Vstp c_stp 0 pwl(0 0 2475n 0 2475.1n {vdd} 2875n {vdd} 2875.1n 0 3875n 0 3875.1n {vdd} 4275n {vdd} 4275.1n 0)
+Xbclk clk     c_clk vdd vss sg13g2_buf_1
+Xbrst rst_n   c_rst vdd vss sg13g2_buf_1
+Xbten test_en c_ten vdd vss sg13g2_buf_1
+Xbstp step    c_stp vdd vss sg13g2_buf_1
+
+* sequencer: the synthesised netlist in Icarus (make cosim), bridge delays of 100 ps in place of 1 ns
+Aadc [clk rst_n test_en step] [d_clk d_rst_n d_test_en d_step] adc
+Aseq [d_clk d_rst_n d_test_en d_step] [d_det_en d_sel_bias d_sel_det d_state1 d_state0] seq
+Adac [d_det_en d_sel_bias d_sel_det d_state1 d_state0] [q_det_en q_sel_bias q_sel_det state1 state0] dac
+.model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/lna_seq_cosim.vvp"] delay=100p
+.model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+Xbdet det_en   q_det_en   vdd vss sg13g2_buf_1
+Xbsb  sel_bias q_sel_bias vdd vss sg13g2_buf_1
+Xbsd  sel_det  q_sel_det  vdd vss sg13g2_buf_1
+
 * mixer and pad loads
 Cl rfout 0 150f
 Rl rfout 0 2k
@@ -32,10 +48,9 @@ Vss vss 0 0
 
 .control
 set num_threads=1
-save rfin rfout dcout xdut.vbmon xdut.tank
-* trtol = 3.5 keeps steps near 10 ps with the tone on, as in the det bench
-option trtol=3.5
-tran 1n 3900n 0 1n uic
+save rfin rfout dcout xdut.vbmon xdut.tank vdd sel_bias sel_det state1 state0
+* trtol is left at its default: with the XSPICE bridges in the deck, 1, 3.5 and 7 gave the same steps
+tran 1n 4510n 0 1n uic
 * fundamental over the 40 periods before 999 ns
 let tw = 40/2.44e9
 let t2 = 999n
@@ -55,12 +70,30 @@ meas tran ist integ st from=$&t1 to=$&t2
 let a_in   = 2/tw*sqrt(ici^2 + isi^2)
 let a_out  = 2/tw*sqrt(ico^2 + iso^2)
 let a_tank = 2/tw*sqrt(ict^2 + ist^2)
+* dwells from the mux closing: 1.2 us BIAS, 1.2 us ZERO; SIGNAL 0.4 us from the tone
+meas tran v_supply avg v(vdd) from=800n to=1000n
+let half = v_supply/2
+meas tran t_bias_on when v(sel_bias)=$&half rise=1
+meas tran t_det_on when v(sel_det)=$&half rise=1
+let t_bias = t_bias_on + 1.2u
+let t_zero = t_det_on + 1.2u
+let t_sig = 4510n
 * readings, the mean over the last 10 ns of each dwell
+let t_bias0 = t_bias - 10n
+let t_zero0 = t_zero - 10n
+let t_sig0 = t_sig - 10n
 meas tran v_idle  max v(dcout) from=300n to=1000n
-meas tran v_bias  avg v(dcout) from=2190n to=2200n
-meas tran v_vbmon avg v(xdut.vbmon) from=2190n to=2200n
-meas tran v_zero  avg v(dcout) from=3490n to=3500n
-meas tran v_sig   avg v(dcout) from=3890n to=3900n
+meas tran v_bias  avg v(dcout) from=$&t_bias0 to=$&t_bias
+meas tran v_vbmon avg v(xdut.vbmon) from=$&t_bias0 to=$&t_bias
+meas tran v_zero  avg v(dcout) from=$&t_zero0 to=$&t_zero
+meas tran v_sig   avg v(dcout) from=$&t_sig0 to=$&t_sig
+* state[1:0] read back at the end of each reading
+meas tran s1_bias find v(state1) at=$&t_bias
+meas tran s0_bias find v(state0) at=$&t_bias
+meas tran s1_zero find v(state1) at=$&t_zero
+meas tran s0_zero find v(state0) at=$&t_zero
+meas tran s1_sig  find v(state1) at=$&t_sig
+meas tran s0_sig  find v(state0) at=$&t_sig
 * test states
 * idle_dcout_mv: the highest dcout in mission mode. Undriven, it keeps what the pass gates leave on the
 * pad during the supply ramp (up to 20 mV at ss_m40C_1v08). A closed gate would pull it to vdet
@@ -74,6 +107,10 @@ let zeroed_mv = 1e3*(v_zero - v_sig)
 * the law at typical (det bench, 3.2 mV at 23 mV of tank amplitude). Over the corners the ratio spans
 * 0.54 to 1.69, so a ratio outside 0.25 to 4 is a dead, stuck or swapped state.
 let law_ratio = zeroed_mv/(1e3*6*a_tank^2)
+* state_at_bias, state_at_zero, state_at_signal: state[1:0] at each reading, 1, 2 and 3 when right
+let state_at_bias = 2*(s1_bias gt half) + (s0_bias gt half)
+let state_at_zero = 2*(s1_zero gt half) + (s0_zero gt half)
+let state_at_signal = 2*(s1_sig gt half) + (s0_sig gt half)
 * gain_db: V(rfout) over V(rfin) at the fundamental in mission mode, printed only when every test
 * state above holds; tone_gain_db is the same figure, always printed
 let gain_db = 20*log10(a_out/a_in)
@@ -81,12 +118,21 @@ echo "idle_dcout_mv = $&idle_dcout_mv"
 echo "bias_err_mv = $&bias_err_mv"
 echo "zeroed_mv = $&zeroed_mv"
 echo "law_ratio = $&law_ratio"
+echo "state_at_bias = $&state_at_bias"
+echo "state_at_zero = $&state_at_zero"
+echo "state_at_signal = $&state_at_signal"
 echo "tone_gain_db = $&gain_db"
 if idle_dcout_mv < 50
   if bias_err_mv < 5
     if law_ratio > 0.25
       if law_ratio < 4
-        echo "gain_db = $&gain_db"
+        if state_at_bias = 1
+          if state_at_zero = 2
+            if state_at_signal = 3
+              echo "gain_db = $&gain_db"
+            end
+          end
+        end
       end
     end
   end

@@ -1,24 +1,25 @@
 // lna_model: real-number model of the LNA, its detector and the test mux, sampled at ts
 `timescale 1ps / 1fs
 module lna_model #(
+    // defaults: the model bench at tt_27C_1v20
     // gain and band
-    parameter real GAIN_DB         = 17.5,    // peak voltage gain, rfout over the matched rfin pin
-    parameter real F0_HZ           = 2.44e9,  // centre of the band
-    parameter real Q_LOADED        = 2.5,     // f0 over the -3 dB bandwidth
-    parameter real TANK_OVER_OUT   = 1.1,     // tank amplitude over rfout amplitude at f0
-    // compression: i = a1*x + a3*x^3 ahead of the bandpass, a1 = 1 at f0
-    parameter real A3_PER_V2       = -4.0,
+    parameter real GAIN_DB         = 17.57,   // peak voltage gain, rfout over the matched rfin pin
+    parameter real F0_HZ           = 2.443e9, // centre of the band
+    parameter real Q_LOADED        = 3.93,    // f0 over the -3 dB bandwidth
+    parameter real TANK_OVER_OUT   = 1.082,   // tank amplitude over rfout amplitude at 2.44 GHz
+    // compression: i = a1*(x + a3*x^3) ahead of the bandpass, x at the pin
+    parameter real A3_PER_V2       = -3.64,
     // noise
-    parameter real NF_DB           = 2.1,
+    parameter real NF_DB           = 2.04,
     parameter real RS_OHM          = 50.0,
     parameter int  NOISE_SEED      = 1,
     parameter bit  NOISE_ON        = 1'b1,
     // detector law: vdet = offset + k * A_tank^2
-    parameter real DET_OFFSET_V    = 0.25,
-    parameter real DET_K_PER_V2    = -6.0,
+    parameter real DET_OFFSET_V    = 0.251,
+    parameter real DET_K_PER_V2    = -5.68,
     parameter real DET_TAU_S       = 20e-9,
     // mirror gate and test mux into the pad
-    parameter real VBMON_V         = 0.76,
+    parameter real VBMON_V         = 0.763,
     parameter real R_BIAS_OHM      = 10e3,    // Ron of the vbmon gate plus 1/gm of the mirror diode
     parameter real R_DET_OHM       = 1.5e3,   // follower output plus Ron of the vdet gate
     parameter real C_PAD_F         = 5e-12,

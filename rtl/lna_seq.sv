@@ -1,4 +1,9 @@
-// lna_seq
+// lna_seq: the production test sequencer of prairie-lna.
+// IDLE (mission mode) -> BIAS on test_en -> ZERO -> SIGNAL -> BIAS ..., one state for each synchronised
+// rising edge of step. det_en, sel_bias and sel_det are registered, gated by test_en with no clock, and a
+// select changes only through one clock with both gates open. rst_n low or test_en low clears the state
+// and the synchronisers at once; their release is synchronised, so a test always starts in BIAS.
+// 10 MHz clock from the microcontroller; step is asynchronous to it (the tester's strobe).
 module lna_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -7,7 +12,7 @@ module lna_seq (
     output logic       det_en,
     output logic       sel_bias,
     output logic       sel_det,
-    output logic [1:0] state
+    output logic [1:0] state      // read back by the tester: 00 IDLE, 01 BIAS, 10 ZERO, 11 SIGNAL
 );
 
   typedef enum logic [1:0] {

@@ -1,0 +1,65 @@
+prairie-lna screen: mission-mode gain at 2.44 GHz and the zeroed dcout reading at -30 dBm from one draw (make screen)
+* device under test
+.include $ROOT/design/lna_afe.spice
+Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd vss lna_afe
+
+* timing, the datasheet's test procedure
+* Test mode is entered at 0.2 us. BIAS is read at tb, ZERO a dead clock and a dwell later, then SIGNAL
+* 0.4 us after the tone starts with the ZERO reading.
+.param ten=0.2u tb=1.4u tsel={tb+0.1u} tz={tsel+1.2u} ts={tz+0.4u}
+
+* -30 dBm tone behind 50 ohm, EMF 2*sqrt(2*50*P); Vac carries the .ac stimulus
+.param a30={2*sqrt(2*50*1e-6)}
+Venv env 0 pwl(0 0 {tz} 0 {tz+1n} {a30})
+Btone tone 0 V = v(env)*sin(2*3.14159265358979*2.44e9*time)
+Vac emf tone dc 0 ac 1
+Rs emf rfin 50
+
+* test controls through kit cells, low in the operating point (mission mode)
+Vden den_in 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+Vsbi sbi_in 0 pwl(0 0 {ten} 0 {ten+100p} {vdd} {tb} {vdd} {tb+100p} 0)
+Vsde sde_in 0 pwl(0 0 {tsel} 0 {tsel+100p} {vdd})
+Xb1 det_en   den_in vdd vss sg13g2_buf_1
+Xb2 sel_bias sbi_in vdd vss sg13g2_buf_1
+Xb3 sel_det  sde_in vdd vss sg13g2_buf_1
+
+* mixer and pad loads
+Cl rfout 0 150f
+Rl rfout 0 2k
+Cpad dcout 0 5p
+Rpad dcout 0 10meg
+
+* supplies
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+Iref vdd iref 100u
+Rref vdd iref 1meg
+Vss vss 0 0
+
+.control
+set num_threads=1
+save rfin rfout dcout
+
+* gain_db: 20*log10|V(rfout)/V(rfin)| at 2.44 GHz in mission mode, the gain row's definition
+* s11_db: input reflection at 2.44 GHz, V(rfin) = (1 + S11)/2 with 1 V behind 50 ohm
+ac lin 1 2.44e9 2.44e9
+let gain_db = db(v(rfout)/v(rfin))
+let s11_db = db(2*v(rfin) - 1)
+echo "gain_db = $&gain_db"
+echo "s11_db = $&s11_db"
+
+* trtol = 3.5 keeps steps near 10 ps with the tone on, as in the det bench
+option trtol=3.5
+tran 1n 3.1u 0 1n
+
+* readings, the mean over the last 10 carrier periods of each dwell
+meas tran vzero avg v(dcout) from=2.695902u to=2.7u
+meas tran vsignal avg v(dcout) from=3.095902u to=3.1u
+
+* zeroed_mv: V(ZERO) - V(SIGNAL), positive because dcout falls with input power
+let zeroed_mv = 1e3*(vzero - vsignal)
+let zero_v = vzero
+echo "zero_v = $&zero_v"
+echo "zeroed_mv = $&zeroed_mv"
+.endc
+.end
