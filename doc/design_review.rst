@@ -56,13 +56,13 @@ Three readers of the plan, each hunting one kind of failure across the design.
      - high
      - Ls 0.8 nH with 5.3 mA; Riso 24.5 kOhm with M3's gate bypassed by 2 pF
      - noise at every corner, extracted
-     - sign-off run: NF 2.90 dB at ss_85C_1v08 (limit 4.0), 2.07 dB at typical; the datasheet's list of noise contributions is not built (datasheet in signoff/pending)
+     - sign-off run: NF 2.90 dB at ss_85C_1v08 (limit 4.0), 2.07 dB at typical; ``make noise-split`` (bench noise_split): at 2.44 GHz Lg's loss 0.71, M1 0.66, Rt 0.38, Lt's loss 0.14, Riso 0.031 dB of 2.05 dB at typical; M1 1.07 of 2.85 dB at ss_85C_1v08 (the datasheet's noise contributions)
    * - R7
      - The model's agreement row could not fail
      - high
-     - the model is to be fitted on the core with its inductors into lumped loads (benches/lna_core.sp, kept) and compared with the whole lna_afe
-     - model bench
-     - not built: model, prairie_lna:spec:model_gain and fault_model_circuit in signoff/pending
+     - the model bench fits the model on lna_core with its three ind_q10 alone into lumped loads (the detector's capacitance measured on lna_det alone) and on lna_det alone, then holds the model's tone gain against the whole lna_afe by the gain row's definition; the circuit fault rt_width_length_swapped moves the gain of both
+     - model bench, row model_gain at every corner; the faults check
+     - sign-off run: 0.002 to 0.099 dB (limit 1); rt_width_length_swapped caught by row gain (22.0 dB at typical)
    * - R8
      - The detector's window could not hold the gain window
      - high
@@ -78,15 +78,15 @@ Three readers of the plan, each hunting one kind of failure across the design.
    * - R10
      - The gain screen depends on the die's corner
      - medium
-     - the datasheet's screen limits guard-banded by the law's spread
-     - the datasheet's screen table from det at every corner
-     - not built: datasheet, gain_screen_limits in signoff/pending
+     - the datasheet's screen limits guard-banded by the worst error of the gain predicted from the reading
+     - ``make screen``: 9 corners at 27 °C and 1.2 V (tt, ss, ff, sf, fs and the resistor and capacitor corners), 20 mismatch samples each, extracted
+     - limits 17.25 to 40.93 mV; worst error 1.12 dB over all runs, 0.49 dB over the process corners alone; 4 of 20 samples lost at the high-resistance corner (Design failures)
    * - R11
      - The chain bench cannot run in time with the sequencer as transistors
      - medium
      - the sequencer through d_cosim; the carrier only where a figure is taken
      - make times in the CI log
-     - chain 39 to 45 s a corner, det 107 to 122 s, p1db 75 s (sign-off run, corners side by side); the sequencer is not built
+     - chain with the synthesised sequencer in Icarus: 98 to 110 s a corner, det 135 to 154 s, p1db 83 s (sign-off run, corners side by side)
 
 Second review of the plan (cases 1 to 4)
 ----------------------------------------
@@ -118,15 +118,15 @@ Concrete cases worked through the plan and the specification.
    * - 3
      - The gain screen's guard band leaves out input mismatch
      - medium
-     - screen limits from the spread of the reading against the gain row over corners and mismatch
-     - none yet
-     - not built: gain_screen_limits in signoff/pending
+     - screen limits from the spread of the reading against the gain row over corners and mismatch; each screen run takes the gain row's figure and the zeroed reading from one draw, through the 50 ohm source
+     - ``make screen`` (doc/screen.md)
+     - S11 -17.5 to -19.9 dB at typical under mismatch; its share is inside the 1.12 dB worst error that the limits take as guard band
    * - 4
      - Test mode stays on if the clock stops when test_en falls
      - high
      - det_en, sel_bias and sel_det gated combinationally by test_en, rst_n asynchronous, a stopped-clock exit in the bench
-     - none yet
-     - not built: sequencer in signoff/pending
+     - seq bench (stopped-clock exits from BIAS, ZERO and SIGNAL, clockless power-up), row sequencer; the reset test, row sequencer_reset
+     - 0 failures, 0 unknown outputs (RTL and synthesised netlist)
 
 Review of the first cut (F1 to F6)
 ----------------------------------
@@ -204,15 +204,15 @@ The plan for the drawn blocks, the model and the sequencer, read with three shor
    * - G2
      - Circuit faults in drawn blocks go blind
      - high
-     - the circuit fault is aimed at lna_afe's Ls, which stays schematic (ls_decade); the layout fault in lna_core has a build that redraws the GDS
+     - the first circuit fault is aimed at lna_afe's Ls, which stays schematic (ls_decade); the second, Rt's width and length swapped in the drawn lna_core, has a build that redraws, extracts and merges the core; the layout fault in lna_core has a build that redraws the GDS
      - the faults check of signoff/prairie_lna.toml and signoff/lna_core.toml
-     - ls_decade caught by row s11 and layout_ct_vdd_via_missing by lvs, in the faults checks of the CI run
+     - ls_decade caught by row s11, rt_width_length_swapped by row gain and layout_ct_vdd_via_missing by lvs, in the faults checks of the sign-off run
    * - G3
      - After a stopped-clock exit the sequencer re-enters in the wrong state
      - high
      - test_en and rst_n clear the state and the synchronisers asynchronously, with a synchronised release
-     - the seq bench and the logic fault
-     - not built: sequencer, fault_logic in signoff/pending
+     - the seq bench and the logic fault seq_test_en_clear_dropped (test_en no longer clears the state and the synchronisers)
+     - 0 failures on lna_seq; the fault caught by row sequencer (14 failures) in the faults check
    * - G4
      - Estimated wire loads vanish from the schematic rows and between the blocks
      - medium
@@ -223,5 +223,5 @@ The plan for the drawn blocks, the model and the sequencer, read with three shor
      - The slack rows' derate is nowhere stated
      - medium
      - set_timing_derate for 5 % in the sequencer's SDC
-     - the flow's timing report
-     - not built: flow in signoff/pending
+     - the flow bench times 6_final.odb with its SPEF at the slow and fast Liberty under the flow's final SDC, and fails unless that SDC holds the derates
+     - setup slack 39.5 ns, hold slack 0.119 ns, 0 routing violations

@@ -7,7 +7,9 @@ Amplifiers", sections 4 and 5.1), drives the mixer input (150 fF || 2 kOhm). A p
 the gain through one DC pin: a square-law detector on the tank is read through a transmission-gate mux at
 `dcout` in three states (the mirror's gate voltage, the detector with no signal, the detector with a tone).
 The core, the bias and the detector are drawn with KLayout scripts; the inductors are lumped models
-outside the drawn core.
+outside the drawn core. A test sequencer in SystemVerilog, routed by the kit's OpenROAD flow, steps the
+states, and a real-number model of the whole macro is fitted at each corner from block simulations.
+The datasheet, with the test procedure and the screen limits, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -20,19 +22,22 @@ outside the drawn core.
                                         │         ind_q10 Ls    └─ Cd ─ lna_det: square law ─ filter ─ follower ─ vdet ─┐
  iref ─► lna_bias: M3 diode ─ vbmon ────┴── vcas, vbdet ──────────────────────────────────────────────────┐           │
                                                                                                     lna_mux (a: vbmon, b: vdet) ─► dcout
- det_en sel_bias sel_det (from the sequencer, not built yet; the benches drive them through kit cells) ──┘
+ clk rst_n test_en step ─► lna_seq (sg13g2_stdcell) ─► det_en sel_bias sel_det ─────────────────────┘
+                               └─► state[1:0]
 ```
 
 Blocks, one a file in `design/`: `ind_q10` (lumped inductor, Q = 10 at 2.44 GHz), `lna_core`, `lna_bias`,
 `lna_det`, `lna_mux`, and the analog top `lna_afe`, which also carries estimated wire loads on the nets
-between the blocks.
+between the blocks; the sequencer `rtl/lna_seq.sv`; the model `model/lna_model.sv`.
 
 ## Results
 
-From `signoff run signoff/prairie_lna.toml` on this revision (the run that the review table names too).
-lna_core, lna_bias and lna_det are extracted from their layouts (Magic, capacitance only, alike fingers
-merged by `m`); ind_q10 and lna_mux are schematics. "ext." marks a figure with the drawn blocks extracted,
-"sch." one on the committed schematics with estimated wire loads.
+From `signoff run signoff/prairie_lna.toml` on this revision (4 min 26 s on 8 cores; the run that the
+review table and the datasheet name too). lna_core, lna_bias and lna_det are extracted from their layouts
+(Magic, capacitance only, alike fingers merged by `m`); ind_q10 and lna_mux are schematics. "ext." marks
+a figure with the drawn blocks extracted, "sch." one on the committed schematics with estimated wire
+loads, "model" one from the real-number model at the corner's fitted parameters, "logic" and "routed"
+the sequencer's RTL, gates and routed block.
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
@@ -44,11 +49,14 @@ merged by `m`); ind_q10 and lna_mux are schematics. "ext." marks a figure with t
 | Rollett K, 0.1 to 10 GHz | > 1 | 37.5 | 43.2 | 38.8 | 31.5 | 33.9 | sch., `sp_schematic` |
 | detector fit error, -40 to -25 dBm (dB) | ≤ 1.5 | 0.053 | 0.033 | 0.233 | 0.141 | 0.057 | ext., `det` |
 | supply power, test mode off (mW) | ≤ 10 at tt | 6.29 | | | | | ext., `power` |
-| whole chain from power-up, tone gain (dB) | 14 to 20 | 17.47 | 16.04 | 17.47 | 18.05 | 17.30 | ext., `chain` |
+| whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.54 | 16.18 | 17.60 | 18.04 | 17.43 | ext., `chain` |
 | input P1dB, stretch (dBm) | ≥ -20 at tt | -5.8 | | | | | ext., `p1db` |
-| IIP3 from the model (dBm) | ≥ -12 | not built | | | | | pending |
-| model against transistors (dB) | ≤ 1 | not built | | | | | pending |
-| sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | | | pending |
+| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 5.65 | 1.70 | 1.39 | 8.64 | 3.43 | model, `model` |
+| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.002 | 0.006 | 0.006 | 0.099 | 0.003 | model and ext., `model` |
+| sequencer bench: failed checks | 0 | 0 | | | | | logic, `seq` |
+| sequencer reset test: unknown outputs | 0 | 0 | | | | | logic (RTL and gates), `seq` |
+| sequencer routed: violations | 0 | 0 | | | | | routed, `flow` |
+| sequencer routed: setup / hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 39.5 / 0.119 | | | | | routed, `flow` |
 
 K on the extracted core is lower than on the schematic; the extraction adds, among others, about 5 fF
 between g and tank. The project's own rows hold the test mode:
@@ -57,7 +65,7 @@ between g and tank. The project's own rows hold the test mode:
 |---|---|---|---|---|---|---|---|
 | dcout undriven in mission mode (mV) | ≤ 50 | 1.35 | 2.83 | 20.1 | 1.27 | 8.60 | ext., `chain` |
 | BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.043 | ext., `chain` |
-| zeroed reading over the detector's law | 0.25 to 4 | 0.94 | 0.52 | 1.57 | 1.61 | 0.79 | ext., `chain` |
+| zeroed reading over the detector's law | 0.25 to 4 | 0.95 | 0.52 | 1.58 | 1.62 | 0.80 | ext., `chain` |
 | mux Ron at vbmon's levels (kOhm) | ≤ 20 | 1.17 | 2.98 | 9.98 | 0.53 | 0.80 | sch., `mux` |
 | mux Ron at vdet's levels (kOhm) | ≤ 2 | 0.32 | 0.61 | 0.69 | 0.21 | 0.41 | sch., `mux` |
 | mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.12 | **20.6** | sch., `mux` |
@@ -83,13 +91,15 @@ for LU.b, 0.22 µm beside Metal1 lines wider than 0.3 µm, 0.24 µm beside Metal
 
 ## Layout
 
-| lna_core | lna_bias | lna_det |
-|---|---|---|
-| ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_det](doc/lna_det.png) |
+| lna_core | lna_bias | lna_det | lna_seq |
+|---|---|---|---|
+| ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_det](doc/lna_det.png) | ![lna_seq](doc/lna_seq.png) |
 
 The pictures are made from the built GDS by `make pictures` (`layout/picture.py`). lna_bias abuts
 lna_core's right edge, its mirror device M3 in line with M1's finger row and between dummy fingers. GDS
-and extracted netlists are built, never committed.
+and extracted netlists are built, never committed. lna_seq is 35 cells of sg13g2_stdcell on a 56 by 56 µm
+block, placed and routed by the kit's OpenROAD flow (`make flow`: `flow/run.sh`, `flow/config.mk`, the SDC
+with its 5 % derate, and the block's own supply grid `flow/pdn.tcl`).
 
 ## Pins
 
@@ -134,15 +144,19 @@ Every block also has vdd and vss.
 
 ## Two commands
 
-On a fresh machine with this image's tools (ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`,
-`signoff`):
+On a fresh machine with this image's tools (ngspice 45 with d_cosim, KLayout, Icarus Verilog, Yosys,
+OpenROAD and its flow under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`):
 
-    make          # a Python venv, the layouts, their extraction and merged netlists, then every configuration signed off
+    make          # a Python venv, the layouts and their extraction, the routed sequencer, then every configuration signed off
     make test     # the project's tests, then the same sign-off, the bench times and the pending list
 
 `bash .ci/run` is what CI runs: it installs what is missing and calls `make test`. While designing:
 `make sim BENCH=sp CORNER=ss_85C_1v08` runs one bench at one corner; `make crossings` runs the crossings
-outside CI; `make fom` prints the figure-of-merit sizing table and writes `doc/fom.png`.
+outside CI; `make fom` prints the figure-of-merit sizing table and writes `doc/fom.png`. Outside CI, each
+writing a committed record: `make screen` (the gain screen, `doc/screen.md`, about 30 min on 8 cores with
+`-j6`), `make model-records` (the model over a power sweep, `doc/model_records.md`), `make noise-split`
+(the noise contributions), `make curves` (the datasheet's curves from the last sign-off run) and `make
+pictures`.
 
 ## Sign-off
 
@@ -151,13 +165,17 @@ benches at every corner, holds each figure to the specification's limits (locked
 `signoff/prairie_lna.limits.toml`), runs DRC, LVS and extraction on the drawn blocks, plants the faults
 listed in the configurations and compares the lock. Its last line is the verdict: **only SIGNOFF PASS is
 signed off.** SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
-reason; it is not a sign-off. Today `signoff/prairie_lna.toml` ends SIGNOFF OPEN (the model, the
-sequencer, the flow and the mux's leakage), and the three block configurations end SIGNOFF PASS.
+reason; it is not a sign-off. Today `signoff/prairie_lna.toml` ends SIGNOFF OPEN with one row open, the
+mux's off leakage (out of reach after three recorded attempts, best 20.6 nA), and the three block
+configurations end SIGNOFF PASS.
 
 ## Files
 
 `design/` circuits, `design/wires/` the drawn blocks' estimated wire loads for schematic runs · `layout/`
 the KLayout scripts, the rule figures, the finger merge and the pictures · `benches/` ngspice decks ·
-`rfpost/` post-processing · `sizing/` the FoM sizing · `signoff/` the configurations, the locked limits copy
+`rtl/` the sequencer · `tb/` its benches, the model's tone bench and the d_cosim wrapper · `model/` the
+real-number model · `flow/` the OpenROAD flow's script, configuration, SDC and grid · `screen/` the gain
+screen's configuration · `rfpost/` post-processing · `sizing/` the FoM sizing · `signoff/` the configurations, the locked limits copy
 and `pending` · `crossings/` the crossings configuration · `tests/` (`cases/`, `fixtures/`, `faults/`) ·
-`doc/` the review table, failure notes, crossings, `fom.png` and the layout pictures.
+`doc/` the datasheet, the review table, failure notes, crossings, the screen and model records, the
+curves, `fom.png` and the layout pictures.

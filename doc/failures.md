@@ -172,3 +172,27 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **lna_det offset 0.285 V instead of 0.251 V at typical:** Md was first drawn as two 1 um fingers around
   Mbd, another current ratio than the schematic's one 2 um finger. The script draws the schematic's
   finger count.
+
+## Gain screen: predicted gain 1.12 dB off with the passives' corners, against the 0.5 dB aim
+- **What:** `make screen` (9 corners at 27 °C and 1.2 V, 20 mismatch samples each, extracted core, bias
+  and detector) predicts the gain from the zeroed reading with a worst error of 1.123 dB
+  (tt_27C_1v20_res_bcs). Over the process corners tt, ss, ff, sf and fs alone it is 0.486 dB. With that
+  guard band, 4 of the 20 samples at tt_27C_1v20_res_wcs, whose gain is 17.9 to 18.2 dB, read above the
+  upper limit.
+- **Cause:** the resistor corner moves the detector's law by about 0.9 dB more than it moves the gain:
+  the law scales with the detector's rhigh load RL, whose absolute value the tester cannot see. The
+  rhigh ratio in lna_det cancels the corner in the DC operating point only, not in the law's k.
+- **Fix:** not made. A detector whose law is set by a ratio of resistors of one kind (a weak-inversion
+  square-law device biased by a current of V/R into a load of the same resistor) would remove it, at the
+  cost of redrawing lna_det and lna_bias. The datasheet states the limits with the full guard band and
+  the expected loss at the high-resistance corner.
+
+## lna_seq: the stock supply grid wants a 100 um core for 35 cells
+- **What:** the first routed lna_seq took a 160 by 160 um die for 720 um² of cells. With a smaller die the
+  flow's grid stops at PDN-0351 (its TopMetal rings do not fit) or PDN-0185 (TopMetal1 straps need more
+  width); a Metal5 strap grid stopped at PDN-0179, since Metal5 runs along the Metal1 rails.
+- **Cause:** the platform's grid is built for a chip-level core, with TopMetal1 and TopMetal2 straps at a
+  75.6 um pitch.
+- **Fix:** the block's own grid (`flow/pdn.tcl`): Metal1 rails, a Metal4/Metal5 ring and Metal4 straps
+  at 20 um. The die is 56 by 56 um, 3,136 um², routed with no violations, and the top metals stay free
+  for the macro's wiring.

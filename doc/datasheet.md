@@ -1,0 +1,295 @@
+# prairie-lna datasheet
+
+prairie-lna is a 2.40 to 2.48 GHz low-noise amplifier hard macro for the receiver of a wireless
+microcontroller, on IHP SG13G2 at 1.2 V. It drives the mixer input (150 fF || 2 kOhm) with about 17.5 dB
+of voltage gain and a 2.1 dB noise figure at typical. A production test mode screens the gain through
+one DC pin: a square-law detector on the tank is read at `dcout` through a test mux, stepped by an
+on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter.
+
+## Features
+
+- Inductively degenerated cascode in sg13_lv nMOS, sized by the gm·fT/ID figure of merit with velocity
+  saturation (Papadimitriou, "Tool for Optimized Design of Integrated RF CMOS Low Noise Amplifiers",
+  sections 4 and 5.1)
+- 50 ohm input match over the band, unconditionally stable from 0.1 to 10 GHz
+- 6.3 mW from 1.2 V with the test mode off, biased from a 100 uA reference
+- Test mode: mirror gate voltage, detector offset and detector reading at one DC pin, stepped by a
+  four-state sequencer on sg13g2_stdcell with an asynchronous exit
+- Core, bias and detector drawn (0.016 mm² together); the three inductors are placed outside the macro
+
+## Block diagram
+
+```
+                 Lg                        lna_core                        Lt
+ rfin ──────────/\/\/\──── g ──||Cb── M1 gate           tank ──┬──/\/\/\── vdd
+ (50 Ω)                                │ Cex (g–s)      │      ├─ Rt ─ vdd
+                               vg ─ Riso        M1 ─ M2(vcas)  ├─ Ct ─ vdd
+                                        │      src ─/\/\/\─ vss └──||Cc── rfout ─► mixer 150 fF || 2 kΩ
+                                        │          Ls           └─ Cd ─ lna_det: square law ─ filter ─ follower ─ vdet ─┐
+ iref ─► lna_bias: M3 diode ─ vbmon ────┴── vcas, vbdet ──────────────────────────────────────────────────┐           │
+                                                                                                    lna_mux (vbmon, vdet) ─► dcout
+ clk rst_n test_en step ─► lna_seq ─► det_en sel_bias sel_det ──────────────────────────────────────┘
+                                  └─► state[1:0]
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rfin | in | RF input from the 50 ohm antenna side, DC-blocked inside |
+| rfout | out | RF output to the mixer, AC-coupled |
+| dcout | out | test reading; high impedance with the test mode off |
+| iref | in | 100 uA reference current from a source tied to vdd |
+| clk | in | sequencer clock, 10 MHz |
+| rst_n | in | asynchronous reset, active low |
+| test_en | in | test mode enable; low returns to mission mode at once, with no clock |
+| step | in | advances the test state, one state a strobe (synchronised inside) |
+| state[1:0] | out | test state: 00 IDLE, 01 BIAS, 10 ZERO, 11 SIGNAL |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.20 | 1.32 | V |
+| junction temperature | -40 | 27 | 85 | C |
+| reference current iref | | 100 | | uA |
+| RF source impedance | | 50 | | ohm |
+| RF load at rfout | | 150 fF \|\| 2 kOhm | | |
+| load on dcout | | 5 pF \|\| 10 MOhm | 100 pF | |
+| clk frequency | | 10 | | MHz |
+
+## Electrical characteristics
+
+Over the five sign-off corners (tt_27C_1v20; ss_85C_1v08 with fast resistors; ss_m40C_1v08; ff_m40C_1v32
+with slow resistors; ff_85C_1v08), with the load above, in mission mode (test_en low) unless stated. Typ
+is tt_27C_1v20; min and max are the extremes over the corners. "Extracted" means lna_core, lna_bias and
+lna_det simulated from their extracted layouts (capacitance only, alike fingers merged), with the
+inductors and the test mux as schematics. Every figure is from `signoff run signoff/prairie_lna.toml`
+on this revision (4 min 26 s on 8 cores), except where the run column names another.
+
+| parameter | conditions | min | typ | max | unit | from | run |
+|---|---|---|---|---|---|---|---|
+| voltage gain | 2.44 GHz, V(rfout) over V(rfin) at the matched pin, limit 14 to 20 | 16.27 | 17.57 | 18.02 | dB | extracted | `sp` |
+| voltage gain, mismatch | 2.44 GHz, tt_27C_1v20, 20 fixed-seed samples | 17.38 | | 17.74 | dB | extracted | `sp` |
+| noise figure | worst over 2.40 to 2.48 GHz, limit 4.0 | 1.48 | 2.07 | 2.90 | dB | extracted | `noise` |
+| input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −17.9 | −17.9 | −13.7 | dB | extracted | `sp` |
+| Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.6 | 10.5 | 14.6 | | extracted | `sp` |
+| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 1.4 | 5.7 | 8.6 | dBm | model | `model` |
+| input P1dB | 2.44 GHz, tt_27C_1v20 | | −5.8 | | dBm | extracted | `p1db` |
+| supply power | test mode off, tt_27C_1v20, limit 10 | | 6.29 | | mW | extracted | `power` |
+| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.002 | 0.002 | 0.099 | dB | model and extracted | `model` |
+| whole chain tone gain | transient from power-up, −30 dBm, sequencer in the loop | 16.18 | 17.54 | 18.04 | dB | extracted | `chain` |
+| detector fit error | zeroed reading, −40 to −25 dBm, limit 1.5 | 0.033 | 0.053 | 0.233 | dB | extracted | `det` |
+| zeroed reading | −30 dBm at 2.44 GHz, chain | 10.9 | 30.1 | 65.4 | mV | extracted | `chain` |
+| BIAS reading (vbmon) | end of the BIAS dwell, chain | 0.684 | 0.764 | 0.859 | V | extracted | `chain` |
+| BIAS reading against vbmon | limit 5 | 0.038 | 0.054 | 0.055 | mV | extracted | `chain` |
+| ZERO reading (detector offset) | end of the ZERO dwell, chain | 0.167 | 0.250 | 0.263 | V | extracted | `chain` |
+| dcout in mission mode | undriven after power-up, limit 50 | 1.27 | 1.35 | 20.1 | mV | extracted | `chain` |
+| test mux Ron at vbmon's levels | limit 20 | 0.53 | 1.17 | 9.98 | kOhm | schematic | `mux` |
+| test mux Ron at vdet's levels | limit 2 | 0.21 | 0.32 | 0.69 | kOhm | schematic | `mux` |
+| test mux off leakage | both selects low, limit 1 (unmet) | 0.001 | 0.25 | **20.6** | nA | schematic | `mux` |
+| sequencer bench failures | tester's sequence, stopped-clock exits, clockless power-up | | 0 | | | RTL with the model | `seq` |
+| sequencer unknown outputs | reset test, RTL and synthesised netlist | | 0 | | | RTL and gates | `seq` |
+| sequencer setup slack | 10 MHz, slow and fast Liberty, 5 % derate | | 39.5 | | ns | routed | `flow` |
+| sequencer hold slack | slow and fast Liberty, 5 % derate | | 0.119 | | ns | routed | `flow` |
+| sequencer routing violations | | | 0 | | | routed | `flow` |
+
+The mux's off leakage at ff_85C_1v08 misses its 1 nA budget and is out of reach after three recorded
+attempts (Design failures); through the tester's 10 MOhm it moves an undriven pin by 0.2 V at most, and
+it does not touch the RF path. signoff labels every RF row "met on the schematic" because ind_q10 and
+lna_mux have no layout; lna_core, lna_bias and lna_det are the extracted netlists in those runs.
+
+## Typical curves
+
+Made by `make curves` from the bench output of the sign-off run (`rfpost/curves.py`), extracted blocks
+at the five corners.
+
+![gain and S11](curve_sparams.png)
+
+The voltage gain is the gain row's definition, V(rfout) over the voltage at the matched rfin pin, from the
+S-parameters with port 2 referred to 2 kOhm and the 150 fF kept. The grey band is 2.40 to 2.48 GHz.
+
+![noise figure](curve_nf.png)
+
+![detector](curve_detector.png)
+
+The zeroed reading V(ZERO) − V(SIGNAL) at dcout against the available input power, as the `det` bench
+reads it through the mux and the 5 pF pad. It follows a square law (1 dB per dB) within 0.25 dB at every
+corner. Its spread over the corners is mostly temperature and supply, which the tester sets.
+
+![gain over corners](curve_corners.png)
+
+## Noise contributions
+
+Each contributor's share of the noise figure at 2.44 GHz, from the `noise_split` bench (`make
+noise-split`, extracted blocks). A share is the noise figure in dB times the contributor's fraction of the
+added output noise power, so the shares add up to the noise figure.
+
+| contributor | tt_27C_1v20 (dB) | ss_85C_1v08 (dB) |
+|---|---|---|
+| Lg's loss (ind_q10, Q = 10) | 0.712 | 0.768 |
+| M1 | 0.661 | 1.074 |
+| tank resistor Rt | 0.378 | 0.607 |
+| Lt's loss | 0.143 | 0.210 |
+| Ls's loss | 0.063 | 0.065 |
+| M2, the cascode | 0.042 | 0.068 |
+| Riso, M1's gate feed | 0.031 | 0.038 |
+| MIM capacitors' loss | 0.007 | 0.009 |
+| supply, reference and pad | 0.007 | 0.010 |
+| detector | 0.0005 | 0.0012 |
+| the rest | < 0.001 | < 0.001 |
+| noise figure at 2.44 GHz | 2.046 | 2.851 |
+
+The input inductor's loss and M1 dominate. The tank (Rt with Lt's loss) is the third line, which is why
+Ls is kept at 0.8 nH and the core current at 5.3 mA. Riso (20 kOhm or more) costs about 0.03 dB.
+
+## Test mode
+
+### States
+
+| state | state[1:0] | dcout | det_en | the tester |
+|---|---|---|---|---|
+| IDLE | 00 | high impedance | 0 | mission mode |
+| BIAS | 01 | vbmon, the mirror's gate | 1 | no tone |
+| ZERO | 10 | vdet, the detector with no signal | 1 | no tone |
+| SIGNAL | 11 | vdet with the tone | 1 | tone at −30 dBm, 2.44 GHz |
+
+test_en rising enters BIAS after the reset synchroniser's release (two clocks) and one more clock. Each
+`step` strobe is synchronised and advances one state: BIAS, ZERO, SIGNAL, then BIAS again. A select
+closes one clock after its state is entered and opens as the state is left, so between vbmon and vdet
+there is always one clock with both gates open. det_en, sel_bias and sel_det are gated by test_en, so
+test_en low returns the macro to mission mode at once, with or without a clock. test_en low and rst_n low
+also clear the state and the synchronisers, so the next test starts in BIAS.
+
+Timing, at the 10 MHz clock: test_en high enters BIAS on the third rising clock edge (the clear's
+release through two flops, then the state), and sel_bias closes on the fourth. A step strobe is taken
+on the third rising edge after it rises (two synchroniser flops and the edge detector); hold step high
+for at least two clocks and low for at least two between strobes. The chain bench holds each strobe
+for four clocks.
+
+The sequencer is 35 cells of sg13g2_stdcell, routed by the kit's OpenROAD flow on a 56 by 56 um block
+with its own supply grid on Metal1, Metal4 and Metal5 (`make flow`): no routing or antenna violation,
+setup slack 39.5 ns and hold slack 0.119 ns, the worse of its slow (1.08 V, 125 °C) and fast (1.32 V,
+−40 °C) Liberty with a 5 % derate (`flow` bench). Its self-checking bench around the model runs the
+tester's sequence with dcout checked in every state, test_en dropped with the clock stopped in BIAS,
+ZERO and SIGNAL, a new test started with the clock still stopped (it must start in BIAS) and a
+power-up with no clock; the reset test runs the RTL and the synthesised netlist and counts unknown
+outputs (`seq` bench: 0 failures, 0 unknowns). In the `chain` bench the synthesised netlist runs in
+Icarus through ngspice's d_cosim and drives lna_afe's selects through kit buffers as transistors; the
+states read back 01, 10 and 11 at the three readings at every corner.
+
+### Procedure
+
+1. Apply vdd, iref and clk, hold rst_n high and test_en low. The amplifier is in mission mode.
+2. Raise test_en. Wait until state reads 01 (BIAS), then for the BIAS dwell, and read dcout. The reading
+   is the mirror's gate voltage. A reading outside 0.60 to 0.95 V (the five corners read 0.68 to 0.86 V in the `chain` bench; the limit adds 80 mV either side, since vbmon's mismatch spread is not simulated) means the bias has failed (a missing
+   iref reads near 0 V).
+3. Strobe step. Wait until state reads 10 (ZERO), with the tone off, then for the ZERO dwell, and read
+   dcout as V(ZERO).
+4. Turn on the tone at −30 dBm available power at 2.44 GHz, strobe step, wait until state reads 11
+   (SIGNAL), then for the SIGNAL dwell, and read dcout as V(SIGNAL).
+5. The zeroed reading is V(ZERO) − V(SIGNAL). It is positive, because the detector's output falls with
+   input power. A change of the wrong sign fails the die. Compare the zeroed reading with the screen
+   limits below.
+6. Turn off the tone and drop test_en. The macro returns to mission mode at once.
+
+### Dwell times
+
+Each dwell is counted from the state change (the mux closing one clock later is included), and leaves the
+reading within 0.1 mV of its final value, counting the charge left on the pin by the previous state.
+
+| reading | with the 5 pF pad | with a tester of up to 100 pF | shown by |
+|---|---|---|---|
+| BIAS, entered from a pin at 0 V | 1.2 us | 4 us | `bias_read` row tester_bias_settle: 3.08 us worst (ss_85C_1v08, extracted) |
+| ZERO, after BIAS | 1.2 us | 2 us | `mux` row tester_settle: 1.29 us worst (ss_m40C_1v08) |
+| SIGNAL, after ZERO | 0.4 us | 2 us | `det` (5 pF) and `mux` (100 pF) |
+
+The detector's own settling is included in the SIGNAL dwell: the `det` bench reads each level 0.4 us
+after it is applied.
+
+### Screen limits
+
+From `make screen` (`doc/screen.md`): 180 runs of the `screen` bench at the tester's conditions (27 °C,
+1.2 V), the process corners tt, ss, ff, sf and fs and the resistor and capacitor corners at typical
+devices, 20 fixed-seed mismatch samples each, on the extracted core, bias and detector with the
+inductors and the mux as schematics. Each run reads ZERO and SIGNAL (−30 dBm at 2.44 GHz) through the
+pad and takes the gain row's figure from the same mismatch draw, so S11's share of the reading is in
+the spread. The runs took 28 min on 8 cores (6 at a time).
+
+| zeroed reading V(ZERO) − V(SIGNAL) | limit | predicted gain |
+|---|---|---|
+| lower | 17.25 mV | 15.12 dB |
+| upper | 40.93 mV | 18.88 dB |
+
+The predicted gain is 2.757 dB + 10·log10(reading / 1 mV), the detector's square law. Its worst error
+is 1.12 dB over all the runs (0.40 dB rms), and 0.49 dB over the process corners alone; the limits take
+the worst error as guard band, so a passing die has a gain of 14 to 20 dB. The aim of 0.5 dB holds
+for the process corners only: the resistor corner moves the detector's law by about 0.9 dB more than
+the gain (Design failures). At the high-resistance corner 4 of 20 samples, with gains of 17.9 to
+18.2 dB, read above the upper limit and would be lost. The simulated readings span 19.8 to 43.4 mV.
+The limits hold at 27 °C and 1.2 V only: the reading moves with temperature and supply (10.9 mV at
+ss_85C_1v08, 65.4 mV at ff_m40C_1v32 in the `chain` bench).
+
+## Layout
+
+| lna_core | lna_bias | lna_det |
+|---|---|---|
+| ![lna_core](lna_core.png) | ![lna_bias](lna_bias.png) | ![lna_det](lna_det.png) |
+
+| block | area | LU.b, farthest N+ from a substrate tie (rule 20 um) | least space beside a wide line |
+|---|---|---|---|
+| lna_core | 13,238 um² | 8.57 um | Metal1 2.71, Metal2 0.375, Metal3 0.400, Metal4 2.71, Metal5 0.600 um (0.600 beside Metal5 over 10 um) |
+| lna_bias | 1,971 um² | 4.10 um | Metal1 1.99 um |
+| lna_det | 908 um² | 7.30 um | Metal1 10.8, Metal2 1.57, Metal5 5.50 um |
+
+The figures are printed by the layout scripts (`make layouts`). The wide-line rules are 0.22 um beside
+Metal1 lines wider than 0.3 um, 0.24 um beside Metal2 to Metal5 lines wider than 0.39 um over a run above
+1 um (0.6 um where width and run pass 10 um) and 5 um on TopMetal2; a space wider than 20 um is not
+reported. lna_bias abuts lna_core's right edge, its mirror device in line with M1's fingers. Each block
+passes the kit's DRC deck and LVS in its own configuration. 
+
+![lna_seq](lna_seq.png)
+
+lna_seq, routed by the kit's OpenROAD flow: 56 by 56 um (3,136 um²) with 35 cells, made by `make
+pictures` from the flow's GDS. The sign-off counts its routing violations from the detailed router; the
+kit's DRC deck is not run on this GDS.
+
+## Model
+
+`model/lna_model.sv` is a real-number SystemVerilog model of the whole macro, sampled every 25 ps:
+
+- amplifier: i = a1·(x + a3·x³) with a1 = 10^(GAIN_DB/20), x the voltage at the matched rfin pin plus
+  input noise, into a bandpass H(s) = (w0/Q)·s / (s² + (w0/Q)·s + w0²) (bilinear, prewarped at F0_HZ);
+  rfout is its output and the tank is TANK_OVER_OUT times rfout;
+- noise: a seeded Gaussian source at the pin with (10^(NF_DB/10) − 1)·k·T0·Rs per hertz;
+- detector: vdet = DET_OFFSET_V + DET_K_PER_V2·A², A the tank amplitude through a DET_TAU_S envelope;
+- test mux: dcout charged through the closed gate (vbmon in BIAS, vdet in ZERO and SIGNAL) into the pad
+  and the tester's 10 MOhm.
+
+The `model` bench fits its parameters at each corner from block simulations: lna_core with its three
+ind_q10 alone into lumped loads (150 fF || 2 kOhm at rfout, and at the tank the detector's input
+capacitance measured on lna_det alone) for the bandpass, a3 (from the fundamental of a single-tone sweep
+of −40 to −15 dBm) and the noise figure; lna_det alone for its law. It then runs the model in Icarus
+with two tones for the IIP3 and one tone for the gain, which it holds against the whole lna_afe by the
+gain row's definition (review R7: the two sides come from different networks).
+
+| parameter | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | unit |
+|---|---|---|---|---|---|---|
+| GAIN_DB | 17.57 | 16.60 | 17.97 | 18.28 | 17.87 | dB |
+| F0_HZ | 2.443 | 2.362 | 2.368 | 2.532 | 2.361 | GHz |
+| Q_LOADED | 3.93 | 4.10 | 4.12 | 3.86 | 4.18 | |
+| TANK_OVER_OUT | 1.082 | 1.074 | 1.075 | 1.091 | 1.074 | |
+| A3_PER_V2 | −3.64 | −8.85 | −9.53 | −1.80 | −5.95 | 1/V² |
+| NF_DB | 2.04 | 2.84 | 1.80 | 1.47 | 2.55 | dB |
+| DET_OFFSET_V | 0.251 | 0.250 | 0.168 | 0.254 | 0.264 | V |
+| DET_K_PER_V2 | −5.68 | −3.13 | −9.24 | −9.74 | −4.77 | 1/V² |
+| VBMON_V | 0.763 | 0.822 | 0.859 | 0.719 | 0.684 | V |
+| IIP3 (model) | 5.65 | 1.70 | 1.39 | 8.64 | 3.43 | dBm |
+| model gain − lna_afe gain | 0.002 | 0.006 | 0.006 | 0.099 | 0.003 | dB |
+
+The model's defaults are the tt_27C_1v20 column. `make model-records` runs it over a power sweep of
+one and two tones and writes `doc/model_records.md` with the plot below; a cubic holds to its 1 dB
+point (−4 dBm at typical), and the transistors compress at −5.8 dBm (`p1db`).
+
+![model tones](model_tones.png)
