@@ -15,7 +15,10 @@ on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter.
 - 6.3 mW from 1.2 V with the test mode off, biased from a 100 uA reference
 - Test mode: mirror gate voltage, detector offset and detector reading at one DC pin, stepped by a
   four-state sequencer on sg13g2_stdcell with an asynchronous exit
-- Core, bias and detector drawn (0.016 mm² together); the three inductors are placed outside the macro
+- Core, bias and detector drawn (0.016 mm² together) and the sequencer routed (0.003 mm²); the three
+  inductors are placed outside the macro
+- A real-number SystemVerilog model of gain, band, noise, compression, detector and mux, fitted at each
+  corner
 
 ## Block diagram
 
@@ -252,8 +255,10 @@ passes the kit's DRC deck and LVS in its own configuration.
 ![lna_seq](lna_seq.png)
 
 lna_seq, routed by the kit's OpenROAD flow: 56 by 56 um (3,136 um²) with 35 cells, made by `make
-pictures` from the flow's GDS. The sign-off counts its routing violations from the detailed router; the
-kit's DRC deck is not run on this GDS.
+pictures` from the flow's GDS. The sign-off counts its routing violations from the detailed router. The
+kit's DRC deck (`run_drc.py`, density left out, since the block is filled with the macro around it) was
+run by hand once on this GDS and reported no violation; it is not part of the `flow` bench, where it did
+not end within the bench's 30 minutes under signoff although it takes one minute from a shell.
 
 ## Model
 

@@ -196,3 +196,11 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Fix:** the block's own grid (`flow/pdn.tcl`): Metal1 rails, a Metal4/Metal5 ring and Metal4 straps
   at 20 um. The die is 56 by 56 um, 3,136 um², routed with no violations, and the top metals stay free
   for the macro's wiring.
+
+## flow bench: the kit's DRC deck did not end under signoff
+- **What:** with the kit's `run_drc.py` added to the `flow` bench, `signoff sim ... flow` timed out after
+  30 minutes; the deck's log had reached its last table (Pin) within a minute, and from a shell the same
+  command ends in 59 s with no violation on lna_seq's GDS.
+- **Cause:** not found in the time at hand; the deck's parallel parts (`--mp=2`) are the first suspect.
+- **Fix:** not made. The bench counts the router's and the antenna checker's violations; the deck's
+  clean result by hand is stated in the datasheet as such.
