@@ -8,7 +8,7 @@ BENCH      ?= sp
 CORNER     ?= tt_27C_1v20
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts pictures curves noise-split model-records
+.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts pictures curves noise-split model-records pad
 # built layouts and extractions are kept: signoff reads them
 .SECONDARY:
 all: venv signoff
@@ -79,6 +79,16 @@ crossings: venv layouts
 	  for c in $$(sed -n 's/^name = "\(.*_[0-9]v[0-9]*.*\)"/\1/p' $(CROSSING_CONFIG)); do \
 	    signoff sim $(CROSSING_CONFIG) $$b --corner $$c --out build/crossings/$$b-$$c | grep " $$c: " || exit 1; \
 	  done; done
+
+# The bond pad's capacitance to vss for benches/rf_pad.spice: the kit's bondpad PCell drawn over tied
+# substrate and extracted by Magic (the kit's bondpad SPICE model is empty)
+pad: build/layout/pad_cap.gds
+	signoff extract layout/pad_cap.toml pad_cap
+	@sed -n 's/^Cw[0-9]* pad vss \(.*\)/pad_cap_f = \1/p' build/extracted/pad_cap.spice | grep . \
+	  || { echo "pad: no capacitance from pad to vss in build/extracted/pad_cap.spice" >&2; exit 1; }
+build/layout/pad_cap.gds: layout/pad_cap.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 
 # Layout pictures in doc/, made by layout/picture.py from the built GDS and committed
 pictures: $(DRAWN:%=doc/%.png) doc/lna_seq.png

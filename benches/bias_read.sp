@@ -1,6 +1,8 @@
 prairie-lna bias_read: the BIAS reading at dcout with a production tester, entered from a pad at 0 V (row tester_bias_settle)
 .include $ROOT/design/lna_afe.spice
-Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd vss lna_afe
+.include $ROOT/benches/rf_pad.spice
+Xdut rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd vss lna_afe
+Xpad rfin vdd vss rf_pad
 
 * rf input terminated, no tone
 Rs rfin 0 50
@@ -12,6 +14,8 @@ Vsd  c_sd 0 0
 Xb1 det_en   c_en vdd vss sg13g2_buf_1
 Xb2 sel_bias c_sb vdd vss sg13g2_buf_1
 Xb3 sel_det  c_sd vdd vss sg13g2_buf_1
+Xben en   vdd vdd vss sg13g2_buf_1
+Xbby bypass 0 vdd vss sg13g2_buf_1
 
 * loads: mixer input; pad, bus and a 100 pF tester, discharged to 0 V before BIAS
 Cl rfout 0 150f

@@ -1,7 +1,9 @@
 prairie-lna det: the test mode as the tester runs it, BIAS, ZERO, then SIGNAL at -40 to -25 dBm read at dcout (row detector)
 * device under test
 .include $ROOT/design/lna_afe.spice
-Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd vss lna_afe
+.include $ROOT/benches/rf_pad.spice
+Xdut rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd vss lna_afe
+Xpad rfin vdd vss rf_pad
 
 * timing, the datasheet's test procedure
 * Test mode is on from power-up. BIAS is read at tb, ZERO a dead clock and a dwell later, then
@@ -22,6 +24,8 @@ Vsde sde_in 0 pwl(0 0 {tsel} 0 {tsel+100p} {vdd})
 Xb1 det_en   den_in vdd vss sg13g2_buf_1
 Xb2 sel_bias sbi_in vdd vss sg13g2_buf_1
 Xb3 sel_det  sde_in vdd vss sg13g2_buf_1
+Xben en   vdd vdd vss sg13g2_buf_1
+Xbby bypass 0 vdd vss sg13g2_buf_1
 
 * mixer and pad loads
 Cl rfout 0 150f

@@ -1,7 +1,7 @@
 prairie-lna model_core: the core with its three inductors alone into lumped loads, for the model's bandpass, a3 and NF (bench model)
 * core and its inductors
-Xdut g src tank rfout vg vcas vdd 0 lna_core
-XLg rfin g ind_q10 l=6.6n
+Xdut g src tank rfout vg vcas byp byp_n vdd 0 lna_core
+XLg rfin g ind_q10 l=7.0n
 XLs src 0 ind_q10 l=0.8n
 XLt vdd tank ind_q10 l=3n
 
@@ -20,13 +20,13 @@ Cdet tank 0 {c_det}
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
-* mirror and cascode bias, a copy of lna_bias
-Iref vdd vbmon 100u
-Xm3 m3d vbmon 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=2
-Xm4 vbmon vcas m3d 0 sg13_lv_nmos w=3.2u l=0.13u ng=4
-Xcbm vbmon 0 cap_cmim w=36.5u l=36.5u
-Xriso vbmon vg 0 rppd w=0.5u l=48u b=0
-Xrcas vdd vcas 0 rppd w=0.5u l=20u b=0
+* mirror and cascode bias, high gain
+Xbias iref vg vbmon vcas vbdet det_en en bypass byp byp_n vdd 0 lna_bias
+Iref vdd iref 100u
+Rref vdd iref 1meg
+Ven en 0 {vdd}
+Vbyp bypass 0 0
+Vden det_en 0 0
 
 * operating point hints, as in the lna_core bench
 .nodeset v(vbmon)=0.8 v(vg)=0.8 v(xdut.x)=0.4

@@ -5,11 +5,12 @@ Voff in_off vdd dc 0 ac 1
 Cpad_off vdet_off 0 5p
 Rpad_off vdet_off 0 10meg
 
-* test mode: vbdet from vdd through the pMOS switch and rhigh, as lna_bias draws it
+* test mode: vbdet from lna_bias with det_en high
 Xon in_on vdet_on vbdet vdd vdd vss lna_det
 Von in_on vdd dc 0 ac 1
-Xmbs nbs vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xrbd nbs vbdet vss rhigh w=0.5u l=25u b=0
+Xbias iref vg vbmon vcas vbdet vdd vdd vss byp byp_n vdd vss lna_bias
+Iref vdd iref 100u
+Rref vdd iref 1meg
 Cpad_on vdet_on 0 5p
 Rpad_on vdet_on 0 10meg
 

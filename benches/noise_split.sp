@@ -1,7 +1,9 @@
 prairie-lna noise_split: each device's share of the added noise of lna_afe at 2.44 GHz (datasheet noise contributions)
 * device under test
 .include $ROOT/design/lna_afe.spice
-Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd 0 lna_afe
+.include $ROOT/benches/rf_pad.spice
+Xdut rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd 0 lna_afe
+Xpad rfin vdd 0 rf_pad
 * noiseless 50 ohm source, so inoise_spectrum is the added noise
 Vin src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
@@ -20,6 +22,9 @@ Vlo lo 0 0
 Rden lo det_en 1k
 Rsbi lo sel_bias 1k
 Rsde lo sel_det 1k
+Vhi hi 0 {vdd}
+Ren hi en 1k
+Rbyp lo bypass 1k
 .control
 set num_threads=1
 noise v(rfout) Vin lin 1 2.44e9 2.44e9 1

@@ -1,7 +1,9 @@
 prairie-lna p1db bench: input 1 dB compression at 2.44 GHz from tone transients, -30 to 0 dBm (row p1db)
 * device under test
 .include $ROOT/design/lna_afe.spice
-Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd vss lna_afe
+.include $ROOT/benches/rf_pad.spice
+Xdut rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd vss lna_afe
+Xpad rfin vdd vss rf_pad
 
 * tone behind 50 ohm, EMF 2*sqrt(2*50*P)
 .param pin_dbm=-30
@@ -12,6 +14,8 @@ Rs src rfin 50
 Xb1 det_en   0 vdd vss sg13g2_buf_1
 Xb2 sel_bias 0 vdd vss sg13g2_buf_1
 Xb3 sel_det  0 vdd vss sg13g2_buf_1
+Xben en   vdd vdd vss sg13g2_buf_1
+Xbby bypass 0 vdd vss sg13g2_buf_1
 * mixer and pad loads
 Cl rfout 0 150f
 Rl rfout 0 2k

@@ -1,7 +1,9 @@
 prairie-lna power bench: supply power with the test mode off, from a supply ramp (row power)
 * device under test, test mode off
 .include $ROOT/design/lna_afe.spice
-Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd vss lna_afe
+.include $ROOT/benches/rf_pad.spice
+Xdut rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd vss lna_afe
+Xpad rfin vdd vss rf_pad
 
 * rf input terminated
 Rs rfin 0 50
@@ -9,6 +11,8 @@ Rs rfin 0 50
 Xb1 det_en   0 vdd vss sg13g2_buf_1
 Xb2 sel_bias 0 vdd vss sg13g2_buf_1
 Xb3 sel_det  0 vdd vss sg13g2_buf_1
+Xben en   vdd vdd vss sg13g2_buf_1
+Xbby bypass 0 vdd vss sg13g2_buf_1
 * mixer and pad loads
 Cl rfout 0 150f
 Rl rfout 0 2k

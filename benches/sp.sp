@@ -1,8 +1,10 @@
 prairie-lna sp: S-parameters of lna_afe in mission mode from the 50 ohm antenna side into the mixer (rows gain, s11, k)
-* device under test
+* device under test behind the chip's pad
 .include $ROOT/design/lna_afe.spice
-Xdut rfin rfout dcout iref det_en sel_bias sel_det vdd 0 lna_afe
-* 50 ohm source, 2 kOhm mixer reference
+.include $ROOT/benches/rf_pad.spice
+Xdut rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd 0 lna_afe
+Xpad rfin vdd 0 rf_pad
+* 50 ohm source at the pad, 2 kOhm mixer reference
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 portnum 2 z0 2000
 * mixer and pad loads
@@ -14,8 +16,11 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Iref vdd iref 100u
 Rref vdd iref 1meg
-* mission mode
+* mission mode, high gain
 Vlo lo 0 0
+Vhi hi 0 {vdd}
+Ren hi en 1k
+Rbyp lo bypass 1k
 Rden lo det_en 1k
 Rsbi lo sel_bias 1k
 Rsde lo sel_det 1k

@@ -1,14 +1,14 @@
 * lna_afe
-.subckt lna_afe rfin rfout dcout iref det_en sel_bias sel_det vdd vss
+.subckt lna_afe rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd vss
 
 * inductors, outside the drawn core
-XLg rfin g   ind_q10 l=6.6n                           ; 6.53 nH by the FoM, rounded up
+XLg rfin g   ind_q10 l=7.0n                           ; 6.53 nH by the FoM, 7.0 with the pad and ESD
 XLs src  vss ind_q10 l=0.8n                           ; (Rs - R_loss)/wT,eff
 XLt vdd  tank ind_q10 l=3n                            ; 46 ohm at 2.44 GHz, loaded Q 2.5
 
 * blocks
-Xcore g src tank rfout vg vcas vdd vss lna_core
-Xbias iref vg vbmon vcas vbdet det_en vdd vss lna_bias
+Xcore g src tank rfout vg vcas byp byp_n vdd vss lna_core
+Xbias iref vg vbmon vcas vbdet det_en en bypass byp byp_n vdd vss lna_bias
 Xdet  tank vdet vbdet det_en vdd vss lna_det
 Xmux  vbmon vdet sel_bias sel_det dcout vdd vss lna_mux
 
@@ -16,6 +16,8 @@ Xmux  vbmon vdet sel_bias sel_det dcout vdd vss lna_mux
 Xwtank tank  vss cparasitic c=5f                      ; core to the detector's tap
 Xwvg   vg    vss cparasitic c=3f                      ; abutted core and bias
 Xwvcas vcas  vss cparasitic c=3f
+Xwbyp  byp   vss cparasitic c=3f
+Xwbypn byp_n vss cparasitic c=3f
 Xwbmon vbmon vss cparasitic c=15f                     ; bias to the mux at the pad
 Xwvdet vdet  vss cparasitic c=15f                     ; detector to the mux
 Xwout  rfout vss cparasitic c=10f                     ; core to the macro pin

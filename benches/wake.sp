@@ -1,0 +1,44 @@
+prairie-lna wake: the tone gain after en and iref rise together from power-down, with a -30 dBm tone (row wake)
+* device under test
+.include $ROOT/design/lna_afe.spice
+.include $ROOT/benches/rf_pad.spice
+Xdut rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd vss lna_afe
+Xpad rfin vdd vss rf_pad
+
+* -30 dBm tone behind 50 ohm
+.param asrc='2*sqrt(2*50*1e-3*10**(-30/10))'
+Vsrc src 0 sin(0 {asrc} 2.44e9)
+Rs src rfin 50
+
+* en and the reference rise together at 50 ns; the supply is up from the start
+Ven c_en 0 pwl(0 0 50n 0 50.1n {vdd})
+Xben en     c_en vdd vss sg13g2_buf_1
+Xbby bypass 0    vdd vss sg13g2_buf_1
+Xb1 det_en   0 vdd vss sg13g2_buf_1
+Xb2 sel_bias 0 vdd vss sg13g2_buf_1
+Xb3 sel_det  0 vdd vss sg13g2_buf_1
+
+* mixer and pad loads
+Cl rfout 0 150f
+Rl rfout 0 2k
+Cpad dcout 0 5p
+Rpad dcout 0 10Meg
+
+* supplies, the reference switched on with en
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+Iref vdd iref pwl(0 0 50n 0 50.1n 100u)
+Rref vdd iref 1Meg
+Vss vss 0 0
+
+.control
+set num_threads=1
+save rfin rfout
+* rfpost.settle prints the time after en's edge that the tone gain stays within 0.5 dB of its final value
+tran 5p 1300n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(rfin) v(rfout)
+echo "edges_ns = 50" > settle.edges
+.endc
+.end

@@ -1,0 +1,3 @@
+* pad_cap: the kit's bondpad alone, for its extracted capacitance
+.subckt pad_cap pad vss
+.ends
