@@ -204,3 +204,34 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Cause:** not found in the time at hand; the deck's parallel parts (`--mp=2`) are the first suspect.
 - **Fix:** not made. The bench counts the router's and the antenna checker's violations; the deck's
   clean result by hand is stated in the datasheet as such.
+
+## Match: the RF pad and its ESD pair moved S11 to -13.7 dB
+- **What:** with `benches/rf_pad.spice` at rfin (the kit's diodevdd_2kv and diodevss_2kv, and 94.6 fF
+  from Magic's extraction of the kit's bondpad PCell, `make pad`), S11 at typical went from -17.9 to
+  -13.7 dB on the schematic, and the input read 43 - j15 ohm at 2.44 GHz: the resonance had moved up.
+- **Cause:** about 150 fF of shunt capacitance ahead of Lg, which the first sizing did not have.
+- **Fix:** Lg from 6.6 to 7.0 nH (sweep on the schematic at typical: 7.0, 7.4 and 7.8 nH gave S11 of
+  -16.8, -21.6 and -23.2 dB in high gain, but -16.7, -13.8 and -11.6 dB in bypass and NF 2.13, 2.18 and
+  2.24 dB). 7.0 nH balances both gain steps; Cex is unchanged.
+
+## Bypass: NF 12.5 dB at ss_85C_1v08, driven by the switch drivers
+- **What:** the first bypass path (120 ohm series rppd, 40 um nMOS and 80 um pMOS switches with their
+  gates on byp and byp_n) gave a bypass NF of 11.3 dB at typical and 12.5 and 12.4 dB at the two hot
+  corners, against 12 dB (schematic, `noise_bypass`).
+- **Cause:** the noise contributions at 2.44 GHz (`noise_split` with bypass high) put the mode logic's
+  output devices next to Rser: the channel noise of the inverter and NAND that drive the switch gates
+  couples through the switches' gate capacitance into the path. The tank's own resistance, the path's
+  load, is the largest share and cannot be removed.
+- **Fix:** a 20 kOhm rhigh in series with each switch gate, so the gate follows the channel at 2.44 GHz
+  (11.9 dB at ss_85C_1v08), then the series rppd from 120 to 100 ohm and the switches to 60 and 120 um
+  for less series loss (11.1 dB at ss_85C_1v08, 9.9 dB at typical). Bypass S11 stays -11.9 dB or
+  better at the five corners; at Rt +-10 % at typical it is -15.3 and -16.3 dB, the gain -2.85 and
+  -1.90 dB and the NF 10.1 and 9.7 dB.
+
+## Power-down bench: an ideal reference drives the opened iref pin above vdd
+- **What:** with en low and the bench's ideal 100 uA source left on, the opened iref pin rose to 1.67 V
+  at ss_85C_1v08, turned the series pMOS back on through its junction and held vbmon at 0.54 V.
+- **Cause:** an ideal current source has no compliance limit; a reference on the chip is fed from vdd.
+- **Fix:** the power-down bench (`pd`) takes its reference from a kit pMOS current source from vdd
+  whose gate is held by the radio's bias generator, about 100 uA into the pin at typical; with the pin
+  opened it falls to leakage. The reference's own draw is counted in the supply current.
