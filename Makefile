@@ -72,7 +72,7 @@ build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py | venv
 # Crossings beyond the five corners, outside CI: the verdicts of `signoff run` on the crossings
 # configuration, then each bench's figures at each crossing, on the extracted blocks (doc/crossings.md)
 CROSSING_CONFIG  := crossings/prairie_lna.toml
-CROSSING_BENCHES ?= sp noise lna_bias lna_det mux bias_read
+CROSSING_BENCHES ?= sp noise lna_bias lna_det mux bias_read sp_bypass noise_bypass step wake pd
 crossings: venv layouts
 	-signoff run $(CROSSING_CONFIG) --only spec -v
 	@for b in $(CROSSING_BENCHES); do \

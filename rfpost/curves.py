@@ -3,8 +3,9 @@
     python -m rfpost.curves SPEC_DIR OUT_DIR    SPEC_DIR is build/signoff/prairie_lna/spec of the last run
 
 Writes OUT_DIR/curve_sparams.png (gain by the gain row's definition and S11 against frequency),
-curve_nf.png, curve_detector.png (zeroed reading against input) and curve_corners.png (gain and NF over
-the corners). A missing bench folder or file fails.
+curve_nf.png, curve_detector.png (zeroed reading against input), curve_corners.png (gain and NF over
+the corners) and curve_modes.png (high gain beside bypass, and the tone gain after bypass's edges and
+after wake-up at typical). A missing bench folder or file fails.
 """
 
 import os
@@ -16,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from rfpost import det, figures, noise, sp  # noqa: E402
+from rfpost import det, figures, noise, settle, sp  # noqa: E402
 from rfpost.cli import run  # noqa: E402
 from rfpost.errors import InputError  # noqa: E402
 from rfpost.tables import read_csv_rows, read_number_columns  # noqa: E402
@@ -105,6 +106,39 @@ def corners(spec_dir, out_dir):
     save(fig, out_dir, "curve_corners.png")
 
 
+def modes(spec_dir, out_dir):
+    fig, (ax_gain, ax_s11, ax_time) = plt.subplots(1, 3, figsize=(3 * SIZE_IN[0], SIZE_IN[1]))
+    for bench, style, name in (("sp", "-", "high gain"), ("sp_bypass", "--", "bypass")):
+        for k, corner in enumerate(CORNERS):
+            ntwk = read_two_port(corner_file(spec_dir, bench, corner, sp.FILE_NAME), sp.Z0_PORTS_OHM)
+            keep = (ntwk.f >= 1e9) & (ntwk.f <= 4e9)
+            z0_ohm = ntwk.z0[0].real
+            s11, s21 = ntwk.s[keep, 0, 0], ntwk.s[keep, 1, 0]
+            f_ghz = ntwk.f[keep] / 1e9
+            label = corner if bench == "sp" else None
+            color = f"C{k}"
+            ax_gain.plot(f_ghz, figures.gain_db(s11, s21, z0_ohm[0], z0_ohm[1]), style, color=color, label=label)
+            ax_s11.plot(f_ghz, figures.reflection_db(s11), style, color=color)
+    for bench, name in (("step", "bypass at 50 ns, high gain at 700 ns"), ("wake", "en and iref at 50 ns")):
+        folder = os.path.dirname(corner_file(spec_dir, bench, CORNERS[0], "settle.txt"))
+        time, v_in, v_out = settle.read_waves(os.path.join(folder, "settle.txt"))
+        ends, gains = settle.window_gains_db(time, v_in, v_out, time[0] + 1e-9, time[-1])
+        ax_time.plot(ends * 1e9, gains, label=name)
+    for ax, label in ((ax_gain, "voltage gain (dB)"), (ax_s11, "S11 (dB)")):
+        ax.axvspan(2.40, 2.48, color="0.9")
+        ax.set_xlabel("frequency (GHz)")
+        ax.set_ylabel(label)
+        ax.grid(True, alpha=0.4)
+    ax_gain.plot([], [], "-", color="0.3", label="high gain")
+    ax_gain.plot([], [], "--", color="0.3", label="bypass")
+    ax_gain.legend(fontsize=6)
+    ax_time.set_xlabel("time (ns)")
+    ax_time.set_ylabel(f"tone gain at 2.44 GHz, {CORNERS[0]} (dB)")
+    ax_time.grid(True, alpha=0.4)
+    ax_time.legend(fontsize=7)
+    save(fig, out_dir, "curve_modes.png")
+
+
 def main(argv):
     if len(argv) != 2:
         raise InputError("(arguments)", "usage: python -m rfpost.curves SPEC_DIR OUT_DIR")
@@ -116,6 +150,7 @@ def main(argv):
     noise_figure(spec_dir, out_dir)
     detector(spec_dir, out_dir)
     corners(spec_dir, out_dir)
+    modes(spec_dir, out_dir)
 
 
 def command(argv=None):
