@@ -1,31 +1,62 @@
-prairie-lna lna_bias: mirror output current into a replica of M1 and its cascode, and the mirror gate voltage
+prairie-lna lna_bias: mirror current into a replica of M1 and its cascode, and the mirror's state in bypass and power-down
 
 * dut
-Xdut iref vg vbmon vcas vbdet det_en vdd 0 lna_bias
+Xdut iref vg vbmon vcas vbdet det_en en bypass byp byp_n vdd 0 lna_bias
 
-* load: M1 and M2 of lna_core, Ls a DC short, the tank held at vdd through the ammeter
+* load: M1 and M2 of lna_core, Ls a dc short, the tank held at vdd through the ammeter
+* keep these two sizes equal to lna_core's. signoff does not judge a row on the drawn lna_bias
+* with lna_core as a schematic cell beside it, so the core itself is not instantiated here.
 Xm1 x vg 0 0 sg13_lv_nmos w=84.8u l=0.13u ng=106
 Xm2 tank vcas x 0 sg13_lv_nmos w=169.6u l=0.13u ng=212
 Vid vdd tank 0
 
-* reference and detector enable
+* 100 uA reference
 Iref vdd iref 100u
 Rref vdd iref 1meg
-Vden den 0 0
-Rden den det_en 1k
 
 * supply
 Vsup sup 0 {vdd}
 Rsup sup vdd 1
 
+* mode pins through 1k from the rails, high gain first
+Renh vdd en 1k
+Renl en 0 1e12
+Rbyh vdd bypass 1e12
+Rbyl bypass 0 1k
+Rden det_en 0 1k
+
 .control
 set num_threads=1
-op
 
-* measures
+* high gain
+op
 let id_ma = i(vid)*1e3
 let vbmon_v = v(vbmon)
 echo "id_ma = $&id_ma"
 echo "vbmon_v = $&vbmon_v"
+
+* bypass
+alter rbyh = 1k
+alter rbyl = 1e12
+op
+let id_bypass_ma = i(vid)*1e3
+let vbmon_bypass_v = v(vbmon)
+let vcas_bypass_v = v(vcas)
+echo "id_bypass_ma = $&id_bypass_ma"
+echo "vbmon_bypass_v = $&vbmon_bypass_v"
+echo "vcas_bypass_v = $&vcas_bypass_v"
+
+* power-down with the reference off. an ideal source left on would lift the opened pin to about
+* vdd + 0.6 V and turn Xmen back on, which a reference fed from vdd cannot do.
+alter rbyh = 1e12
+alter rbyl = 1k
+alter renh = 1e12
+alter renl = 1k
+alter iref dc = 0
+op
+let id_pd_ua = i(vid)*1e6
+let vbmon_pd_v = v(vbmon)
+echo "id_pd_ua = $&id_pd_ua"
+echo "vbmon_pd_v = $&vbmon_pd_v"
 .endc
 .end

@@ -11,23 +11,44 @@ from layout.spice_sizes import devices, um  # noqa: E402
 
 SIZES = devices(os.path.join(ROOT, "design", "lna_bias.spice"), "lna_bias")
 
-ROW_X0 = 0.5         # M3 row's active from the left edge, half an active space plus margin to lna_core
+# mirror, in line with M1's row in lna_core
+ROW_X0 = 1.2         # M3 row's active, inside the mirror's tie ring
 DUMMIES = 2          # shorted fingers each side of M3, so its two fingers see M1's neighbours
 GATE_GAP = 0.22      # active edge to a gate strap, poly to active 0.07 and contact to active 0.14
 STRAP_H = 0.30       # gate strap height, a contact with 0.07 of poly around it
-RAIL_Y = 8.45        # vss rail over the tie below M3's row
+RAIL_Y = 8.45        # vss rail on the ring's lower side, under M3's row
+VBMON_X = 1.04       # vbmon bar from M3's gates up to Rin, 0.24 inside the ring's wide Metal1
+RIN_X = 1.4          # Rin's implant and EXTBlock frames 0.31 clear of the ring's pSD
+PULL_GAP = 0.68      # M4's active to the vbmon pull-down
+RING_X = 0.3         # left side of both tie rings
+TIE_W = 0.5          # tie ring strip
+RESISTOR_CLEAR = 0.95        # a resistor's body end to a ring's active, its EXTBlock 0.31 from the ring's pSD
+
+# passives
 CAP_X, CAP_Y = 13.1, 2.6     # Cbm's MIM corner, its Metal5 plate reaching 0.6 further
-RESISTOR_X = 5.2     # Rcas, then Rbd 1.4 to its right, between the mirror and the switch
-SWITCH_X = 8.0       # detector bias switch, inverter and pull-down
-SWITCH_Y = 31.5      # nMOS row of that group, pMOS row 2.5 above it
-RISO_Y = 0.9         # Riso along the bottom, so vg leaves 9 um below the row
+RISO_Y = 0.9         # Riso along the bottom, so vg leaves at the lower left
+RCR_GAP = 1.64       # Rcas to Rcr, body to body
+
+# logic, pMOS row over the vdd tap and nMOS row under the vss strip
+LOGIC_OVER_CAP = 0.8  # Cbm's plate to the logic's ring
+NTAP_GAP = 1.3       # ring's lower edge to the n-well tap, the tap's buried layer 0.5 from the ring
+PROW_GAP = 2.7       # ring's lower edge to the pMOS row
+TRACK_GAP = 0.35     # tallest pMOS to the first track
+TRACK_PITCH = 0.6
+NROW_GAP = 0.55      # last track to the nMOS row
+COLUMN_X0 = 1.5
+COLUMN_GAP = 0.79    # active to active between columns
+PAD_W = 0.32         # gate pad, 0.3 high and over Metal1's least area
+BRIDGE_H = 0.2
+RBD_GAP = 1.3        # last column's active to Rbd's body, clear of the n-well
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Via1": (19, 0), "NWell": (31, 0), "Metal5": (67, 0),
-    "EXTBlock": (111, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Substrate": (40, 0), "Metal5": (67, 0), "EXTBlock": (111, 0),
+    "TopMetal1": (126, 0), "PolyRes": (128, 0),
 }
-PORT_DATATYPES = {"Metal1": 8, "Metal2": 10}
+PORT_DATATYPES = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal5": 67, "TopMetal1": 126}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -53,7 +74,7 @@ def shapes(cell, trans, name):
 
 
 def mos(name, x, y, fingers=None):
-    """A transistor of the schematic at (x, y); fingers > ng draws M3 inside its dummies."""
+    """A transistor of the schematic, its active's lower left at (x, y); fingers > ng draws M3 inside its dummies."""
     params = SIZES[name]["params"]
     ng = int(params["ng"])
     finger_w = um(params["w"]) / ng
@@ -62,6 +83,10 @@ def mos(name, x, y, fingers=None):
     cell, trans = place(kind, {"w": f"{finger_w * fingers:.3f}u", "l": params["l"], "ng": str(fingers)}, x, y)
     return {"stripes": shapes(cell, trans, "Metal1"), "gates": shapes(cell, trans, "GatPoly"),
             "active": shapes(cell, trans, "Activ")[0]}
+
+
+def finger_um(name):
+    return um(SIZES[name]["params"]["w"]) / int(SIZES[name]["params"]["ng"])
 
 
 def resistor(name, x, y, rotation=0):
@@ -77,6 +102,28 @@ def resistor(name, x, y, rotation=0):
     return shapes(cell, trans, "Metal1")
 
 
+def tie_ring(x1, y1, x2, y2):
+    """A contacted p+ ring on the substrate, its outer edge on (x1, y1, x2, y2)."""
+    sides = [(x1, y1, x2, y1 + TIE_W), (x1, y2 - TIE_W, x2, y2),
+             (x1, y1, x1 + TIE_W, y2), (x2 - TIE_W, y1, x2, y2)]
+    for side in sides:
+        box("Activ", *side)
+        box("Substrate", *side)
+        box("Metal1", *side)
+        box("pSD", side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
+
+    # contacts stop short of the corners, where the two sides' rows would crowd
+    for horizontal, (a1, b1, a2, b2) in zip((True, True, False, False), sides):
+        start, end = (a1, a2) if horizontal else (b1 + TIE_W, b2 - TIE_W)
+        middle = (b1 + b2) / 2 if horizontal else (a1 + a2) / 2
+        count = int((end - start - 0.3) / 0.36)
+        first = (start + end) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            along = first + k * 0.36
+            x, y = (along, middle) if horizontal else (middle, along)
+            box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
 def gate_strap(gates, active, above, contact_x):
     """Join GATES with poly beyond the active's top (above) or bottom, and contact it at contact_x."""
     if above:
@@ -88,8 +135,15 @@ def gate_strap(gates, active, above, contact_x):
         box("GatPoly", gate.left, gate.center().y, gate.right, y2 if above else y1)
     box("GatPoly", min(gates[0].left, contact_x - 0.15), y1, max(gates[-1].right, contact_x + 0.15), y2)
     box("Cont", contact_x - 0.08, y1 + 0.07, contact_x + 0.08, y1 + 0.23)
-    box("Metal1", contact_x - 0.15, y1, contact_x + 0.15, y2)
+    box("Metal1", contact_x - PAD_W / 2, y1, contact_x + PAD_W / 2, y2)
     return y1, y2
+
+
+def gate_pad(gate, pad_x, y):
+    """Contact a gate at (pad_x, y) through a poly stub across the gap."""
+    box("GatPoly", min(gate.left, pad_x - 0.16), y - 0.15, max(gate.right, pad_x + 0.16), y + 0.15)
+    box("Cont", pad_x - 0.08, y - 0.08, pad_x + 0.08, y + 0.08)
+    box("Metal1", pad_x - PAD_W / 2, y - 0.15, pad_x + PAD_W / 2, y + 0.15)
 
 
 def via1(x, y):
@@ -98,9 +152,23 @@ def via1(x, y):
     box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
+def via2(x, y):
+    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
 def stack(top_layer, x, y):
     place("via_stack", {"b_layer": "Metal1", "t_layer": top_layer, "vn_columns": 2, "vn_rows": 2,
                         "vt1_columns": 1, "vt1_rows": 1}, x, y)
+
+
+def hline(name, x1, x2, y, width=0.3):
+    box(name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(name, x, y1, y2, width=0.3):
+    box(name, x - width / 2, y1, x + width / 2, y2)
 
 
 def center(shape):
@@ -124,10 +192,6 @@ drains = m3["stripes"][DUMMIES + 1:DUMMIES + m3_ng:2]
 mirror_gates = m3["gates"][DUMMIES:DUMMIES + m3_ng]
 assert len(drains) == 1, "M3's drain is routed as one stripe"
 drain_x = center(drains[0])[0]
-
-# tie and vss rail under the row
-place("ptap1", {"w": f"{row.width() + 0.35:.2f}u", "l": "0.5u"}, row.left, RAIL_Y - 0.05)
-box("Metal1", 0.3, RAIL_Y, CAP_X - 0.8, RAIL_Y + 0.4)
 for stripe in sources:
     box("Metal1", stripe.left, RAIL_Y, stripe.right, stripe.bottom)
 
@@ -138,116 +202,304 @@ for side in (m3["gates"][:DUMMIES], m3["gates"][DUMMIES + m3_ng:]):
 
 # mirror gates above the row, on the vbmon bar
 bar_y1, bar_y2 = gate_strap(mirror_gates, row, True, drain_x)
-box("Metal1", 0.3, bar_y1, row.right - 0.05, bar_y2)
+vbmon_y = (bar_y1 + bar_y2) / 2
 
 # cascode replica M4 over M3, its first source above M3's drain
 m4 = mos("xm4", drain_x - 0.15, row.top + 1.4)
+m4_y = center(m4["active"])[1]
 m4_sources, m4_drains = m4["stripes"][0::2], m4["stripes"][1::2]
 via1(drain_x, center(drains[0])[1])
-box("Metal2", drain_x - 0.15, center(drains[0])[1], drain_x + 0.15, center(m4["active"])[1])
-box("Metal2", drain_x - 0.15, center(m4["active"])[1] - 0.15, m4_sources[-1].right, center(m4["active"])[1] + 0.15)
+box("Metal2", drain_x - 0.15, center(drains[0])[1], drain_x + 0.15, m4_y)
+box("Metal2", drain_x - 0.15, m4_y - 0.15, m4_sources[-1].right, m4_y + 0.15)
 for stripe in m4_sources:
-    via1(center(stripe)[0], center(m4["active"])[1])
+    via1(center(stripe)[0], m4_y)
 for stripe in m4_drains:
     box("Metal1", stripe.left, bar_y1, stripe.right, stripe.bottom)
-cas_y1, cas_y2 = gate_strap(m4["gates"], m4["active"], True, center(m4["active"])[0])
-box("Metal1", m4["gates"][0].left, cas_y1, m4["gates"][-1].right, cas_y2)
+vcr_y1, vcr_y2 = gate_strap(m4["gates"], m4["active"], True, center(m4["active"])[0])
+vcr_x = m4["active"].right + 0.38
+box("Metal1", m4["gates"][0].left, vcr_y1, vcr_x + 0.15, vcr_y2)
+via1(vcr_x, (vcr_y1 + vcr_y2) / 2)
 
-# Rin from iref down to the vbmon bar
-rin = resistor("xrin", 0.5, m4["active"].top + 1.6)
-box("Metal1", 0.3, bar_y1, 0.62, rin[0].top)
-box("Metal1", 0.3, rin[0].bottom, rin[0].right, rin[0].top)
+# vbmon pull-down beside M4, its gate contacted below
+mpv = mos("xmpv", m4["active"].right + PULL_GAP, M1_ROW_Y0_UM)
+mpv_source, mpv_drain = mpv["stripes"]
+assert mpv["active"].top + 0.18 <= bar_y1, "the pull-down's source clears the vbmon bar"
+box("Metal1", mpv_source.left, RAIL_Y, mpv_source.right, mpv_source.bottom)
+box("Metal1", VBMON_X, bar_y1, mpv["active"].right, bar_y2)
+box("Metal1", mpv_drain.left, mpv_drain.top, mpv_drain.right, bar_y1)
+enb_pull_x = mpv["active"].left + 0.66
+enb_pull_y = mpv["active"].bottom - GATE_GAP - STRAP_H / 2
+gate_pad(mpv["gates"][0], enb_pull_x, enb_pull_y)
+box("GatPoly", mpv["gates"][0].left, enb_pull_y, mpv["gates"][0].right, mpv["gates"][0].bottom + 0.05)
+
+# Rin from Xmen's drain down to the vbmon bar
+rin_y = m4["active"].top + 1.6
+rin = resistor("xrin", RIN_X, rin_y)
+box("Metal1", VBMON_X, bar_y1, VBMON_X + 0.32, rin[0].top)
+box("Metal1", VBMON_X, rin[0].bottom, rin[0].right, rin[0].top)
+
+# tie ring round the mirror, the rail its lower side
+mirror_right = mpv["active"].right + 0.4 + TIE_W
+mirror_top = rin_y + um(SIZES["xrin"]["params"]["l"]) + RESISTOR_CLEAR + TIE_W
+tie_ring(RING_X, RAIL_Y - 0.05, mirror_right, mirror_top)
 
 # Cbm, its top plate on vbmon and its plate below on vss
-place("cmim", {"w": SIZES["xcbm"]["params"]["w"], "l": SIZES["xcbm"]["params"]["l"]}, CAP_X, CAP_Y)
-cap_side = um(SIZES["xcbm"]["params"]["w"])
+cap, cap_trans = place("cmim", {"w": SIZES["xcbm"]["params"]["w"], "l": SIZES["xcbm"]["params"]["l"]}, CAP_X, CAP_Y)
+top_plate = shapes(cap, cap_trans, "TopMetal1")[0]
+cap_w, cap_l = um(SIZES["xcbm"]["params"]["w"]), um(SIZES["xcbm"]["params"]["l"])
 plate_x1 = CAP_X - 0.6
-vbmon_y = (bar_y1 + bar_y2) / 2
-via1(row.right - 0.2, vbmon_y)
-box("Metal2", row.right - 0.35, vbmon_y - 0.15, plate_x1 - 0.9, vbmon_y + 0.15)
+plate_top = CAP_Y + cap_l + 0.6
+right_x = CAP_X + cap_w + 0.6
+via1(center(mpv_drain)[0], vbmon_y)
+box("Metal2", center(mpv_drain)[0] - 0.15, vbmon_y - 0.15, plate_x1 - 0.9, vbmon_y + 0.15)
 stack("TopMetal1", plate_x1 - 1.0, vbmon_y)
-box("TopMetal1", plate_x1 - 1.8, vbmon_y - 0.82, CAP_X + 0.5, vbmon_y + 0.82)
+box("TopMetal1", plate_x1 - 1.8, vbmon_y - 0.82, top_plate.left + 0.5, vbmon_y + 0.82)
 
-# vss taps on Cbm's plate, which also carries the switch group's tie to the rail
-for tab_y in (RAIL_Y + 0.2, SWITCH_Y - 0.9):
-    stack("Metal5", plate_x1 - 0.55, tab_y)
-    box("Metal5", plate_x1 - 0.9, tab_y - 0.35, plate_x1 + 0.1, tab_y + 0.35)
-    box("Metal1", plate_x1 - 1.0, tab_y - 0.2, plate_x1 - 0.2, tab_y + 0.2)
+# vss tap on Cbm's plate from the mirror's rail
+box("Metal1", mirror_right, RAIL_Y, plate_x1 - 0.2, RAIL_Y + 0.4)
+stack("Metal5", plate_x1 - 0.55, RAIL_Y + 0.2)
+box("Metal5", plate_x1 - 0.9, RAIL_Y - 0.15, plate_x1 + 0.1, RAIL_Y + 0.55)
+box("Metal1", plate_x1 - 1.0, RAIL_Y, plate_x1 - 0.2, RAIL_Y + 0.4)
 
 # Riso along the bottom, from the cap's top plate to vg at the left edge
 riso = resistor("xriso", 1.0, RISO_Y, rotation=270)
 vg_end, riso_end = riso[0], riso[-1]
-riso_x, riso_y = CAP_X + cap_side - 0.8, CAP_Y - 1.3
+riso_x, riso_y = top_plate.right - 0.82, CAP_Y - 1.3
 stack("TopMetal1", riso_x, riso_y)
-box("TopMetal1", riso_x - 0.82, riso_y - 0.82, riso_x + 0.82, CAP_Y + 0.3)
+box("TopMetal1", riso_x - 0.82, riso_y - 0.82, riso_x + 0.82, top_plate.bottom + 0.5)
 box("Metal1", riso_x, riso_y - 0.3, riso_end.right, riso_y + 0.3)
 box("Metal1", riso_end.left, riso_end.bottom, riso_end.right, riso_y + 0.3)
+box("Metal1", 0.0, vg_end.bottom, vg_end.right, vg_end.top)
 
-# Rcas from vdd down to M4's gate
-rcas = resistor("xrcas", RESISTOR_X, cas_y2 + 1.0)
-box("Metal1", m4["gates"][-1].right, cas_y1, rcas[0].right, cas_y2)
-box("Metal1", rcas[0].left, cas_y1, rcas[0].right, rcas[0].top)
+# logic rows over Cbm and over Rcas and Rcr, tracks between the rows
+res_y = mirror_top + RESISTOR_CLEAR
+res_length = max(um(SIZES[name]["params"]["l"]) for name in ("xrcas", "xrcr"))
+ring_bottom_y = max(plate_top + LOGIC_OVER_CAP, res_y + res_length + RESISTOR_CLEAR)
+column_names = [("xmen", None), ("xmi5", "xmi6"), ("xma1", "xma3"), ("xma2", "xma4"), ("xmn2", "xmn4"),
+                ("xmn1", "xmn3"), ("xmi3", "xmi4"), ("xmi1", "xmi2"), ("xmbs", "xmpd")]
+prow_y = ring_bottom_y + PROW_GAP
+y1, y2, y3, y4 = (prow_y + max(finger_um(p) for p, _ in column_names) + TRACK_GAP + k * TRACK_PITCH
+                  for k in range(4))
+nrow_y = y4 + NROW_GAP
 
-# detector bias switch with its inverter and pull-down
-mpd = mos("xmpd", SWITCH_X, SWITCH_Y)
-mi2 = mos("xmi2", SWITCH_X + 2.0, SWITCH_Y)
-mbs = mos("xmbs", SWITCH_X, SWITCH_Y + 2.5)
-mi1 = mos("xmi1", SWITCH_X + 2.0, SWITCH_Y + 2.5)
-box("NWell", SWITCH_X - 0.4, SWITCH_Y + 2.1, SWITCH_X + 3.4, SWITCH_Y + 6.1)
-place("ntap1", {"w": "1u", "l": "1u"}, SWITCH_X + 1.0, SWITCH_Y + 4.8)
-place("ptap1", {"w": "3u", "l": "0.5u"}, SWITCH_X, SWITCH_Y - 1.1)
-box("Metal1", SWITCH_X, SWITCH_Y - 1.05, plate_x1 - 0.2, SWITCH_Y - 0.65)
-for stripe in (mpd["stripes"][1], mi2["stripes"][0]):
-    box("Metal1", stripe.left, SWITCH_Y - 1.05, stripe.right, stripe.bottom)
+# logic columns, pMOS below and nMOS above, gates joined across the gap
+columns = []
+x = COLUMN_X0
+for p_name, n_name in column_names:
+    p = mos(p_name, x, prow_y)
+    n = mos(n_name, x, nrow_y) if n_name else None
+    if n:
+        box("GatPoly", p["gates"][0].left, p["gates"][0].top - 0.05, p["gates"][0].right, n["gates"][0].bottom + 0.05)
+    columns.append({"x": x, "p": p, "n": n})
+    x = p["active"].right + COLUMN_GAP
+men, inv_byp, nand_en, nand_byp, nor_byp, nor_enb, inv_en, inv_det, det_switch = columns
+logic_right = det_switch["p"]["active"].right
+nand1_y = max(nand_en["n"]["active"].top, nand_byp["n"]["active"].top) + 0.18 + BRIDGE_H / 2
+ring_top_y = max(max(c["n"]["active"].top for c in columns[1:]), nand1_y + BRIDGE_H / 2) + 0.4 + TIE_W
+top_y = ring_top_y + 0.2
 
-# stacked gates joined in poly
-for lower, upper in ((mi2, mi1), (mpd, mbs)):
-    gate = lower["gates"][0]
-    box("GatPoly", gate.left, gate.top - 0.05, gate.right, upper["gates"][0].bottom + 0.05)
 
-# det_en contact
-enable_y = mi2["active"].top + 0.8
-box("GatPoly", SWITCH_X + 1.55, enable_y - 0.15, mi2["gates"][0].right, enable_y + 0.15)
-box("Cont", SWITCH_X + 1.67, enable_y - 0.08, SWITCH_X + 1.83, enable_y + 0.08)
-box("Metal1", SWITCH_X + 1.55, enable_y - 0.2, SWITCH_X + 1.95, enable_y + 0.2)
+def left(column, row):
+    return column[row]["stripes"][0]
 
-# denb to the switch and pull-down gates
-denb_y = enable_y + 0.6
-box("Metal1", mi2["stripes"][1].left, mi2["stripes"][1].top, mi2["stripes"][1].right, mi1["stripes"][1].bottom)
-box("GatPoly", mpd["gates"][0].left, denb_y - 0.15, SWITCH_X + 0.85, denb_y + 0.15)
-box("Cont", SWITCH_X + 0.62, denb_y - 0.08, SWITCH_X + 0.78, denb_y + 0.08)
-box("Metal1", SWITCH_X + 0.57, denb_y - 0.15, mi2["stripes"][1].right, denb_y + 0.15)
 
-# vdd bar over the pMOS row, to Rcas and the well tie
-vdd_y = mbs["active"].top + 0.5
-box("Metal1", rcas[-1].left, vdd_y, mi1["stripes"][0].right + 0.2, vdd_y + 0.3)
-box("Metal1", rcas[-1].left, rcas[-1].bottom, rcas[-1].right, vdd_y + 0.3)
-box("Metal1", mbs["stripes"][1].left, mbs["stripes"][1].top, mbs["stripes"][1].right, vdd_y)
-box("Metal1", mi1["stripes"][0].left, mi1["stripes"][0].top, mi1["stripes"][0].right, vdd_y)
-box("Metal1", SWITCH_X + 1.2, vdd_y, SWITCH_X + 1.8, SWITCH_Y + 4.9)
+def right(column, row):
+    return column[row]["stripes"][-1]
 
-# Rbd from the switch down to vbdet and the pull-down
-rbd = resistor("xrbd", RESISTOR_X + 1.4, M1_ROW_Y0_UM + 2.5)
-switch_x, switch_y = center(mbs["stripes"][0])
-via1(switch_x, switch_y)
-via1(*center(rbd[-1]))
-box("Metal2", center(rbd[-1])[0] - 0.15, switch_y - 0.15, switch_x, switch_y + 0.15)
-box("Metal2", center(rbd[-1])[0] - 0.15, switch_y - 0.15, center(rbd[-1])[0] + 0.15, center(rbd[-1])[1])
-pull_x, pull_y = center(mpd["stripes"][0])
-via1(pull_x, pull_y)
-via1(*center(rbd[0]))
-box("Metal2", pull_x - 0.15, center(rbd[0])[1] - 0.15, pull_x + 0.15, pull_y)
-box("Metal2", center(rbd[0])[0], center(rbd[0])[1] - 0.15, pull_x + 0.15, center(rbd[0])[1] + 0.15)
+
+def link(column, stripe=-1):
+    """Join the pMOS and nMOS stripes of one side of a column across the gap."""
+    low, high = column["p"]["stripes"][stripe], column["n"]["stripes"][stripe]
+    box("Metal1", low.left, low.top, low.right, high.bottom)
+    return center(low)[0]
+
+
+def pad(column, y, side="left"):
+    gate = column["p"]["gates"][0]
+    pad_x = column["x"] + (0.16 if side == "left" else 0.66)
+    gate_pad(gate, pad_x, y)
+    return pad_x
+
+
+def to_rail(stripe, y):
+    box("Metal1", stripe.left, min(stripe.bottom, y), stripe.right, max(stripe.top, y))
+
+
+def bridge(stripe_a, stripe_b, y):
+    box("Metal1", stripe_a.left, y - BRIDGE_H / 2, stripe_b.right, y + BRIDGE_H / 2)
+
+
+# n-well, its tap, and the tie ring round the logic
+nwell_x1, nwell_x2 = COLUMN_X0 - 0.31, logic_right + 0.31
+box("NWell", nwell_x1, ring_bottom_y + TIE_W + 0.4, nwell_x2, max(c["p"]["active"].top for c in columns) + 0.4)
+ntap_x1, ntap_x2 = COLUMN_X0 + 0.1, logic_right - 0.1
+place("ntap1", {"w": f"{ntap_x2 - ntap_x1:.2f}u", "l": "0.6u"}, ntap_x1, ring_bottom_y + NTAP_GAP)
+vdd_y = ring_bottom_y + NTAP_GAP + 0.3
+rbd_x = logic_right + RBD_GAP + 0.61 + 0.31
+rbd_length = um(SIZES["xrbd"]["params"]["l"])
+logic_ring_right = rbd_x + rbd_length + 0.61 + 0.5 + TIE_W
+tie_ring(RING_X, ring_bottom_y, logic_ring_right, ring_top_y)
+vss_y = ring_top_y - TIE_W
+
+# supplies to the outer stripes
+for column in (inv_byp, nand_en, inv_en, inv_det, det_switch):
+    to_rail(left(column, "p"), vdd_y)
+to_rail(right(nand_byp, "p"), vdd_y)
+to_rail(right(nor_enb, "p"), vdd_y)
+for column in (inv_byp, nor_enb, inv_en, inv_det, det_switch):
+    to_rail(left(column, "n"), vss_y)
+to_rail(right(nand_byp, "n"), vss_y)
+to_rail(right(nor_byp, "n"), vss_y)
+
+# Xmen, iref on its outer stripes and ir down to Rin
+men_stripes = men["p"]["stripes"]
+iref_x = men_stripes[0].left - 0.3
+iref_y = prow_y - 0.45
+box("Metal1", iref_x - PAD_W / 2, iref_y - 0.15, men_stripes[-1].right, iref_y + 0.15)
+for stripe in (men_stripes[0], men_stripes[-1]):
+    to_rail(stripe, iref_y)
+ir_x = center(men_stripes[1])[0]
+ir_head = rin[-1]
+box("Metal1", min(ir_head.left, ir_x - 0.15), ir_head.bottom, max(ir_head.right, ir_x + 0.15), ir_head.top)
+via1(ir_x, center(men["p"]["active"])[1])
+via1(ir_x, center(ir_head)[1])
+vline("Metal2", ir_x, center(ir_head)[1], center(men["p"]["active"])[1])
+men_gates = men["p"]["gates"]
+for gate in men_gates:
+    box("GatPoly", gate.left, gate.top - 0.05, gate.right, y4)
+gate_pad(men_gates[0], ir_x, y4)
+box("GatPoly", men_gates[0].left, y4 - 0.15, men_gates[-1].right, y4 + 0.15)
+via1(iref_x, iref_y)
+via2(iref_x, iref_y)
+vline("Metal3", iref_x, iref_y, top_y)
+
+# byp inverter, byp out to the left edge
+byp_x = link(inv_byp)
+via1(byp_x, y1)
+hline("Metal2", 0.0, byp_x + 0.15, y1)
+
+# nand giving byp_n
+bypn_x = link(nand_en)
+bridge(right(nand_en, "p"), left(nand_byp, "p"), center(nand_en["p"]["active"])[1])
+to_rail(left(nand_en, "n"), nand1_y)
+to_rail(left(nand_byp, "n"), nand1_y)
+bridge(left(nand_en, "n"), left(nand_byp, "n"), nand1_y)
+via1(bypn_x, y2)
+byp_gate_x = pad(inv_byp, y2)
+via1(byp_gate_x, y2)
+hline("Metal2", 0.0, bypn_x + 0.15, y2)
+
+# nor giving casf
+casf_x = link(nor_byp, 0)
+bridge(right(nor_byp, "p"), left(nor_enb, "p"), center(nor_byp["p"]["active"])[1])
+casf_n = right(nor_enb, "n")
+box("Metal1", casf_n.left, y2 - 0.15, casf_n.right, casf_n.bottom)
+via1(casf_x, y2)
+via1(center(casf_n)[0], y2)
+casf_drop_x = nor_byp["x"] + 1.2
+hline("Metal2", casf_x - 0.15, center(casf_n)[0] + 0.15, y2)
+via2(casf_drop_x, y2)
+
+# bypass to both gate pairs and up to the top edge
+bypass_x1 = pad(nand_byp, y1)
+bypass_x2 = pad(nor_byp, y1, "right")
+for pad_x in (bypass_x1, bypass_x2):
+    via1(pad_x, y1)
+hline("Metal2", bypass_x1 - 0.15, bypass_x2 + 0.15, y1)
+bypass_x = nand_byp["x"] + 1.2
+via2(bypass_x, y1)
+vline("Metal3", bypass_x, y1, top_y)
+
+# en inverter, enb to Xmen, the nor and the vbmon pull-down
+enb_x = link(inv_en)
+en_x1 = pad(nand_en, y3)
+en_x2 = pad(inv_en, y3)
+for pad_x in (en_x1, en_x2):
+    via1(pad_x, y3)
+hline("Metal2", en_x1 - 0.15, en_x2 + 0.15, y3)
+en_x = nor_enb["x"] + 1.2
+via2(en_x, y3)
+vline("Metal3", en_x, y3, top_y)
+enb_gate_x = pad(nor_enb, y4)
+for via_x in (ir_x, enb_gate_x, enb_x):
+    via1(via_x, y4)
+hline("Metal2", ir_x - 0.15, enb_x + 0.15, y4)
+enb_drop_x = nand_en["x"] + 1.2
+via2(enb_drop_x, y4)
+
+# detector bias inverter, then the switch and the pull-down on denb
+denb_x = link(inv_det)
+det_en_x = pad(inv_det, y3)
+via1(det_en_x, y3)
+via2(det_en_x, y3)
+vline("Metal3", det_en_x, y3, top_y)
+denb_gate_x = pad(det_switch, y2)
+box("Metal1", denb_x - 0.08, y2 - 0.15, denb_gate_x, y2 + 0.15)
+
+# Rbd beside the logic, from the switch to vbdet
+rbd_w = um(SIZES["xrbd"]["params"]["w"])
+rbd = resistor("xrbd", rbd_x, center(det_switch["p"]["active"])[1] + rbd_w / 2, rotation=270)
+nbs, vbdet_end = rbd[0], rbd[-1]
+switch = right(det_switch, "p")
+box("Metal1", switch.left, center(nbs)[1] - 0.15, nbs.right, center(nbs)[1] + 0.15)
+vbdet_x = center(vbdet_end)[0]
+pull = right(det_switch, "n")
+vbdet_y = center(pull)[1]
+via1(center(pull)[0], vbdet_y)
+via1(vbdet_x, center(vbdet_end)[1])
+hline("Metal2", center(pull)[0] - 0.15, vbdet_x + 0.15, vbdet_y)
+vline("Metal2", vbdet_x, center(vbdet_end)[1], top_y)
+
+# Rcas and Rcr between the two rings, under the casf drop
+rcas_w = um(SIZES["xrcas"]["params"]["w"])
+rcas = resistor("xrcas", casf_drop_x - rcas_w / 2, res_y)
+rcr = resistor("xrcr", casf_drop_x + rcas_w / 2 + RCR_GAP, res_y)
+vcas_end, casf_end = rcas[0], rcas[-1]
+vcr_end, rcr_vdd = rcr[0], rcr[-1]
+stack("Metal3", casf_drop_x, center(casf_end)[1])
+vline("Metal3", casf_drop_x, center(casf_end)[1], y2)
+box("Metal1", 0.0, vcas_end.bottom, vcas_end.right, vcas_end.top)
+rcr_x = center(vcr_end)[0]
+via1(rcr_x, center(vcr_end)[1])
+box("Metal2", vcr_x - 0.15, vcr_y1, vcr_x + 0.15, center(vcr_end)[1] + 0.15)
+hline("Metal2", vcr_x - 0.15, rcr_x + 0.15, center(vcr_end)[1])
+via1(rcr_x, center(rcr_vdd)[1])
+via1(rcr_x, vdd_y)
+vline("Metal2", rcr_x, center(rcr_vdd)[1], vdd_y)
+
+# enb down the left column to the pull-down's gate
+via1(enb_pull_x, enb_pull_y)
+via2(enb_pull_x, enb_pull_y)
+jog_y = enb_pull_y + 0.6
+vline("Metal3", enb_pull_x, enb_pull_y, jog_y)
+hline("Metal3", min(enb_pull_x, enb_drop_x) - 0.15, max(enb_pull_x, enb_drop_x) + 0.15, jog_y)
+vline("Metal3", enb_drop_x, jog_y, y4)
+
+# vss from the logic's ring to Cbm's plate, vdd to the right edge
+stack_x = (logic_ring_right + right_x) / 2
+assert stack_x - 0.8 > logic_ring_right, "room for the vss stack right of the logic's ring"
+stack("Metal5", stack_x, ring_bottom_y + TIE_W / 2)
+box("Metal5", stack_x - 0.5, plate_top - 0.6, stack_x + 0.5, ring_bottom_y + TIE_W / 2 + 0.35)
+box("Metal1", logic_ring_right, ring_bottom_y, stack_x + 0.3, ring_bottom_y + TIE_W)
+vdd_x = center(right(det_switch, "p"))[0]
+via1(vdd_x, vdd_y)
+hline("Metal2", vdd_x - 0.15, right_x, vdd_y)
+
+# vbmon to the right edge on Cbm's top plate
+vbmon_pin_y = CAP_Y + cap_l / 2
+box("TopMetal1", top_plate.right - 1.0, vbmon_pin_y - 1.0, right_x, vbmon_pin_y + 1.0)
 
 # ports
-port("iref", "Metal1", rin[-1].left, rin[-1].bottom, rin[-1].right, rin[-1].top)
-port("vg", "Metal1", vg_end.left, vg_end.bottom, vg_end.right, vg_end.top)
-port("vbmon", "Metal1", 0.3, bar_y1, 0.62, bar_y2)
-port("vcas", "Metal1", rcas[0].left, rcas[0].bottom, rcas[0].right, rcas[0].top)
-port("vbdet", "Metal2", pull_x - 0.15, center(rbd[0])[1] - 0.15, pull_x + 0.15, center(rbd[0])[1] + 0.15)
-port("det_en", "Metal1", SWITCH_X + 1.55, enable_y - 0.2, SWITCH_X + 1.95, enable_y + 0.2)
-port("vdd", "Metal1", rcas[-1].left, vdd_y, rcas[-1].right, vdd_y + 0.3)
-port("vss", "Metal1", 0.3, RAIL_Y, 0.7, RAIL_Y + 0.4)
+port("vg", "Metal1", 0.0, vg_end.bottom, 0.3, vg_end.top)
+port("vcas", "Metal1", 0.0, vcas_end.bottom, 0.3, vcas_end.top)
+port("byp", "Metal2", 0.0, y1 - 0.15, 0.3, y1 + 0.15)
+port("byp_n", "Metal2", 0.0, y2 - 0.15, 0.3, y2 + 0.15)
+for name, pin_x in (("iref", iref_x), ("bypass", bypass_x), ("en", en_x), ("det_en", det_en_x)):
+    port(name, "Metal3", pin_x - 0.15, top_y - 0.3, pin_x + 0.15, top_y)
+port("vbdet", "Metal2", vbdet_x - 0.15, top_y - 0.3, vbdet_x + 0.15, top_y)
+port("vbmon", "TopMetal1", right_x - 0.5, vbmon_pin_y - 1.0, right_x, vbmon_pin_y + 1.0)
+port("vdd", "Metal2", right_x - 0.3, vdd_y - 0.15, right_x, vdd_y + 0.15)
+port("vss", "Metal5", right_x - 0.5, vbmon_pin_y + 4.0, right_x, vbmon_pin_y + 6.0)
 
 layout.write(out)  # noqa: F821
 report(layout, top)
