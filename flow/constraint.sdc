@@ -8,7 +8,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs from the microcontroller's logic
-set inputs [get_ports {rst_n test_en step}]
+set inputs [get_ports {rst_n test_en en step}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_input_delay -clock clk -max 30.0 $inputs
 set_input_delay -clock clk -min 2.0 $inputs

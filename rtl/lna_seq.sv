@@ -1,13 +1,15 @@
 // lna_seq: the production test sequencer of prairie-lna.
 // IDLE (mission mode) -> BIAS on test_en -> ZERO -> SIGNAL -> BIAS ..., one state for each synchronised
-// rising edge of step. det_en, sel_bias and sel_det are registered, gated by test_en with no clock, and a
-// select changes only through one clock with both gates open. rst_n low or test_en low clears the state
-// and the synchronisers at once; their release is synchronised, so a test always starts in BIAS.
+// rising edge of step. det_en, sel_bias and sel_det are registered, gated by test_en and en with no clock,
+// and a select changes only through one clock with both gates open. rst_n low, test_en low or en low
+// clears the state and the synchronisers at once; their release is synchronised, so a test always starts
+// in BIAS.
 // 10 MHz clock from the microcontroller; step is asynchronous to it (the tester's strobe).
 module lna_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_en,
+    input  logic       en,         // 0: the macro's power-down
     input  logic       step,
     output logic       det_en,
     output logic       sel_bias,
@@ -29,9 +31,10 @@ module lna_seq (
   logic       step_rise;
   logic       det_en_q, sel_bias_q, sel_det_q;
 
-  // test_en low clears like rst_n, with no clock, so that a test entered after a stopped-clock exit
-  // starts in BIAS
-  wire clear_n = rst_n & test_en;
+  // test_en or en low clears like rst_n, with no clock, so that a test entered after a stopped-clock exit
+  // or after power-down starts in BIAS
+  wire test_on = test_en & en;
+  wire clear_n = rst_n & test_on;
 
   // reset synchroniser: asserted at once, released on the second clock
   always_ff @(posedge clk or negedge clear_n)
@@ -74,10 +77,10 @@ module lna_seq (
       sel_det_q  <= current[1] && next[1];
     end
 
-  // gated by test_en at once, with no clock
-  assign det_en   = test_en & det_en_q;
-  assign sel_bias = test_en & sel_bias_q;
-  assign sel_det  = test_en & sel_det_q;
+  // gated by test_en and en at once, with no clock
+  assign det_en   = test_on & det_en_q;
+  assign sel_bias = test_on & sel_bias_q;
+  assign sel_det  = test_on & sel_det_q;
   assign state    = current;
 
 endmodule

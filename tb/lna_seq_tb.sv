@@ -23,12 +23,12 @@ module lna_seq_tb;
 
   localparam logic [1:0] IDLE = 2'b00, BIAS = 2'b01, ZERO = 2'b10, SIGNAL = 2'b11;
 
-  logic       clk, rst_n, test_en, step;
+  logic       clk, rst_n, test_en, en, step;
   logic       det_en, sel_bias, sel_det;
   logic [1:0] state;
   real        rfin, rfout, tank, dcout;
 
-  lna_seq sequencer (.clk, .rst_n, .test_en, .step, .det_en, .sel_bias, .sel_det, .state);
+  lna_seq sequencer (.clk, .rst_n, .test_en, .en, .step, .det_en, .sel_bias, .sel_det, .state);
 
   lna_model model (.rfin, .det_en, .sel_bias, .sel_det, .rfout, .tank, .dcout);
 
@@ -103,6 +103,17 @@ module lna_seq_tb;
 
   always @(posedge step) no_det_before_step = 0;
 
+  // power-down monitors: every output low and the state in IDLE as en falls, and no output rising while
+  // en is low
+  always @(negedge en) begin
+    #0.001;
+    if (en === 1'b0) check_outputs(IDLE, 0, 0, "en falling");
+  end
+
+  always @(posedge det_en, posedge sel_bias, posedge sel_det)
+    check(en === 1'b1, $sformatf("det_en %b, sel_bias %b, sel_det %b rising with en %b", det_en, sel_bias,
+                                 sel_det, en));
+
   // tester actions
   task automatic strobe_step();
     @(negedge clk) step = 1;
@@ -157,7 +168,38 @@ module lna_seq_tb;
     check_outputs(IDLE, 0, 0, {where, ", test_en low with the clock stopped"});
   endtask
 
+  // en falls with the clock stopped and test_en high: IDLE at once, every output low
+  task automatic power_down_stopped(input string where);
+    stop_clock_low();
+    #(CLK_PERIOD_NS);
+    en = 0;
+    #0.001;
+    check_outputs(IDLE, 0, 0, {where, ", en low with the clock stopped"});
+    #(3 * CLK_PERIOD_NS);
+    check_outputs(IDLE, 0, 0, {where, ", en held low, clock stopped"});
+  endtask
+
+  // en rises with test_en high: IDLE through the synchronisers, then BIAS, and no sel_det before a step
+  task automatic wake(input string where);
+    en = 1;
+    no_det_before_step = 1;
+    #0.001 check_outputs(IDLE, 0, 0, {where, ", en high before a clock"});
+    if (!clock_on) begin
+      #(2 * CLK_PERIOD_NS);
+      check_outputs(IDLE, 0, 0, {where, ", en high, clock still stopped"});
+      clock_on = 1;
+    end
+    for (int i = 0; i < 4 && state !== BIAS; i++) begin
+      @(negedge clk);
+      check(state === IDLE || state === BIAS, $sformatf("%s: state %s before BIAS", where,
+                                                 state_name(state)));
+    end
+    check(state === BIAS, $sformatf("%s: state %s, not BIAS", where, state_name(state)));
+    wait_closed(0, 2, where);
+  endtask
+
   real v_bias, v_zero, v_signal, a_tank, zeroed_v, law_v;
+  integer toggle_seed = 7;
 
   initial begin
     clk = 0;
@@ -172,6 +214,7 @@ module lna_seq_tb;
     #1;
     rst_n = 0;
     test_en = 0;
+    en = 1;
     step = 0;
     #1;
     check_outputs(IDLE, 0, 0, "power-up, rst_n low");
@@ -273,13 +316,88 @@ module lna_seq_tb;
     #0.001 check_outputs(IDLE, 0, 0, "test_en low with the clock running");
     repeat (2) @(negedge clk);
 
+    // power-down in mission mode: nothing moves, and en alone does not start a test
+    en = 0;
+    repeat (3) @(negedge clk);
+    check_outputs(IDLE, 0, 0, "en low in mission mode");
+    en = 1;
+    repeat (4) @(negedge clk);
+    check_outputs(IDLE, 0, 0, "en high in mission mode");
+
+    // power-down from each test state with the clock stopped, and the wake into BIAS
+    enter_bias("power-down test");
+    power_down_stopped("BIAS");
+    clock_on = 1;
+    repeat (4) @(negedge clk);
+    check_outputs(IDLE, 0, 0, "BIAS, en held low with the clock running");
+    wake("wake after BIAS");
+
+    strobe_step();
+    wait_state(ZERO, 8);
+    wait_closed(1, 2, "ZERO before power-down");
+    power_down_stopped("ZERO");
+    clock_on = 1;
+    repeat (4) @(negedge clk);
+    check_outputs(IDLE, 0, 0, "ZERO, en held low with the clock running");
+    wake("wake after ZERO");
+    read_bias("BIAS after power-down");
+
+    strobe_step();
+    wait_state(ZERO, 8);
+    strobe_step();
+    wait_state(SIGNAL, 8);
+    repeat (2) @(negedge clk);
+    power_down_stopped("SIGNAL");
+    wake("wake after SIGNAL, clock stopped");
+
+    // en toggled with test_en high and the clock running: pulses of 3 to 400 ns at any phase of the
+    // clock, in every state, from a fixed seed
+    for (int pulse = 0; pulse < 24; pulse++) begin
+      case (pulse % 3)
+        1: begin
+          strobe_step();
+          wait_state(ZERO, 8);
+        end
+        2: begin
+          strobe_step();
+          wait_state(ZERO, 8);
+          strobe_step();
+          wait_state(SIGNAL, 8);
+        end
+        default: ;
+      endcase
+      #(($random(toggle_seed) & 32'h7fffffff) % 100);
+      en = 0;
+      #(3 + ($random(toggle_seed) & 32'h7fffffff) % 398);
+      wake($sformatf("en pulse %0d", pulse));
+    end
+
+    // en and test_en falling and rising together
+    strobe_step();
+    wait_state(ZERO, 8);
+    wait_closed(1, 2, "ZERO before en and test_en fall together");
+    en = 0;
+    test_en = 0;
+    #0.001 check_outputs(IDLE, 0, 0, "en and test_en low together");
+    repeat (3) @(negedge clk);
+    en = 1;
+    test_en = 1;
+    no_det_before_step = 1;
+    wait_state(BIAS, 4);
+    wait_closed(0, 2, "en and test_en high together");
+    strobe_step();
+    wait_state(ZERO, 8);
+    wait_closed(1, 2, "ZERO after en and test_en rose together");
+    test_en = 0;
+    repeat (2) @(negedge clk);
+
     $display("failures = %0d", failures);
     $finish;
   end
 
   // a hung test ends as a failure
   initial begin
-    #100000;
+    #200000;
     check(0, "time limit reached");
     $display("failures = %0d", failures);
     $finish;
