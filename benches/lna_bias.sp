@@ -3,12 +3,13 @@ prairie-lna lna_bias: mirror current into a replica of M1 and its cascode, and t
 * dut
 Xdut iref vg vbmon vcas vbdet det_en en bypass byp byp_n vdd 0 lna_bias
 
-* load: M1 and M2 of lna_core, Ls a dc short, the tank held at vdd through the ammeter
-* keep these two sizes equal to lna_core's. signoff does not judge a row on the drawn lna_bias
-* with lna_core as a schematic cell beside it, so the core itself is not instantiated here.
-Xm1 x vg 0 0 sg13_lv_nmos w=84.8u l=0.13u ng=106
-Xm2 tank vcas x 0 sg13_lv_nmos w=169.6u l=0.13u ng=212
+* load: lna_core with Ls a dc short, the tank held at vdd through the ammeter, g on its own bleed
+Xcore g 0 tank rfout vg vcas byp byp_n vdd 0 lna_core
 Vid vdd tank 0
+Rmix rfout 0 2k
+
+* operating point hints, as in the lna_core bench
+.nodeset v(vbmon)=0.8 v(vg)=0.8 v(xcore.x)=0.4
 
 * 100 uA reference
 Iref vdd iref 100u

@@ -2,9 +2,12 @@ prairie-lna lna_det: the detector's transfer alone, vdet against the tank amplit
 * device under test
 Xdut in vdet vbdet det_en vdd vss lna_det
 
-* detector bias as lna_bias draws it: pMOS switch held on, rhigh from vdd into vbdet
-Xmbs nbs vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xrbd nbs vbdet vss rhigh w=0.5u l=25u b=0
+* detector bias from lna_bias in the test mode
+Xbias iref vg vbmon vcas vbdet det_en en bypass byp byp_n vdd vss lna_bias
+Iref vdd iref 100u
+Rref vdd iref 1meg
+Ven en 0 {vdd}
+Vbyp bypass 0 0
 
 * tank: vdd plus a 2.44 GHz tone through 50 ohm, stepped every 0.4 us
 * levels stand for -40, -35, -30 and -25 dBm at the antenna with about 17 dB from rfin to the tank
