@@ -1,4 +1,4 @@
-prairie-lna lna_bias: mirror current into a replica of M1 and its cascode, and the mirror's state in bypass and power-down
+prairie-lna lna_bias: mirror current into lna_core's M1 and M2, and the mirror's state in bypass and power-down
 
 * dut
 Xdut iref vg vbmon vcas vbdet det_en en bypass byp byp_n vdd 0 lna_bias
