@@ -1,13 +1,19 @@
 prairie-lna lna_core: S-parameters of the core with its three inductors into lumped loads (row core_gain)
 .include $ROOT/design/ind_q10.spice
+.include $ROOT/benches/rf_pad.spice
+* lna_bias from its schematic: a listed cell is simulated only with its layout, and this
+* configuration judges the drawn core alone
+.include $ROOT/design/lna_bias.spice
 
-* core and its inductors
-Xdut g src tank rfout vg vcas vdd 0 lna_core
-XLg rfin g ind_q10 l=6.6n
+* core, its inductors and its bias, behind the chip's pad
+Xdut g src tank rfout vg vcas byp byp_n vdd 0 lna_core
+Xbias iref vg vbmon vcas vbdet det_en en bypass byp byp_n vdd 0 lna_bias
+XLg rfin g ind_q10 l=7.0n
 XLs src 0 ind_q10 l=0.8n
 XLt vdd tank ind_q10 l=3n
+Xpad rfin vdd 0 rf_pad
 
-* 50 ohm source, 2 kOhm mixer reference
+* 50 ohm source at the pad, 2 kOhm mixer reference
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 portnum 2 z0 2000
 
@@ -15,17 +21,18 @@ V2 rfout 0 dc 0 portnum 2 z0 2000
 Cmix rfout 0 150f
 Cdet tank 0 8f
 
-* supply
+* supply, 100 uA reference
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
+Iref vdd iref 100u
+Rref vdd iref 1meg
 
-* mirror and cascode bias, a copy of lna_bias
-Iref vdd vbmon 100u
-Xm3 m3d vbmon 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=2
-Xm4 vbmon vcas m3d 0 sg13_lv_nmos w=3.2u l=0.13u ng=4
-Xcbm vbmon 0 cap_cmim w=36.5u l=36.5u
-Xriso vbmon vg 0 rppd w=0.5u l=48u b=0
-Xrcas vdd vcas 0 rppd w=0.5u l=20u b=0
+* high gain: en high, bypass and det_en low
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+Ren hi en 1k
+Rbyp lo bypass 1k
+Rden lo det_en 1k
 
 * operating point hints: on the extracted core at ss_85C_1v08 the operating point otherwise falls back
 * to gmin stepping, which takes a minute; the solution is the same

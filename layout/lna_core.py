@@ -11,30 +11,48 @@ from layout.spice_sizes import devices, um  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZES = devices(os.path.join(ROOT, "design", "lna_core.spice"), "lna_core")
 
-M2_ROWS = 2          # M2 as two rows of M1's length, stacked above M1
-ENDCAP = 0.18        # the PCell's gate poly beyond active
+ENDCAP = 0.18        # gate poly beyond active
 BAR = 0.30           # poly bar: a 0.16 contact with 0.07 of poly around it
-BAR_GAP = 0.5        # between the gate bars of M1 and M2
-BUS = 2.2            # src and tank buses, Metal2 and Metal3 in parallel
-BUS_GAP = 0.4        # bus to the nearest gate bar
-RIGHT_GAP = 1.6      # room for the vcas strap right of the rows; lna_bias abuts here
-TIE_GAP = 1.0        # substrate tie row below the src bus
+BAR_SPACE = 0.18     # G2's end to the vg bar
+CONTACT = 0.16
+CONTACT_ENCLOSURE = 0.07
+GATE_TO_CONTACT = 0.11
+SD_EXTENSION = 0.23  # active beyond a gate, on x's side only as far as M2 needs
+X_LINE = 0.65        # x's Metal2 line across the row, 0.21 clear of the src and tank columns
+VG_METAL_BOTTOM = -1.0   # vg's Metal1 below the bar
+VCAS_METAL_TOP = 1.0     # vcas's Metal1 above M2
+RING_BOTTOM, RING_TOP = -2.5, 2.1   # the row's guard ring, from M1's active edge and M2's
+SRC_BUS = (-6.0, -3.0)   # below the ring: Metal2 to Metal4
+TANK_BUS = (2.6, 5.0)    # above the ring: Metal2 and Metal3, so that Metal4 straps pass over it
+STACK_GAP = 0.5      # row end to a vg feed stack
+RING_CLEAR = 0.4     # feed stack to the ring
+EDGE_GAP = 0.4       # the ring to the right edge; lna_bias abuts there
+MARGIN = 1.4         # plates to the cell's left, top and bottom edges
+RIGHT_MARGIN = 1.0
 CAP_GAP = 1.5        # between MIM plates where nothing passes
 ROW_GAP = 4.0        # between MIM rows where TopVia1 tabs pass: TopMetal1 needs 1.64 of space
-CHANNEL = 2.2        # TopMetal1 riser that takes tank up between Cb and Cdv
-RISER_SPACE = 1.3    # riser to Cb's plate: TopMetal1 keeps 1.64 from Cb's top plate
-VSS_STRAPS = 3       # Metal4 straps from the tie row to Cdv's bottom plate
+STRIP_S1_X = 1.78    # Cb's plate to S1's active: a ring, then S1's gate bar
+STRIP_S1_RIGHT = 1.32  # S1's active to Cblk's plate: b's via towers and Cblk's ring
+STRIP_S2_X = 2.2     # Cblk's plate to S2's active: the ring, the well's edge, S2's gate bar
+RING = 0.6           # ptap guard ring
+RING_GAP = 0.3       # plate to ring
+CHANNEL = 2.2        # TopMetal1 riser that takes tank up beside Cdv
+TM1_SPACE = 1.64
+VSS_STRAPS = 3       # Metal4 straps from the row's ring to Cdv's bottom plate
 PLATE_MARGIN = 0.6   # the cmim PCell's Metal5 beyond its MIM
+TM1_OVER_MIM = 0.04  # its TopMetal1 plate beyond the MIM
+STACK = 2.1          # a via stack that holds 2 x 2 TopVia1
+GRID = 0.005
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "EXTBlock": (111, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "prBoundary": (189, 0),
+    "TopMetal1": (126, 0), "PolyRes": (128, 0), "prBoundary": (189, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
-PIN_NUMBER = {"Metal1": 8, "Metal2": 10, "Metal5": 67, "TopMetal1": 126}
+PIN_NUMBER = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -42,7 +60,10 @@ top = layout.create_cell("lna_core")
 
 
 def box(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    left, bottom = round(x1 / GRID) * GRID, round(y1 / GRID) * GRID
+    right, top_edge = left + round((x2 - x1) / GRID) * GRID, bottom + round((y2 - y1) / GRID) * GRID
+    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(left, bottom, right, top_edge))
 
 
 def via_array(name, x1, y1, x2, y2):
@@ -72,22 +93,21 @@ def stack(x1, y1, x2, y2, lower, upper):
         via_array(VIAS[name], x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
-def place(pcell, params, x, y):
-    """One kit PCell with its bounding box's lower left at (x, y); returns the cell and its offset."""
+def place(pcell, params, x, y, rotation=0):
+    """One kit PCell, turned by ROTATION degrees, with its bounding box's lower left at (x, y)."""
     cell = layout.create_cell(pcell, "SG13_dev", params)
-    bbox = cell.dbbox()
-    trans = db.DTrans(x - bbox.left, y - bbox.bottom)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(trans)))
+    turn = db.DCplxTrans(1, rotation, False, 0, 0)
+    bbox = cell.dbbox().transformed(turn)
+    trans = db.DCplxTrans(1, rotation, False, x - bbox.left, y - bbox.bottom)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return cell, trans
 
 
 def shapes(cell, trans, name):
-    found = []
-    iterator = cell.begin_shapes_rec(layout.layer(*LAYERS[name]))
-    while not iterator.at_end():
-        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()).transformed(trans))
-        iterator.next()
-    return found
+    """Merged shapes of one layer of a placed PCell, left to right, then bottom to top."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+    found = [polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each()]
+    return sorted(found, key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
 
 
 def cap(name, x, y):
@@ -97,173 +117,412 @@ def cap(name, x, y):
     return shapes(cell, trans, "Metal5")[0], shapes(cell, trans, "TopMetal1")[0]
 
 
+def mos(name, x, y, rotation=0):
+    """A transistor of the schematic, turned by ROTATION, its active's lower left at (x, y).
+
+    Returns its source and drain stripes and its gates in finger order, and its active.
+    """
+    params = SIZES[name]["params"]
+    kind = "pmos" if "pmos" in SIZES[name]["model"] else "nmos"
+    cell = layout.create_cell(kind, "SG13_dev", {"w": params["w"], "l": params["l"], "ng": params["ng"]})
+    turn = db.DCplxTrans(1, rotation, False, 0, 0)
+    active = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged().bbox().to_dtype(layout.dbu)
+    active = active.transformed(turn)
+    trans = db.DCplxTrans(1, rotation, False, x - active.left, y - active.bottom)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    along = (lambda b: b.center().y) if rotation % 180 else (lambda b: b.center().x)
+    finger = um(params["w"]) / int(params["ng"])
+    stripes = [s for s in shapes(cell, trans, "Metal1") if max(s.width(), s.height()) > finger - 0.01]
+    return {"stripes": sorted(stripes, key=along), "gates": sorted(shapes(cell, trans, "GatPoly"), key=along),
+            "active": active.moved(x - active.left, y - active.bottom)}
+
+
+def resistor(name, x, y, rotation=0):
+    """A resistor of the schematic; returns its two Metal1 heads, left to right or bottom to top."""
+    params = SIZES[name]["params"]
+    model = SIZES[name]["model"]
+    cell, trans = place(model, {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y, rotation)
+    body = shapes(cell, trans, "PolyRes")[0]
+
+    # Magic writes these resistors back without EXTBlock (and rhigh without nSD), so the top cell carries them
+    box("EXTBlock", body.left, body.bottom, body.right, body.top)
+    if model == "rhigh":
+        box("nSD", body.left, body.bottom, body.right, body.top)
+    heads = shapes(cell, trans, "Metal1")
+    return sorted(heads, key=lambda b: (b.center().x, b.center().y) if rotation % 180 else (b.center().y, b.center().x))
+
+
 def label(name, metal, x1, y1, x2, y2):
     number = PIN_NUMBER[metal]
     top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
     top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
-def gate_bar(gates, y):
-    """Poly bar across the ends of every gate, contacted above each one, with its Metal1 bus."""
-    box("GatPoly", gates[0].left - 0.1, y, gates[-1].right + 0.1, y + BAR)
-    box("Metal1", gates[0].left - 0.1, y, gates[-1].right + 0.1, y + BAR)
+def contact(x, y):
+    box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def vertical_gate_bar(gates, x):
+    """Poly bar at x beside the ends of horizontal gates, contacted at each one; returns its x span."""
+    box("GatPoly", x, gates[0].bottom - 0.1, x + BAR, gates[-1].top + 0.1)
+    box("Metal1", x, gates[0].bottom - 0.1, x + BAR, gates[-1].top + 0.1)
     for gate in gates:
-        x = gate.center().x
-        box("Cont", x - 0.08, y + BAR / 2 - 0.08, x + 0.08, y + BAR / 2 + 0.08)
+        contact(x + BAR / 2, gate.center().y)
+    return x, x + BAR
 
 
-def stripe_via(stripe):
-    """Via1 pair on a source or drain stripe, its Metal1 widened to enclose them."""
-    x = stripe.center().x
-    box("Metal1", x - 0.105, stripe.bottom, x + 0.105, stripe.top)
-    for y in (stripe.bottom + 0.08, stripe.top - 0.27):
-        box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
+def via1(x, y):
+    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
-# transistor rows
-m1 = SIZES["xm1"]["params"]
-m2 = SIZES["xm2"]["params"]
-fingers = int(m1["ng"])
-finger_w = um(m1["w"]) / fingers
-m2_fingers = int(m2["ng"]) // M2_ROWS
-assert abs(finger_w - FINGER_W_UM) < 1e-6 and abs(um(m1["l"]) - FINGER_L_UM) < 1e-6
-assert m2_fingers == fingers and abs(um(m2["w"]) / int(m2["ng"]) - finger_w) < 1e-6
+def stripe_bars_vertical(stripes, first_x, second_x, y1, y2):
+    """Metal2 bars along a turned switch: even stripes to the bar at first_x, odd ones to second_x."""
+    for index, stripe in enumerate(stripes):
+        x, y = (first_x, second_x)[index % 2], stripe.center().y
+        box("Metal1", stripe.left, y - 0.105, stripe.right, y + 0.105)
+        box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for x in (first_x, second_x):
+        box("Metal2", x - 0.2, y1, x + 0.2, y2)
 
-probe = layout.create_cell("nmos", "SG13_dev", {"w": m1["w"], "l": m1["l"], "ng": m1["ng"]})
-row_length = probe.dbbox().width()
-layout.delete_cell(probe.cell_index())
 
-# the widest MIM row sets the cell's width
-caps = {name: um(SIZES[name]["params"]["w"]) + 2 * PLATE_MARGIN for name in ("xcb", "xcex", "xct", "xcc", "xcdv", "xcdc")}
-resistor_w = um(SIZES["xrt"]["params"]["w"]) + 0.4
-width = max(caps["xcc"] + CAP_GAP + resistor_w + CAP_GAP + caps["xct"] + CAP_GAP + caps["xcdc"],
-            caps["xcb"] + RISER_SPACE + CHANNEL + 0.4 + row_length + RIGHT_GAP)
-x0 = width - RIGHT_GAP - row_length
+def tower_positions(y1, y2, pitch=2.6):
+    """Lower edges of 1.3 um via towers along a bar from y1 to y2."""
+    count = max(1, int((y2 - y1 - 1.3) // pitch) + 1)
+    return [y1 + k * (y2 - y1 - 1.3) / max(1, count - 1) for k in range(count)]
 
-y0 = M1_ROW_Y0_UM
-row_y = [y0]
-for _ in range(M2_ROWS):
-    row_y.append(row_y[-1] + finger_w + 2 * ENDCAP + BAR + (BAR + BAR_GAP if len(row_y) == 1 else 0))
-rows = []
-for index, y in enumerate(row_y):
-    params = m1 if index == 0 else {"w": f"{finger_w * fingers:.3f}u", "l": m2["l"], "ng": str(fingers)}
-    cell, trans = place("nmos", {"w": params["w"], "l": params["l"], "ng": params["ng"]}, x0, y - ENDCAP)
-    stripes = sorted((b for b in shapes(cell, trans, "Metal1") if b.height() > finger_w - 1e-3),
-                     key=lambda b: b.left)
-    gates = sorted(shapes(cell, trans, "GatPoly"), key=lambda b: b.left)
-    rows.append((stripes, gates))
 
-# gate bars: vg below and above M1, vcas below, between and above the M2 rows
-vg_low = y0 - ENDCAP - BAR
-vg_high = y0 + finger_w + ENDCAP
-gate_bar(rows[0][1], vg_low)
-gate_bar(rows[0][1], vg_high)
-vcas_bars = [row_y[1] - ENDCAP - BAR]
-for y in row_y[1:]:
-    vcas_bars.append(y + finger_w + ENDCAP)
-for bar_y in vcas_bars:
-    gate_bar(rows[1][1], bar_y)
-
-# x, src and tank columns on Metal2
-src_top = vg_low - BUS_GAP
-src_bottom = src_top - BUS
-tank_bottom = vcas_bars[-1] + BAR + BUS_GAP
-tank_top = tank_bottom + BUS
-for stripes, _ in rows:
-    for stripe in stripes:
-        stripe_via(stripe)
-for i, stripe in enumerate(rows[0][0]):
-    x = stripe.center().x
-    if i % 2:
-        box("Metal2", x - 0.105, stripe.bottom, x + 0.105, rows[-1][0][i].top)
+def tie_bar(x1, y1, x2, y2, skip=0.0):
+    """Straight contacted ptap stripe; contacts along its length, none within SKIP of its ends."""
+    box("Activ", x1, y1, x2, y2)
+    box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    along_x = x2 - x1 >= y2 - y1
+    if along_x:
+        box("Metal1", x1 + 0.07, y1 + 0.12, x2 - 0.07, y2 - 0.12)
+        start, stop, middle = x1 + skip + 0.25, x2 - skip - 0.25, (y1 + y2) / 2
     else:
-        box("Metal2", x - 0.105, src_bottom, x + 0.105, stripe.top)
-        box("Metal2", x - 0.105, rows[1][0][i].bottom, x + 0.105, tank_top)
+        box("Metal1", x1 + 0.12, y1 + 0.07, x2 - 0.12, y2 - 0.07)
+        start, stop, middle = y1 + skip + 0.25, y2 - skip - 0.25, (x1 + x2) / 2
+    count = int((stop - start) // 0.5) + 1
+    for k in range(count):
+        c = start + k * (stop - start) / max(1, count - 1)
+        x, y = (c, middle) if along_x else (middle, c)
+        contact(x, y)
 
-# x strap between M1 and M2, where only the x columns pass
-x_strap = (rows[0][0][0].top + rows[1][0][0].bottom) / 2
-box("Metal2", rows[0][0][1].left, x_strap - 0.33, rows[0][0][-2].right, x_strap + 0.33)
+
+def ring(x1, y1, x2, y2, left=True):
+    """Contacted ptap ring whose outer edge is the box; its Metal1 is vss. Without its left side it abuts
+    a neighbour's ring there."""
+    start = x1 if left else x1 + RING
+    tie_bar(start, y1, x2, y1 + RING)
+    tie_bar(start, y2 - RING, x2, y2)
+    if left:
+        tie_bar(x1, y1, x1 + RING, y2, skip=RING)
+    tie_bar(x2 - RING, y1, x2, y2, skip=RING)
+
+
+def plate_ring(plate):
+    """The guard ring round a MIM's Metal5 plate; returns its outer box."""
+    outer = (plate.left - RING_GAP - RING, plate.bottom - RING_GAP - RING, plate.right + RING_GAP + RING,
+             plate.top + RING_GAP + RING)
+    ring(*outer)
+    return outer
+
+
+# cell width from the middle row: Cb, S1's strip, Cblk, S2's strip, the tank riser, Cdv
+side = {name: um(SIZES[name]["params"]["w"]) + 2 * PLATE_MARGIN
+        for name in ("xcb", "xcex", "xct", "xcc", "xcdv", "xcdc", "xcblk")}
+s1_finger = um(SIZES["xs1"]["params"]["w"]) / int(SIZES["xs1"]["params"]["ng"])
+s2_finger = um(SIZES["xs2"]["params"]["w"]) / int(SIZES["xs2"]["params"]["ng"])
+cblk_x = MARGIN + side["xcb"] + STRIP_S1_X + s1_finger + STRIP_S1_RIGHT
+riser_x = cblk_x + side["xcblk"] + STRIP_S2_X + s2_finger + 0.2
+cdv_x = riser_x + CHANNEL + TM1_SPACE - PLATE_MARGIN + TM1_OVER_MIM
+width = cdv_x + side["xcdv"] + RIGHT_MARGIN
+
+# M1 and M2 in one row sharing x: src G1 x G2 tank G2 x G1 src, so every x is one diffusion between a
+# gate of each. M2 takes one finger for each of M1's, twice as wide.
+m1, m2 = SIZES["xm1"]["params"], SIZES["xm2"]["params"]
+fingers = int(m1["ng"])
+w1 = um(m1["w"]) / fingers
+w2 = round(um(m2["w"]) / fingers / GRID) * GRID
+assert abs(w1 - FINGER_W_UM) < 1e-6 and abs(um(m1["l"]) - FINGER_L_UM) < 1e-6 and w2 > w1
+assert abs(w2 * fingers / um(m2["w"]) - 1) < 0.005
+gate_l = um(m1["l"])
+kinds = ["src"] + ["g1", "x", "g2", "tank", "g2", "x", "g1", "src"] * (fingers // 2)
+if fingers % 2:
+    kinds += ["g1", "x", "g2", "tank"]
+columns = []
+cursor = 0.0
+for kind in kinds:
+    size = gate_l if kind[0] == "g" else CONTACT
+    columns.append((kind, cursor, cursor + size))
+    cursor += size + GATE_TO_CONTACT
+row_length = columns[-1][2] + 2 * CONTACT_ENCLOSURE
+
+# the row right aligned, its vg feed stacks and its guard ring beside it
+y0 = M1_ROW_Y0_UM
+band = (width - EDGE_GAP - RING - RING_CLEAR - 2 * STACK_GAP - 2 * STACK - row_length - RING_CLEAR - RING,
+        y0 + SRC_BUS[0], width - EDGE_GAP, y0 + w2 + TANK_BUS[1])
+row_left = band[0] + RING + RING_CLEAR + STACK + STACK_GAP
+row_right = row_left + row_length
+x_of = {}
+for kind, left, right in columns:
+    x_of.setdefault(kind, []).append((row_left + CONTACT_ENCLOSURE + left, row_left + CONTACT_ENCLOSURE + right))
+ring_box = (band[0], y0 + RING_BOTTOM, band[2], y0 + w2 + RING_TOP)
+ring(*ring_box, left=False)
+
+# active: M1's height along the row, M2's height over each pair of G2 and 0.23 beyond it
+box("Activ", row_left, y0, row_right, y0 + w1)
+g2_x = x_of["g2"]
+for first, second in zip(g2_x[0::2], g2_x[1::2] + [None]):
+    box("Activ", first[0] - SD_EXTENSION, y0, second[1] + SD_EXTENSION if second else row_right, y0 + w2)
+
+# gates: G1 down to the vg bar, G2 up to the vcas bar
+vg_bar = (y0 - ENDCAP - BAR_SPACE - BAR, y0 - ENDCAP - BAR_SPACE)
+vcas_bar = (y0 + w2 + ENDCAP, y0 + w2 + ENDCAP + BAR)
+for left, right in x_of["g1"]:
+    box("GatPoly", left, vg_bar[0], right, y0 + w1 + ENDCAP)
+    contact((left + right) / 2, (vg_bar[0] + vg_bar[1]) / 2)
+for left, right in x_of["g2"]:
+    box("GatPoly", left, y0 - ENDCAP, right, vcas_bar[1])
+    contact((left + right) / 2, (vcas_bar[0] + vcas_bar[1]) / 2)
+box("GatPoly", row_left, vg_bar[0], row_right, vg_bar[1])
+box("GatPoly", row_left, vcas_bar[0], row_right, vcas_bar[1])
+
+# src and tank stripes, each with one Via1 to its Metal2 column; x with one contact to the x line
+src_bus = (y0 + SRC_BUS[0], y0 + SRC_BUS[1])
+tank_bus = (y0 + w2 + TANK_BUS[0], y0 + w2 + TANK_BUS[1])
+for kind, height, via_y, column in (("src", w1, y0 + 0.175, (src_bus[1], y0 + 0.32)),
+                                    ("tank", w2, y0 + w2 - 0.175, (y0 + w2 - 0.32, tank_bus[0]))):
+    for left, right in x_of[kind]:
+        middle = (left + right) / 2
+        count = int((height - 2 * CONTACT_ENCLOSURE - CONTACT) // 0.34) + 1
+        pitch = (height - 2 * CONTACT_ENCLOSURE - CONTACT) / max(1, count - 1)
+        for k in range(count):
+            contact(middle, y0 + CONTACT_ENCLOSURE + CONTACT / 2 + k * pitch)
+        box("Metal1", middle - 0.105, y0 + 0.02, middle + 0.105, y0 + height - 0.02)
+        box("Via1", middle - 0.095, via_y - 0.095, middle + 0.095, via_y + 0.095)
+        box("Metal2", middle - 0.105, column[0], middle + 0.105, column[1])
+x_line = y0 + X_LINE
+for left, right in x_of["x"]:
+    middle = (left + right) / 2
+    contact(middle, x_line)
+    box("Metal1", middle - 0.11, x_line - 0.23, middle + 0.11, x_line + 0.21)
+    box("Via1", middle - 0.095, x_line - 0.095, middle + 0.095, x_line + 0.095)
+box("Metal2", x_of["x"][0][0] - 0.15, x_line - 0.11, x_of["x"][-1][1] + 0.15, x_line + 0.11)
+
+# vg: Metal1 on the bar, a Metal3 strap over it tied at every tank column, TopMetal1 over both tied down
+# every other period and joined to Cex's top plate, and a stack of 2 x 2 TopVia1 at each end
+vg_metal = (y0 + VG_METAL_BOTTOM, vg_bar[1])
+feed_left = (row_left - STACK_GAP - STACK, row_left - STACK_GAP)
+feed_right = (row_right + STACK_GAP, row_right + STACK_GAP + STACK)
+box("Metal1", feed_left[0], vg_metal[0], feed_right[1], vg_metal[1])
+box("Metal3", feed_left[0], vg_metal[0], feed_right[1], vg_metal[1] - 0.09)
+for index, (left, right) in enumerate(x_of["tank"]):
+    middle = (left + right) / 2
+    stack(middle - 0.2, vg_metal[0] + 0.15, middle + 0.2, vg_metal[1] - 0.09, "Metal1", "Metal3")
+    if index % 2 == 0:
+        stack(middle - 0.4, y0 - 1.3, middle + 0.4, y0 - 0.5, "Metal3", "Metal5")
+        box("TopVia1", middle - 0.21, y0 - 1.11, middle + 0.21, y0 - 0.69)
+feed_y = (vg_metal[0], vg_metal[0] + STACK)
+for x1, x2 in (feed_left, feed_right):
+    stack(x1, feed_y[0], x2, feed_y[1], "Metal1", "TopMetal1")
+vg_strap = (ring_box[1], y0 - 0.2)
+
+# vcas: Metal1 on the bar and a Metal3 strap tied at every src column, out at the right end
+vcas_metal = (vcas_bar[0] + 0.06, y0 + w2 + VCAS_METAL_TOP)
+box("Metal1", row_left, vcas_metal[0], feed_right[1], vcas_metal[1])
+box("Metal3", row_left, vcas_metal[0], feed_right[1], vcas_metal[1])
+for left, right in x_of["src"]:
+    middle = (left + right) / 2
+    stack(middle - 0.145, vcas_metal[0] + 0.15, middle + 0.145, vcas_metal[1] - 0.1, "Metal1", "Metal3")
+vcas_x = feed_right[0]
+stack(vcas_x, vcas_metal[0], vcas_x + 0.8, vcas_metal[1], "Metal3", "Metal4")
+box("Metal3", vcas_x, vcas_metal[0], width, vcas_metal[1])
+label("vcas", "Metal3", width - 1.0, vcas_metal[0], width, vcas_metal[1])
 
 # src and tank buses
-left_end = rows[0][0][0].left
-right_end = rows[0][0][-1].right
-channel_x = x0 - CHANNEL - 0.4
-for bottom, start in ((src_bottom, left_end), (tank_bottom, channel_x)):
-    box("Metal2", start, bottom, right_end, bottom + BUS)
-    box("Metal3", start, bottom, right_end, bottom + BUS)
-    via_array("Via2", start + 0.1, bottom + 0.1, right_end - 0.1, bottom + BUS - 0.1)
+for y1, y2, layers, start in ((*src_bus, ("Metal2", "Metal3", "Metal4"), feed_left[0]),
+                              (*tank_bus, ("Metal2", "Metal3"), min(row_left, riser_x))):
+    for name in layers:
+        box(name, start, y1, row_right, y2)
+    for name in layers[:-1]:
+        via_array(VIAS[name], start + 0.1, y1 + 0.1, row_right - 0.1, y2 - 0.1)
+band_top = tank_bus[1]
 
-# substrate ties along the row
-tie_y = src_bottom - TIE_GAP - 0.6
-place("ptap1", {"w": f"{right_end - left_end:.2f}u", "l": "0.6u"}, left_end, tie_y)
-
-# vg strap at the left end of M1's bars
-strap_x = left_end - 0.8
-box("Metal1", strap_x, vg_low, strap_x + 0.4, vg_high + BAR)
-box("Metal1", strap_x, vg_low, rows[0][1][0].left, vg_low + BAR)
-box("Metal1", strap_x, vg_high, rows[0][1][0].left, vg_high + BAR)
-
-# vcas strap at the right end of M2's bars
-vcas_x = right_end + 0.4
-box("Metal1", vcas_x, vcas_bars[0], vcas_x + 0.8, vcas_bars[-1] + BAR)
-for bar_y in vcas_bars:
-    box("Metal1", rows[1][1][-1].right, bar_y, vcas_x, bar_y + BAR)
-stack(vcas_x, vcas_bars[0], vcas_x + 0.8, vcas_bars[-1] + BAR, "Metal1", "Metal4")
-label("vcas", "Metal1", vcas_x, vcas_bars[0], width, vcas_bars[0] + BAR)
-box("Metal1", vcas_x, vcas_bars[0], width, vcas_bars[0] + BAR)
-
-# Cex beside M1, its bottom plate on src and at the lower edge
-cb_w = caps["xcb"]
-cex_m5, cex_tm1 = cap("xcex", cb_w - caps["xcex"], 0.0)
-stack(cex_m5.right - 8.0, src_bottom, cex_m5.right - 1.0, src_top, "Metal3", "Metal5")
-box("Metal2", cex_m5.right - 8.0, src_bottom, left_end, src_top)
-box("Metal3", cex_m5.right - 8.0, src_bottom, left_end, src_top)
+# Cex left of the row, sharing its ring; its bottom plate on src, its top plate on vg
+cex_m5, cex_tm1 = cap("xcex", band[0] + RING - RING - RING_GAP - side["xcex"], MARGIN)
+cex_ring = plate_ring(cex_m5)
+for name in ("Metal2", "Metal3", "Metal4"):
+    box(name, cex_m5.right - 8.0, src_bus[0], feed_left[0], src_bus[1])
+stack(cex_m5.right - 8.0, src_bus[0], cex_m5.right - 1.0, src_bus[1], "Metal4", "Metal5")
+box("Metal5", cex_m5.left + 2.0, 0.0, cex_m5.right - 2.0, cex_m5.bottom)
 label("src", "Metal5", cex_m5.left + 2.0, 0.0, cex_m5.right - 2.0, 1.0)
+box("TopMetal1", cex_tm1.right - 2.0, vg_strap[0], feed_right[1], vg_strap[1])
+box("TopMetal1", feed_right[0], feed_y[0], width, feed_y[1])
+label("vg", "TopMetal1", width - 1.0, feed_y[0], width, feed_y[1])
+assert abs(cex_ring[2] - RING - band[0]) < 1e-6 and cex_ring[0] >= 0.0
 
-# vg from M1's strap to Cex's top plate
-vg_x = cex_m5.right + 0.7
-box("Metal1", vg_x, y0, strap_x + 0.4, y0 + 0.6)
-stack(vg_x, vg_low, vg_x + 2.0, vg_low + 2.0, "Metal1", "TopMetal1")
-box("TopMetal1", cex_tm1.right - 2.0, vg_low, vg_x + 2.0, vg_low + 2.0)
-
-# tank riser between Cb and Cdv
-riser_x = channel_x
-stack(riser_x, tank_bottom, riser_x + CHANNEL, tank_top, "Metal3", "TopMetal1")
-
-# Cb and Cdv
-row_b = cex_m5.top + ROW_GAP
-cb_m5, cb_tm1 = cap("xcb", 0.0, row_b)
-cdv_m5, cdv_tm1 = cap("xcdv", width - caps["xcdv"], row_b)
-assert cb_tm1.right + 1.64 <= riser_x and riser_x + CHANNEL + 1.64 <= cdv_tm1.left
+# middle row: Cb, S1's strip, Cblk over the bypass resistors, S2's strip, the tank riser, Cdv
+row_b = max(cex_m5.top, band_top) + ROW_GAP
+cb_m5, cb_tm1 = cap("xcb", MARGIN, row_b)
+cblk_m5, cblk_tm1 = cap("xcblk", cblk_x, row_b + side["xcb"] - side["xcblk"])
+cdv_m5, cdv_tm1 = cap("xcdv", cdv_x, row_b)
+assert cblk_tm1.right + TM1_SPACE <= riser_x + 1e-6 and riser_x + CHANNEL + TM1_SPACE <= cdv_tm1.left + 1e-6
 
 # vg from Cex's top plate up to Cb's bottom plate
 box("Metal5", cex_m5.left + 1.0, cex_m5.top + 0.6, cex_m5.right - 3.0, row_b)
 box("TopMetal1", cex_m5.left + 1.0, cex_tm1.top, cex_m5.right - 3.0, cex_m5.top + 1.8)
 via_array("TopVia1", cex_m5.left + 1.42, cex_m5.top + 0.7, cex_m5.right - 3.42, cex_m5.top + 1.38)
-label("vg", "Metal5", 0.0, row_b + 2.0, 1.0, row_b + 12.0)
+assert cb_m5.left < cex_m5.left + 1.0 and cex_m5.right - 3.0 < cb_m5.right
 box("TopMetal1", 0.0, cb_tm1.top - 12.0, cb_tm1.left, cb_tm1.top - 2.0)
-label("g", "TopMetal1", 0.0, cb_tm1.top - 12.0, cb_tm1.left, cb_tm1.top - 2.0)
+label("g", "TopMetal1", 0.0, cb_tm1.top - 12.0, 1.0, cb_tm1.top - 2.0)
 
-# vss: tie row to Cdv's bottom plate
+# vss: the row's ring up to Cdv's bottom plate, between the tank columns
+src_x = [(left + right) / 2 for left, right in x_of["src"]]
 for k in range(VSS_STRAPS):
-    x = cdv_m5.left + 4.0 + k * (right_end - cdv_m5.left - 8.0) / max(1, VSS_STRAPS - 1)
-    stack(x, tie_y - 0.3, x + 1.2, tie_y + 0.9, "Metal1", "Metal4")
-    box("Metal4", x, tie_y - 0.3, x + 1.2, row_b + 2.0)
+    aim = cdv_m5.left + 4.0 + k * (row_right - cdv_m5.left - 8.0) / max(1, VSS_STRAPS - 1)
+    x = min(src_x, key=lambda s: abs(s - aim)) - 0.6
+    stack(x, ring_box[3] - RING + 0.05, x + 1.2, ring_box[3] - 0.05, "Metal1", "Metal4")
+    box("Metal4", x, ring_box[3] - RING + 0.05, x + 1.2, row_b + 2.0)
     stack(x, row_b + 0.8, x + 1.2, row_b + 2.0, "Metal4", "Metal5")
 label("vss", "Metal5", width - 1.0, row_b + 2.0, width, row_b + 12.0)
+box("Metal5", cdv_m5.right, row_b + 2.0, width, row_b + 12.0)
 
-# row C: Cc, Rt, Ct, Cdc
-row_c = cb_m5.top + ROW_GAP
-cc_m5, cc_tm1 = cap("xcc", 0.0, row_c)
-rt_x = cc_m5.right + CAP_GAP
-ct_m5, ct_tm1 = cap("xct", rt_x + resistor_w + CAP_GAP, row_c)
-cdc_m5, cdc_tm1 = cap("xcdc", width - caps["xcdc"], row_c)
-assert ct_tm1.left + 1.64 <= riser_x and riser_x + CHANNEL <= ct_tm1.right - 1.64
-height = cc_m5.top
-label("rfout", "Metal5", 0.0, row_c + 2.0, 1.0, row_c + 12.0)
+# tank riser beside S2, from the tank bus up to Ct
+stack(riser_x, tank_bus[0], riser_x + CHANNEL, tank_bus[1], "Metal3", "TopMetal1")
 
-# tank riser up to Ct's top plate
-box("TopMetal1", riser_x, tank_bottom, riser_x + CHANNEL, height)
+# guard ring round Cblk and the resistors below it; resistors' vss ends land on it
+column = (cblk_m5.left - RING_GAP - RING, row_b - RING_GAP - RING, cblk_m5.right + RING_GAP + RING,
+          cblk_m5.top + RING_GAP + RING)
+ring(*column)
+
+# Cb's and Cex's rings, joined to it and to each other
+cb_ring = plate_ring(cb_m5)
+tie_bar(cb_ring[2] - RING, column[1], column[0] + RING, column[1] + RING, skip=RING)
+tie_bar(cex_ring[0], cex_ring[3] - RING, cex_ring[0] + RING, cb_ring[1] + RING, skip=RING)
+inside_left, inside_right = column[0] + RING + 0.3, column[2] - RING - 0.3
+
+# gap lines under the middle row: byp and byp_n on Metal2, vdd on Metal3
+byp_n_y, byp_y, vdd_y = row_b - 1.8, row_b - 2.6, row_b - 2.6
+
+# the ring to Cdv's bottom plate, on Metal4 under S2's strip
+tie = (column[2] - RING + 0.05, row_b + 0.3, column[2] - 0.05, row_b + 1.5)
+stack(*tie, "Metal1", "Metal4")
+box("Metal4", tie[0], tie[1], cdv_m5.left + 2.0, tie[3])
+stack(cdv_m5.left + 0.8, tie[1], cdv_m5.left + 2.0, tie[3], "Metal4", "Metal5")
+
+# resistors under Cblk, from the bottom: the g stack, Rser and Rbl; Rbb; Rbc; Rg1 and Rg2
+x = inside_left
+g_stack = (x, row_b + 0.9, x + STACK, row_b + 0.9 + STACK)
+stack(*g_stack, "Metal1", "TopMetal1")
+box("TopMetal1", cb_tm1.right - 2.0, g_stack[1], g_stack[2], g_stack[3])
+rser = resistor("xrser", g_stack[2] + 0.6, g_stack[1] - 0.3)
+box("Metal1", g_stack[2] - 0.5, rser[0].bottom, rser[0].right, rser[0].top)
+rbl = resistor("xrbl", rser[0].right + 0.6, rser[0].center().y - 0.45, rotation=90)
+box("Metal1", rser[0].right - 0.5, rbl[0].bottom, rbl[0].right, rbl[0].top)
+box("Metal1", rbl[1].left, rbl[1].bottom, column[2] - 0.1, rbl[1].top)
+rbb = resistor("xrbb", x + 1.0, max(g_stack[3], rser[1].top) + 1.0, rotation=90)
+box("Metal1", rbb[1].left, rbb[1].bottom, column[2] - 0.1, rbb[1].top)
+rbc = resistor("xrbc", x + 1.0, rbb[1].top + 0.8, rotation=90)
+rg1 = resistor("xrg1", x + 1.0, rbc[1].top + 0.8, rotation=90)
+rg2 = resistor("xrg2", rg1[1].right + 1.5, rbc[1].top + 0.8, rotation=90)
+assert max(rbl[1].right, rbb[1].right, rbc[1].right, rg2[1].right) < inside_right
+strip_y = max(rg1[1].top, rg2[1].top) + 1.2
+
+# S1 up the strip left of Cblk: gate bar toward Cb, b toward Cblk's top plate
+s1 = mos("xs1", cb_m5.right + STRIP_S1_X, strip_y, rotation=90)
+gs1 = vertical_gate_bar(s1["gates"], s1["active"].left - ENDCAP - BAR)
+a_x, b_x = s1["active"].left + 0.3, s1["active"].right - 0.3
+stripe_bars_vertical(s1["stripes"], a_x, b_x, s1["active"].bottom, s1["active"].top)
+b_stack_x = b_x - 0.3
+for y in tower_positions(s1["active"].bottom, s1["active"].top):
+    stack(b_stack_x, y, b_stack_x + 1.3, y + 1.3, "Metal2", "TopMetal1")
+box("TopMetal1", b_stack_x - 0.4, s1["active"].bottom, cblk_tm1.left + 1.0, s1["active"].top)
+assert b_stack_x - 0.4 >= cb_tm1.right + TM1_SPACE and b_stack_x + 1.3 + 0.6 <= cblk_m5.left
+assert s1["active"].top <= cblk_m5.top
+
+# S2 up the strip right of Cblk, in its well: c toward Cblk's bottom plate, tank toward the riser
+s2 = mos("xs2", cblk_m5.right + STRIP_S2_X, strip_y, rotation=90)
+gs2 = vertical_gate_bar(s2["gates"], s2["active"].left - ENDCAP - BAR)
+c_x, tank_x = s2["active"].left + 0.3, s2["active"].right - 0.3
+stripe_bars_vertical(s2["stripes"], c_x, tank_x, s2["active"].bottom, s2["active"].top)
+well = (gs2[0] - 0.4, s2["active"].bottom - 2.2, s2["active"].right + 0.4, s2["active"].top + 2.0)
+box("NWell", *well)
+vdd_tie = (s2["active"].left + 0.4, well[1] + 0.5)
+place("ntap1", {"w": "1u", "l": "1u"}, vdd_tie[0] - 0.24, vdd_tie[1] - 0.24)
+place("ntap1", {"w": "1u", "l": "1u"}, vdd_tie[0] - 0.24, well[3] - 1.5 - 0.24)
+towers = tower_positions(s2["active"].bottom, s2["active"].top)
+for y in towers[0::2]:
+    stack(c_x - 0.2, y, c_x + 0.2, y + 1.3, "Metal2", "Metal5")
+    box("Metal5", cblk_m5.right - 1.0, y, c_x + 0.2, y + 1.3)
+    assert y + 1.3 <= cblk_m5.top - 1.0
+for y in towers[1::2] or towers:
+    stack(tank_x - 0.5, y, tank_x + 0.5, y + 1.3, "Metal2", "TopMetal1")
+box("TopMetal1", tank_x - 0.92, s2["active"].bottom, riser_x, s2["active"].top)
+assert tank_x - 0.92 >= cblk_tm1.right + TM1_SPACE and c_x + 0.2 + 0.21 <= tank_x - 0.5
+assert s2["active"].top + 2.0 <= cdv_m5.top
+
+# g: Rser's lower head; a: its upper head across the ring to S1's a bar, on Metal2
+head = rser[1]
+a_y = g_stack[3] + 0.5
+via1(head.left + 0.3, head.center().y)
+box("Metal2", head.left + 0.1, head.center().y - 0.145, head.left + 0.5, a_y + 0.2)
+box("Metal2", a_x - 0.2, a_y - 0.2, head.left + 0.5, a_y + 0.2)
+box("Metal2", a_x - 0.2, a_y - 0.2, a_x + 0.2, s1["active"].bottom + 0.5)
+
+# b: Rbb's head across the ring to S1's b bar, on Metal2
+head = rbb[0]
+via1(head.center().x, head.center().y)
+box("Metal2", b_x - 0.2, head.center().y - 0.2, head.center().x + 0.15, head.center().y + 0.2)
+box("Metal2", b_x - 0.2, head.center().y - 0.2, b_x + 0.2, s1["active"].bottom + 0.5)
+
+# c: Rbc's left head up to Cblk's bottom plate; vdd: its right head to the well's lower tie, on Metal3
+head = rbc[0]
+stack(head.left - 0.3, head.bottom - 0.3, head.right + 0.3, head.top + 0.3, "Metal1", "Metal5")
+box("Metal5", head.left - 0.3, head.bottom - 0.3, head.right + 0.3, cblk_m5.bottom + 1.0)
+head = rbc[1]
+stack(head.left, head.bottom - 0.1, head.right, head.top + 0.1, "Metal1", "Metal3")
+box("Metal3", head.left, head.bottom - 0.1, vdd_tie[0] + 0.6, head.top + 0.1)
+
+# Rg1 and Rg2 from the gap lines to the gate bars, on Metal3 past the strips' bars
+for head, bar, strip in ((rg1[0], gs1, s1), (rg2[1], gs2, s2)):
+    stack(head.left, head.bottom - 0.1, head.right, head.top + 0.1, "Metal1", "Metal3")
+    box("Metal3", min(head.left, bar[0]), head.bottom - 0.1, max(head.right, bar[1]), head.top + 0.1)
+    box("Metal3", bar[0], head.bottom - 0.1, bar[1], strip["gates"][0].center().y + 0.3)
+    stack(bar[0], strip["gates"][0].center().y - 0.3, bar[1], strip["gates"][0].center().y + 0.3,
+          "Metal1", "Metal3")
+for head, line_y in ((rg1[1], byp_y), (rg2[0], byp_n_y)):
+    via1(head.center().x, head.center().y)
+    box("Metal2", head.center().x - 0.2, line_y - 0.2, head.center().x + 0.2, head.center().y)
+    box("Metal2", head.center().x - 0.2, line_y - 0.2, width, line_y + 0.2)
+label("byp", "Metal2", width - 1.0, byp_y - 0.2, width, byp_y + 0.2)
+label("byp_n", "Metal2", width - 1.0, byp_n_y - 0.2, width, byp_n_y + 0.2)
+
+# vdd: Cdv's top plate down into the gap, left on Metal3 to the well's lower tie
+vdd_stack = (cdv_tm1.left + 0.5, row_b - 0.8 - STACK, cdv_tm1.left + 0.5 + STACK, row_b - 0.8)
+stack(*vdd_stack, "Metal3", "TopMetal1")
+box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_stack[2], cdv_tm1.bottom + 2.0)
+box("Metal3", vdd_tie[0], vdd_y - 0.3, vdd_stack[0] + 0.6, vdd_y + 0.3)
+box("Metal3", vdd_tie[0], vdd_y - 0.3, vdd_tie[0] + 0.6, max(rbc[1].top + 0.1, vdd_tie[1] + 0.9))
+stack(vdd_tie[0], vdd_tie[1] + 0.1, vdd_tie[0] + 0.6, vdd_tie[1] + 0.9, "Metal1", "Metal3")
+
+# top row: Cc, Rt, Ct, Cdc, right aligned so that the riser lands on Ct
+row_c = row_b + side["xcb"] + ROW_GAP
+resistor_w = um(SIZES["xrt"]["params"]["w"]) + 0.4
+cdc_m5, cdc_tm1 = cap("xcdc", width - RIGHT_MARGIN - side["xcdc"], row_c)
+ct_m5, ct_tm1 = cap("xct", cdc_m5.left - CAP_GAP - side["xct"], row_c)
+rt_x = ct_m5.left - CAP_GAP - resistor_w
+cc_m5, cc_tm1 = cap("xcc", rt_x - CAP_GAP - side["xcc"], row_c)
+assert ct_tm1.left + TM1_SPACE <= riser_x and riser_x + CHANNEL <= ct_tm1.right - TM1_SPACE
+assert cc_m5.left >= MARGIN
+height = cc_m5.top + MARGIN
+box("Metal5", cc_m5.left + 2.0, cc_m5.top, cc_m5.left + 12.0, height)
+label("rfout", "Metal5", cc_m5.left + 2.0, height - 1.0, cc_m5.left + 12.0, height)
+
+# tank riser up to Ct's top plate and the top edge
+box("TopMetal1", riser_x, tank_bus[0], riser_x + CHANNEL, height)
 label("tank", "TopMetal1", riser_x, height - 1.0, riser_x + CHANNEL, height)
 
 # vdd: Cdv's top plate to Ct's bottom plate
@@ -272,27 +531,23 @@ box("Metal5", tab_left, cdv_m5.top + 0.6, ct_m5.right - 1.0, row_c)
 box("TopMetal1", tab_left, cdv_tm1.top, ct_m5.right - 1.0, cdv_m5.top + 2.3)
 via_array("TopVia1", tab_left + 0.42, cdv_m5.top + 0.7, ct_m5.right - 1.42, cdv_m5.top + 1.88)
 box("TopMetal1", cdv_tm1.right, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
-label("vdd", "TopMetal1", cdv_tm1.right, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
+label("vdd", "TopMetal1", width - 1.0, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
 
 # vss: Cdv's bottom plate to Cdc's
-box("Metal5", width - 3.0, cdv_m5.top, width, cdc_m5.bottom)
+box("Metal5", width - RIGHT_MARGIN - 3.0, cdv_m5.top, width - RIGHT_MARGIN, cdc_m5.bottom)
 
 # vcas up the right side, under Cdv, to Cdc's top plate
 riser_vcas = vcas_x
-box("Metal4", riser_vcas, vcas_bars[0], riser_vcas + 0.8, cdv_m5.top + 2.2)
-tab_x = width - 12.0
+box("Metal4", riser_vcas, vcas_metal[0], riser_vcas + 0.8, cdv_m5.top + 2.2)
+tab_x = width - RIGHT_MARGIN - 12.0
 box("Metal4", tab_x, cdv_m5.top + 1.0, riser_vcas + 0.8, cdv_m5.top + 2.2)
 stack(tab_x, cdv_m5.top + 0.6, tab_x + 2.0, cdv_m5.top + 3.2, "Metal4", "Metal5")
 box("TopMetal1", tab_x, cdv_tm1.top + 1.7, tab_x + 2.0, cdc_tm1.bottom)
 via_array("TopVia1", tab_x + 0.42, cdv_tm1.top + 2.12, tab_x + 1.58, cdv_m5.top + 3.1)
 
 # Rt between Cc and Ct: vdd below, tank above
-rt = SIZES["xrt"]["params"]
-rt_cell, rt_trans = place("rppd", {"w": rt["w"], "l": rt["l"], "b": rt["b"]}, rt_x, row_c + 2.0)
-rt_body = rt_cell.dbbox().transformed(rt_trans)
-box("EXTBlock", rt_body.left, rt_body.bottom, rt_body.right, rt_body.top)
-rt_ends = sorted(shapes(rt_cell, rt_trans, "Metal1"), key=lambda b: b.bottom)
-low, high = rt_ends[0], rt_ends[-1]
+rt = resistor("xrt", rt_x, row_c + 2.0)
+low, high = rt
 stack(low.left, low.bottom - 1.0, low.right, low.top, "Metal1", "Metal5")
 box("Metal5", low.left, low.bottom - 1.0, ct_m5.left + 1.0, low.top)
 stack(high.left, high.bottom, high.right, high.top + 1.6, "Metal1", "TopMetal1")
