@@ -8,7 +8,7 @@ BENCH      ?= sp
 CORNER     ?= tt_27C_1v20
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts pictures curves noise-split model-records pad
+.PHONY: all test pytest signoff sim fom venv pending times clean crossings layouts pictures curves noise-split model-records pad wires
 # built layouts and extractions are kept: signoff reads them
 .SECONDARY:
 all: venv signoff
@@ -68,6 +68,12 @@ build/extracted/%.spice: build/layout/%.gds signoff/%.toml design/%.spice
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py | venv
 	mkdir -p build/merged
 	$(PY) -m layout.merge_fingers $< $@
+
+# The drawn blocks' wire loads for the schematic runs (sp_schematic), regenerated from their extraction
+# and committed
+wires: layouts
+	@for c in $(DRAWN); do $(PY) design/wires/from_extraction.py build/extracted/$$c.spice design/$$c.spice \
+	  design/wires/$$c.spice || exit 1; done
 
 # Crossings beyond the five corners, outside CI: the verdicts of `signoff run` on the crossings
 # configuration, then each bench's figures at each crossing, on the extracted blocks (doc/crossings.md)
