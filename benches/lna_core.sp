@@ -8,7 +8,7 @@ prairie-lna lna_core: S-parameters of the core with its three inductors into lum
 * core, its inductors and its bias, behind the chip's pad
 Xdut g src tank rfout vg vcas byp byp_n vdd 0 lna_core
 Xbias iref vg vbmon vcas vbdet det_en en bypass byp byp_n vdd 0 lna_bias
-XLg rfin g ind_q10 l=7.0n
+XLg rfin g ind_q10 l=6.0n
 XLs src 0 ind_q10 l=0.8n
 XLt vdd tank ind_q10 l=3n
 Xpad rfin vdd 0 rf_pad

@@ -1,7 +1,7 @@
 prairie-lna model_core: the core with its three inductors alone into lumped loads, for the model's bandpass, a3 and NF (bench model)
 * core and its inductors
 Xdut g src tank rfout vg vcas byp byp_n vdd 0 lna_core
-XLg rfin g ind_q10 l=7.0n
+XLg rfin g ind_q10 l=6.0n
 XLs src 0 ind_q10 l=0.8n
 XLt vdd tank ind_q10 l=3n
 

@@ -2,7 +2,7 @@
 .subckt lna_afe rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd vss
 
 * inductors, outside the drawn core
-XLg rfin g   ind_q10 l=7.0n                           ; 6.53 nH by the FoM, 7.0 with the pad and ESD
+XLg rfin g   ind_q10 l=6.0n                           ; 6.53 nH by the FoM, 6.0 with the pad, ESD and the drawn core
 XLs src  vss ind_q10 l=0.8n                           ; (Rs - R_loss)/wT,eff
 XLt vdd  tank ind_q10 l=3n                            ; 46 ohm at 2.44 GHz, loaded Q 2.5
 
