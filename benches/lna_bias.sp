@@ -46,6 +46,10 @@ let vcas_bypass_v = v(vcas)
 echo "id_bypass_ma = $&id_bypass_ma"
 echo "vbmon_bypass_v = $&vbmon_bypass_v"
 echo "vcas_bypass_v = $&vcas_bypass_v"
+* vbmon_shift_mv: the mirror's gate moves by less than a millivolt when bypass opens M2's gate, as M4
+* keeps a gate of its own; with M4 on M2's gate the reference has no path and vbmon rises past vdd
+let vbmon_shift_mv = 1e3*abs(vbmon_bypass_v - op1.vbmon_v)
+echo "vbmon_shift_mv = $&vbmon_shift_mv"
 
 * power-down with the reference off. an ideal source left on would lift the opened pin to about
 * vdd + 0.6 V and turn Xmen back on, which a reference fed from vdd cannot do.
