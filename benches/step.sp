@@ -34,9 +34,10 @@ Vss vss 0 0
 .control
 set num_threads=1
 save rfin rfout
+* 41 points a period: the gain reads about 0.1 dB off a 5 ps run, which moves no settling time
 * rfpost.settle prints, for each edge, the time after it that the tone gain stays within 0.5 dB of its
 * value at the end of the state, and the worse of the two as settle_us
-tran 5p 1350n 0 5p
+tran 10p 1350n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(rfin) v(rfout)

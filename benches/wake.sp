@@ -34,8 +34,9 @@ Vss vss 0 0
 .control
 set num_threads=1
 save rfin rfout
+* 41 points a period: the gain reads about 0.1 dB off a 5 ps run, which moves no settling time
 * rfpost.settle prints the time after en's edge that the tone gain stays within 0.5 dB of its final value
-tran 5p 1300n 0 5p
+tran 10p 1300n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(rfin) v(rfout)
