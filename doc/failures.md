@@ -210,9 +210,12 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   from Magic's extraction of the kit's bondpad PCell, `make pad`), S11 at typical went from -17.9 to
   -13.7 dB on the schematic, and the input read 43 - j15 ohm at 2.44 GHz: the resonance had moved up.
 - **Cause:** about 150 fF of shunt capacitance ahead of Lg, which the first sizing did not have.
-- **Fix:** Lg from 6.6 to 7.0 nH (sweep on the schematic at typical: 7.0, 7.4 and 7.8 nH gave S11 of
-  -16.8, -21.6 and -23.2 dB in high gain, but -16.7, -13.8 and -11.6 dB in bypass and NF 2.13, 2.18 and
-  2.24 dB). 7.0 nH balances both gain steps; Cex is unchanged.
+- **Fix:** first Lg from 6.6 to 7.0 nH on the schematic (7.0, 7.4 and 7.8 nH gave S11 of -16.8, -21.6
+  and -23.2 dB in high gain at typical, but -16.7, -13.8 and -11.6 dB in bypass). On the redrawn,
+  extracted core the trend turned: its gate net carries 110 fF of wiring against 77 fF before, and at
+  7.0 nH bypass S11 missed at the slow hot corner (-8.2 dB). A sweep of 5.8 to 7.4 nH at the five corners
+  (extracted) set Lg to 6.0 nH: high-gain S11 -13.1 dB or better, bypass S11 -11.1 dB or better, NF 2.20 dB
+  at typical. Cex is unchanged.
 
 ## Bypass: NF 12.5 dB at ss_85C_1v08, driven by the switch drivers
 - **What:** the first bypass path (120 ohm series rppd, 40 um nMOS and 80 um pMOS switches with their
@@ -235,3 +238,41 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Fix:** the power-down bench (`pd`) takes its reference from a kit pMOS current source from vdd
   whose gate is held by the radio's bias generator, about 100 uA into the pin at typical; with the pin
   opened it falls to leakage. The reference's own draw is counted in the supply current.
+
+## Modes' planted fault: a Cblk typed small could not be drawn
+- **What:** the first planted fault for the modes, the bypass DC block typed a decade small in each side,
+  never reached a simulation: its build stopped in `layout/lna_core.py` on an assertion, and so did a
+  series resistor typed ten times long.
+- **Cause:** the core's layout places the bypass path around Cblk and the resistor column below it, and
+  checks that the vg and tank runs still clear them; a tenfold size leaves no such drawing.
+- **Fix:** the fault is M4 put back on M2's switched gate, the slip the bias review warned of, made in the
+  schematic and the drawing alike so that the build redraws, extracts and merges lna_bias and LVS still
+  matches. Row bypass_mirror, from the lna_bias bench, catches it: vbmon moves by more than 1 V in bypass.
+
+## lna_core redrawn: slips met while drawing
+- Magic's extraction ran for more than 10 minutes: the resistor rows overlapped the switch strips' Metal2
+  and shorted S1's nets. The switches now start above the resistors.
+- tank, vdd and vss were shorted when S2 grew to 120 um and ran under Cdv's plate at an assumed length.
+  The switch strips are now sized from the kit cell's drawn extent.
+- Contacts became 0.165 um bars (CntB.a1) where box corners were snapped to the grid one by one; a box's
+  origin and size are snapped instead. Two rings sharing a side overlapped their contacts; the row's ring
+  has no left side and abuts Cex's.
+- LVS refused Rbl reaching vss only through the substrate; Cblk's ring is tied to Cdv's bottom plate in
+  Metal4.
+
+## lna_bias redrawn: slips met while drawing
+- pSD.b and EXTB.c: Rin's implant frames sat 0.17 to 0.26 um from the new mirror ring's pSD against 0.31;
+  the kit's main deck passed it and signoff's second deck did not. Rin moved right, the ring clear of it.
+- With Cbm resized to 35 um for a test, LVS lost vbmon's rppd end: the cmim PCell insets its TopMetal1
+  plate by 0.49 um at 35 um but not at 36.5 um. The bridges are drawn from the PCell's own plate.
+- A Metal3 jog to Xmpv was drawn with its ends reversed once Xmpv moved; it is drawn between the lower
+  and higher x.
+
+## chain: the power-down check could not tell a floating pad from a driven one
+- **What:** the first power-down check forced 1 uA into dcout and accepted 40 to 80 mV of rise from the
+  SIGNAL reading; with en ignored by the sequencer it read 34.6 mV at typical, just outside.
+- **Cause:** a gate left closed on a live detector returns dcout to its ZERO level, 12 to 68 mV above
+  the SIGNAL reading, which overlaps a floating pad's ramp.
+- **Fix:** 2 uA (a 120 mV ramp on the 5 pF pad) and a window of 90 to 150 mV; a gate left closed lands
+  below it (vbmon, a live detector) or far above it (a detector that is off). Checked on two faulted
+  sequencers in scratch copies: en ignored, and en clearing det_en but not the selects.
