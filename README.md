@@ -6,6 +6,8 @@ merit with velocity saturation (Papadimitriou, "Tool for Optimized Design of Int
 Amplifiers", sections 4 and 5.1), drives the mixer input (150 fF || 2 kOhm). A production test mode screens
 the gain through one DC pin: a square-law detector on the tank is read through a transmission-gate mux at
 `dcout` in three states (the mirror's gate voltage, the detector with no signal, the detector with a tone).
+Two static pins set the mode: `bypass` switches a passive path from the input to the tank in place of the
+cascode, a gain step of about 19 dB for strong signals, and `en` low powers everything down.
 The core, the bias and the detector are drawn with KLayout scripts; the inductors are lumped models
 outside the drawn core. A test sequencer in SystemVerilog, routed by the kit's OpenROAD flow, steps the
 states, and a real-number model of the whole macro is fitted at each corner from block simulations.
@@ -14,16 +16,18 @@ The datasheet, with the test procedure and the screen limits, is [doc/datasheet.
 ## Block diagram
 
 ```
-                 ind_q10 Lg                lna_core                       ind_q10 Lt
- rfin ──────────/\/\/\──── g ──||Cb── M1 gate           tank ──┬──/\/\/\── vdd
- (50 Ω)                                │ Cex (g–s)      │      ├─ Rt rppd ─ vdd
-                               vg ─ Riso rppd   M1 ─ M2(vcas)  ├─ Ct cmim ─ vdd
-                                        │      src ─/\/\/\─ vss └──||Cc── rfout ─► mixer 150 fF || 2 kΩ
-                                        │         ind_q10 Ls    └─ Cd ─ lna_det: square law ─ filter ─ follower ─ vdet ─┐
- iref ─► lna_bias: M3 diode ─ vbmon ────┴── vcas, vbdet ──────────────────────────────────────────────────┐           │
-                                                                                                    lna_mux (a: vbmon, b: vdet) ─► dcout
- clk rst_n test_en step ─► lna_seq (sg13g2_stdcell) ─► det_en sel_bias sel_det ─────────────────────┘
-                               └─► state[1:0]
+       ind_q10 Lg                      lna_core                          ind_q10 Lt
+ rfin ───/\/\/\─── g ──||Cb──┬── M1 gate                   tank ──┬──/\/\/\── vdd
+ (pad and ESD               │    │ Cex (g–s)             │       ├─ Rt rppd, Ct cmim ─ vdd
+  on the chip)              │  vg ─ Riso ─┐   M1 ─ M2(vcas)       ├──||Cc── rfout ─► mixer 150 fF || 2 kΩ
+                            │             │  src ─/\/\/\─ vss     ├─ Cd ─ lna_det ─ vdet ─────────┐
+                            │             │       ind_q10 Ls      │                               │
+                            └─ Rser ─ S1(byp) ─||Cblk─ S2(byp_n) ─┘  bypass path                  │
+                                          │                                                       │
+ iref ─► lna_bias: iref switch(en), M3 diode ─ vbmon; vcas, vbdet; mode logic ─ byp, byp_n         │
+ en, bypass ─┘                                  └───────────────────────── lna_mux (a: vbmon, b: vdet) ─► dcout
+ clk rst_n test_en en step ─► lna_seq (sg13g2_stdcell) ─► det_en sel_bias sel_det ─┘
+                                   └─► state[1:0]
 ```
 
 Blocks, one a file in `design/`: `ind_q10` (lumped inductor, Q = 10 at 2.44 GHz), `lna_core`, `lna_bias`,
@@ -111,6 +115,8 @@ The macro's analog top, `lna_afe`:
 | rfout | out | RF output to the mixer (150 fF \|\| 2 kOhm), AC-coupled |
 | dcout | out | test pin; high impedance with the test mode off |
 | iref | in | 100 uA bias reference current |
+| en | in | 1: on; 0: power-down, dcout high impedance, the iref pin opened |
+| bypass | in | 1: bypass gain step for strong signals; 0: high gain |
 | det_en | in | detector enable (0 or vdd) |
 | sel_bias | in | BIAS state: the mirror's gate voltage to dcout |
 | sel_det | in | ZERO and SIGNAL states: the detector's output to dcout |
@@ -126,10 +132,13 @@ The blocks:
 | | rfout | AC-coupled output through Cc |
 | | vg | M1's gate bias, through Riso from lna_bias |
 | | vcas | cascode gate bias, decoupled here |
+| | byp, byp_n | bypass switch gates, each through 20 kOhm |
 | lna_bias | iref | reference current into the mirror |
 | | vg | M1's gate bias through Riso (0.76 V at typical) |
 | | vbmon | the mirror's gate, read in BIAS (0.68 to 0.86 V over the corners) |
-| | vcas | cascode gate, vdd through Rcas |
+| | vcas | cascode gate through Rcas: vdd in high gain, vss in bypass and power-down |
+| | en, bypass | mode pins |
+| | byp, byp_n | bypass switch drives: en and bypass, and its complement |
 | | vbdet | detector bias, a diode fed from vdd through rhigh; vss with det_en low |
 | | det_en | detector enable |
 | lna_det | in | the tank, AC-coupled through Cd |
@@ -141,6 +150,16 @@ The blocks:
 | | out | dcout |
 
 Every block also has vdd and vss.
+
+en and bypass are static 1.2 V levels from the radio's controller; they need no clock and act at once.
+en low also forces det_en, sel_bias and sel_det low in lna_seq and clears its state. bypass may be high
+in the test mode, so that the tester can read the detector with the bypass path in place.
+
+| mode | en | bypass | core | bias | supply |
+|---|---|---|---|---|---|
+| high gain | 1 | 0 | M1 and M2 on, bypass switches open | mirror on | 6.3 mW |
+| bypass | 1 | 1 | M2's gate at vss (no core current), g to the tank through Rser, S1, Cblk and S2 | mirror on, M4 on its own gate node, so vg stays biased | 0.12 mW |
+| power-down | 0 | any | off | iref's pin opened by a series pMOS, vbmon, vcas pulled to vss | leakage |
 
 ## Two commands
 

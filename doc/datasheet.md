@@ -4,7 +4,9 @@ prairie-lna is a 2.40 to 2.48 GHz low-noise amplifier hard macro for the receive
 microcontroller, on IHP SG13G2 at 1.2 V. It drives the mixer input (150 fF || 2 kOhm) with about 17.5 dB
 of voltage gain and a 2.1 dB noise figure at typical. A production test mode screens the gain through
 one DC pin: a square-law detector on the tank is read at `dcout` through a test mux, stepped by an
-on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter.
+on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter. A bypass gain step for
+strong signals and a power-down mode are set by two static pins. Gain, S11 and noise figure include the
+chip's RF bond pad and its ESD pair at rfin.
 
 ## Features
 
@@ -13,6 +15,9 @@ on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter.
   sections 4 and 5.1)
 - 50 ohm input match over the band, unconditionally stable from 0.1 to 10 GHz
 - 6.3 mW from 1.2 V with the test mode off, biased from a 100 uA reference
+- Bypass gain step of about 19 dB for strong signals: a passive path from the input to the tank, matched
+  to 50 ohm, with the core's current off
+- Power-down to leakage, with the reference pin opened, so an iref left on draws nothing
 - Test mode: mirror gate voltage, detector offset and detector reading at one DC pin, stepped by a
   four-state sequencer on sg13g2_stdcell with an asynchronous exit
 - Core, bias and detector drawn (0.016 mm² together) and the sequencer routed (0.003 mm²); the three
@@ -23,16 +28,18 @@ on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter.
 ## Block diagram
 
 ```
-                 Lg                        lna_core                        Lt
- rfin ──────────/\/\/\──── g ──||Cb── M1 gate           tank ──┬──/\/\/\── vdd
- (50 Ω)                                │ Cex (g–s)      │      ├─ Rt ─ vdd
-                               vg ─ Riso        M1 ─ M2(vcas)  ├─ Ct ─ vdd
-                                        │      src ─/\/\/\─ vss └──||Cc── rfout ─► mixer 150 fF || 2 kΩ
-                                        │          Ls           └─ Cd ─ lna_det: square law ─ filter ─ follower ─ vdet ─┐
- iref ─► lna_bias: M3 diode ─ vbmon ────┴── vcas, vbdet ──────────────────────────────────────────────────┐           │
-                                                                                                    lna_mux (vbmon, vdet) ─► dcout
- clk rst_n test_en step ─► lna_seq ─► det_en sel_bias sel_det ──────────────────────────────────────┘
-                                  └─► state[1:0]
+       Lg                           lna_core                          Lt     
+ rfin ───/\/\/\─── g ──||Cb──┬── M1 gate                   tank ──┬──/\/\/\── vdd
+ (pad and ESD               │    │ Cex (g–s)             │       ├─ Rt rppd, Ct cmim ─ vdd
+  on the chip)              │  vg ─ Riso ─┐   M1 ─ M2(vcas)       ├──||Cc── rfout ─► mixer 150 fF || 2 kΩ
+                            │             │  src ─/\/\/\─ vss     ├─ Cd ─ lna_det ─ vdet ─────────┐
+                            │             │       Ls           │                               │
+                            └─ Rser ─ S1(byp) ─||Cblk─ S2(byp_n) ─┘  bypass path                  │
+                                          │                                                       │
+ iref ─► lna_bias: iref switch(en), M3 diode ─ vbmon; vcas, vbdet; mode logic ─ byp, byp_n         │
+ en, bypass ─┘                                  └───────────────────────── lna_mux (a: vbmon, b: vdet) ─► dcout
+ clk rst_n test_en en step ─► lna_seq ─► det_en sel_bias sel_det ─┘
+                                   └─► state[1:0]
 ```
 
 ## Pins
@@ -43,12 +50,28 @@ on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter.
 | rfout | out | RF output to the mixer, AC-coupled |
 | dcout | out | test reading; high impedance with the test mode off |
 | iref | in | 100 uA reference current from a source tied to vdd |
+| en | in | 1: on; 0: power-down, dcout high impedance, the iref pin opened, the sequencer cleared |
+| bypass | in | 1: bypass gain step for strong signals; 0: high gain |
 | clk | in | sequencer clock, 10 MHz |
 | rst_n | in | asynchronous reset, active low |
 | test_en | in | test mode enable; low returns to mission mode at once, with no clock |
 | step | in | advances the test state, one state a strobe (synchronised inside) |
 | state[1:0] | out | test state: 00 IDLE, 01 BIAS, 10 ZERO, 11 SIGNAL |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+## Modes
+
+| mode | en | bypass | core | bias | supply at typical |
+|---|---|---|---|---|---|
+| high gain | 1 | 0 | M1 and M2 on, bypass switches open | mirror on | 6.3 mW |
+| bypass | 1 | 1 | M2's gate at vss (no core current); g to the tank through Rser, S1, Cblk and S2 | mirror on, M4 on a gate node of its own | 0.12 mW |
+| power-down | 0 | any | off | iref's pin opened, vbmon and vcas pulled to vss | leakage |
+
+en and bypass are static levels from the radio's controller; they need no clock and act at once. In
+bypass the mirror stays biased, so high gain returns as soon as M2's gate recharges (within tens of ns).
+en low also forces det_en, sel_bias and sel_det low inside the sequencer and clears its state, so dcout
+is high impedance whatever the tester holds. bypass may be high in the test mode, so that the detector
+reads the tank with the bypass path in place.
 
 ## Operating conditions
 
@@ -61,6 +84,7 @@ on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter.
 | RF load at rfout | | 150 fF \|\| 2 kOhm | | |
 | load on dcout | | 5 pF \|\| 10 MOhm | 100 pF | |
 | clk frequency | | 10 | | MHz |
+| en, bypass levels | 0 | | vdd | V |
 
 ## Electrical characteristics
 
@@ -162,8 +186,8 @@ test_en rising enters BIAS after the reset synchroniser's release (two clocks) a
 `step` strobe is synchronised and advances one state: BIAS, ZERO, SIGNAL, then BIAS again. A select
 closes one clock after its state is entered and opens as the state is left, so between vbmon and vdet
 there is always one clock with both gates open. det_en, sel_bias and sel_det are gated by test_en, so
-test_en low returns the macro to mission mode at once, with or without a clock. test_en low and rst_n low
-also clear the state and the synchronisers, so the next test starts in BIAS.
+test_en low returns the macro to mission mode at once, with or without a clock. test_en low, en low and
+rst_n low also clear the state and the synchronisers, so the next test starts in BIAS.
 
 Timing, at the 10 MHz clock: test_en high enters BIAS on the third rising clock edge (the clear's
 release through two flops, then the state), and sel_bias closes on the fourth. A step strobe is taken
@@ -184,7 +208,9 @@ states read back 01, 10 and 11 at the three readings at every corner.
 
 ### Procedure
 
-1. Apply vdd, iref and clk, hold rst_n high and test_en low. The amplifier is in mission mode.
+1. Apply vdd, iref and clk, hold en high, bypass low, rst_n high and test_en low. The amplifier is in
+   mission mode at high gain. en must stay high for the whole test: en low clears the sequencer and
+   opens the mux.
 2. Raise test_en. Wait until state reads 01 (BIAS), then for the BIAS dwell, and read dcout. The reading
    is the mirror's gate voltage. A reading outside 0.60 to 0.95 V (the five corners read 0.68 to 0.86 V in the `chain` bench; the limit adds 80 mV either side, since vbmon's mismatch spread is not simulated) means the bias has failed (a missing
    iref reads near 0 V).
