@@ -33,7 +33,7 @@ chip's RF bond pad and its ESD pair at rfin.
  (pad and ESD               │    │ Cex (g–s)             │       ├─ Rt rppd, Ct cmim ─ vdd
   on the chip)              │  vg ─ Riso ─┐   M1 ─ M2(vcas)       ├──||Cc── rfout ─► mixer 150 fF || 2 kΩ
                             │             │  src ─/\/\/\─ vss     ├─ Cd ─ lna_det ─ vdet ─────────┐
-                            │             │       Ls           │                               │
+                            │             │       Ls              │                               │
                             └─ Rser ─ S1(byp) ─||Cblk─ S2(byp_n) ─┘  bypass path                  │
                                           │                                                       │
  iref ─► lna_bias: iref switch(en), M3 diode ─ vbmon; vcas, vbdet; mode logic ─ byp, byp_n         │
