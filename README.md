@@ -36,62 +36,95 @@ between the blocks; the sequencer `rtl/lna_seq.sv`; the model `model/lna_model.s
 
 ## Results
 
-From `signoff run signoff/prairie_lna.toml` on this revision (4 min 26 s on 8 cores; the run that the
+From `signoff run signoff/prairie_lna.toml` on this revision (10 min 53 s on 8 cores; the run that the
 review table and the datasheet name too). lna_core, lna_bias and lna_det are extracted from their layouts
-(Magic, capacitance only, alike fingers merged by `m`); ind_q10 and lna_mux are schematics. "ext." marks
-a figure with the drawn blocks extracted, "sch." one on the committed schematics with estimated wire
-loads, "model" one from the real-number model at the corner's fitted parameters, "logic" and "routed"
-the sequencer's RTL, gates and routed block.
+(Magic, capacitance only, alike fingers merged by `m`); ind_q10 and lna_mux are schematics. Every RF
+bench drives rfin through the chip's bond pad and ESD pair (`benches/rf_pad.spice`), so gain, S11 and
+NF include them. "ext." marks a figure with the drawn blocks extracted, "sch." one on the committed
+schematics with the wire loads generated from the extraction, "model" one from the real-number model at
+the corner's fitted parameters, "logic" and "routed" the sequencer's RTL, gates and routed block.
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | 14 to 20 | 17.57 | 16.27 | 17.69 | 18.02 | 17.54 | ext., `sp` |
-| gain, 20 mismatch samples (dB) | 14 to 20 | 17.38 to 17.74 | | | | | ext., `sp` |
-| noise figure, 2.40 to 2.48 GHz (dB) | ≤ 4.0 (stretch 3.2 at tt) | 2.07 | 2.90 | 1.83 | 1.48 | 2.61 | ext., `noise` |
-| S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -17.9 | -13.7 | -15.0 | -16.0 | -14.4 | ext., `sp` |
-| Rollett K, 0.1 to 10 GHz | > 1 | 10.5 | 14.6 | 11.3 | 7.6 | 11.5 | ext., `sp` |
-| Rollett K, 0.1 to 10 GHz | > 1 | 37.5 | 43.2 | 38.8 | 31.5 | 33.9 | sch., `sp_schematic` |
-| detector fit error, -40 to -25 dBm (dB) | ≤ 1.5 | 0.053 | 0.033 | 0.233 | 0.141 | 0.057 | ext., `det` |
-| supply power, test mode off (mW) | ≤ 10 at tt | 6.29 | | | | | ext., `power` |
-| whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.54 | 16.18 | 17.60 | 18.04 | 17.43 | ext., `chain` |
-| input P1dB, stretch (dBm) | ≥ -20 at tt | -5.8 | | | | | ext., `p1db` |
-| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 5.65 | 1.70 | 1.39 | 8.64 | 3.43 | model, `model` |
-| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.002 | 0.006 | 0.006 | 0.099 | 0.003 | model and ext., `model` |
+| gain at 2.44 GHz (dB) | 14 to 20 | 17.77 | 16.27 | 17.67 | 18.56 | 17.45 | ext., `sp` |
+| gain, 20 mismatch samples (dB) | 14 to 20 | 17.65 to 18.00 | | | | | ext., `sp` |
+| noise figure, 2.40 to 2.48 GHz (dB) | ≤ 4.0 (stretch 3.2 at tt) | 2.20 | 3.04 | 1.91 | 1.58 | 2.73 | ext., `noise` |
+| S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -14.1 | -13.1 | -14.7 | -13.1 | -14.1 | ext., `sp` |
+| Rollett K, 0.1 to 10 GHz | > 1 | 9.6 | 12.1 | 10.4 | 7.9 | 9.8 | ext., `sp` |
+| Rollett K, 0.1 to 10 GHz | > 1 | 10.4 | 12.6 | 10.8 | 8.8 | 10.2 | sch., `sp_schematic` |
+| detector fit error, -40 to -25 dBm (dB) | ≤ 1.5 | 0.050 | 0.035 | 0.170 | 0.121 | 0.045 | ext., `det` |
+| supply power, test mode off (mW) | ≤ 10 at tt | 6.32 | | | | | ext., `power` |
+| whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.71 | 16.16 | 17.55 | 18.55 | 17.31 | ext., `chain` |
+| input P1dB, stretch (dBm) | ≥ -20 at tt | -7.7 | | | | | ext., `p1db` |
+| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 5.14 | 1.76 | 1.78 | 7.52 | 3.26 | model, `model` |
+| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.033 | 0.005 | 0.008 | 0.008 | 0.011 | model and ext., `model` |
 | sequencer bench: failed checks | 0 | 0 | | | | | logic, `seq` |
 | sequencer reset test: unknown outputs | 0 | 0 | | | | | logic (RTL and gates), `seq` |
 | sequencer routed: violations | 0 | 0 | | | | | routed, `flow` |
-| sequencer routed: setup / hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 39.5 / 0.119 | | | | | routed, `flow` |
+| sequencer routed: setup / hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 39.4 / 0.121 | | | | | routed, `flow` |
 
-K on the extracted core is lower than on the schematic; the extraction adds, among others, about 5 fF
-between g and tank. The project's own rows hold the test mode:
+The modes, the project's own rows (architecture budgets):
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| dcout undriven in mission mode (mV) | ≤ 50 | 1.35 | 2.83 | 20.1 | 1.27 | 8.60 | ext., `chain` |
-| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.043 | ext., `chain` |
-| zeroed reading over the detector's law | 0.25 to 4 | 0.95 | 0.52 | 1.58 | 1.62 | 0.80 | ext., `chain` |
+| bypass gain at 2.44 GHz (dB) | -6 to 4 | -1.18 | -2.07 | -1.18 | -1.03 | -1.13 | ext., `sp_bypass` |
+| bypass S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -14.6 | -11.3 | -11.1 | -20.9 | -11.2 | ext., `sp_bypass` |
+| bypass Rollett K, 0.1 to 10 GHz | > 1 | 4.49 | 4.88 | 4.79 | 4.26 | 4.68 | ext., `sp_bypass` |
+| bypass noise figure, 2.40 to 2.48 GHz (dB) | ≤ 12 | 9.88 | 11.13 | 9.31 | 8.55 | 10.87 | ext., `noise_bypass` |
+| bypass input P1dB (dBm) | ≥ -5 at tt (aim 0) | 10.4 | | | | | ext., `p1db_bypass` |
+| bypass supply power (mW) | ≤ 0.3 at tt | 0.120 | | | | | ext., `power_bypass` |
+| bypass: vbmon's move from high gain (mV) | ≤ 10 | 0.34 | 0.59 | 0.56 | 0.20 | 0.41 | ext., `lna_bias` |
+| gain step settling, worse direction, -30 dBm (us) | ≤ 0.5 | 0.049 | 0.085 | 0.095 | 0.036 | 0.062 | ext., `step` |
+| power-down supply current, iref off (uA) | ≤ 1 | 0.005 | 0.009 | 0.013 | 0.006 | 0.211 | ext., `pd` |
+| power-down supply current, a pMOS reference left on (uA) | ≤ 1 | 0.005 | 0.009 | 0.013 | 0.006 | 0.213 | ext., `pd` |
+| wake-up, en and iref together, to 0.5 dB of final (us) | ≤ 1 | 0.35 | 0.34 | 0.42 | 0.34 | 0.41 | ext., `wake` |
+
+The bypass step is 18.3 to 19.6 dB over the corners. K on the extracted core stays above 7.8; in the first
+drawing its minimum sat at 0.1 GHz, where 0.5 fF between rfout's run and M1's gate net vg set a
+frequency-flat reverse path through the capacitive divider at vg (removing that one capacitor raised K's
+minimum from 10.5 to 66.8). The redraw keeps rfout 0.16 fF from vg, and K's minimum now sits at 1.7 to
+1.8 GHz. The project's own rows also hold the test mode:
+
+| row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
+|---|---|---|---|---|---|---|---|
+| dcout undriven in mission mode (mV) | ≤ 50 | 1.23 | 1.26 | 1.13 | 1.26 | 3.77 | ext., `chain` |
+| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.042 | ext., `chain` |
+| zeroed reading over the detector's law | 0.25 to 4 | 0.95 | 0.52 | 1.60 | 1.62 | 0.80 | ext., `chain` |
+| power-down in the test mode: dcout under the tester's 2 uA (mV) | 90 to 150 | 116.8 | 116.8 | 117.5 | 116.9 | 116.5 | ext., `chain` |
+| power-down in the test mode: supply current (uA) | ≤ 10 | 0.028 | 0.032 | 0.023 | 0.021 | 0.379 | ext., `chain` |
 | mux Ron at vbmon's levels (kOhm) | ≤ 20 | 1.17 | 2.98 | 9.98 | 0.53 | 0.80 | sch., `mux` |
 | mux Ron at vdet's levels (kOhm) | ≤ 2 | 0.32 | 0.61 | 0.69 | 0.21 | 0.41 | sch., `mux` |
 | mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.12 | **20.6** | sch., `mux` |
 | BIAS to ZERO settling, 100 pF tester (us) | ≤ 2 | 1.07 | 1.26 | 1.29 | 0.99 | 1.13 | sch., `mux` |
-| BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.67 | 3.08 | 2.87 | 2.26 | 2.63 | ext., `bias_read` |
+| BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.68 | 3.08 | 2.88 | 2.27 | 2.63 | ext., `bias_read` |
 
 The mux's off leakage at ff_85C_1v08 is unmet and out of reach after three recorded attempts (see
 `doc/failures.md`); it stays in `signoff/pending` with its best figure. The crossings beyond the five
-corners are in `doc/crossings.md`.
+corners are in `doc/crossings.md`. The gain screen's limits in the datasheet were recorded before the pad
+and the bypass path were added; `make screen` has not been rerun on this revision.
 
 Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: zero DRC errors in
 the kit's deck, an LVS match and one row on the extracted block at typical and the two process extremes.
+Each block's bench instantiates the blocks it needs: the mirror loads the drawn lna_core, and the
+detector takes its bias from the drawn lna_bias.
 
 | block | area | row (extracted) | tt / ss_85C_1v08 / ff_m40C_1v32 | wiring | LU.b, farthest N+ from a tie | least space beside a wide line |
 |---|---|---|---|---|---|---|
-| lna_core | 13,238 µm² | core gain with its inductors, 14 to 20 dB | 17.58 / 16.33 / 17.98 dB | 333 fF | 8.57 µm | Metal2 0.375, Metal3 0.400, Metal5 0.600 µm |
-| lna_bias | 1,971 µm² | mirror current, 5.0 to 5.5 mA | 5.39 / 5.36 / 5.43 mA | 32 fF | 4.10 µm | Metal1 1.99 µm |
+| lna_core | 18,476 µm² | core gain with its inductors and the pad, 14 to 20 dB | 17.82 / 16.36 / 18.56 dB | 455 fF | 2.48 µm | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal5 0.600 µm |
+| lna_bias | 2,500 µm² | mirror current into lna_core, 5.0 to 5.5 mA | 5.42 / 5.41 / 5.45 mA | 61 fF | 3.06 µm | Metal1 0.240 µm |
 | lna_det | 908 µm² | detector law fit, ≤ 1.5 dB | 0.050 / 0.033 / 0.087 dB | 35 fF | 7.30 µm | Metal1 10.8, Metal2 1.57, Metal5 5.50 µm |
 
 LU.b and the wide-line spaces are printed by each layout script (`layout/rules.py`); the rules are 20 µm
 for LU.b, 0.22 µm beside Metal1 lines wider than 0.3 µm, 0.24 µm beside Metal2 to Metal5 lines wider than
 0.39 µm (0.6 µm past 10 µm) and 5 µm on TopMetal2. A space wider than 20 µm is not reported.
+
+In the redrawn core M1 and M2 share the x diffusion in one row (x carries 30.9 fF of wiring, 112.6 fF
+before), M1's gate bars are fed from both ends through 2 × 2 TopVia1 stacks, and contacted ptap rings
+surround the transistor row, Cb, Cex and Cblk. The gate net's resistance, from one extraction with
+resistance outside CI, is 1.18 Ω from Cex's top plate and 1.38 Ω from Cb's bottom plate to the lumped
+gates (5.64 and 5.84 Ω in the first drawing). `design/wires/*.spice` is generated from the extractions
+(`make wires`), so `sp_schematic` reads 17.77 dB and -14.05 dB S11 at typical against `sp`'s 17.77 dB and
+-14.14 dB.
 
 ## Layout
 
@@ -99,9 +132,11 @@ for LU.b, 0.22 µm beside Metal1 lines wider than 0.3 µm, 0.24 µm beside Metal
 |---|---|---|---|
 | ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_det](doc/lna_det.png) | ![lna_seq](doc/lna_seq.png) |
 
-The pictures are made from the built GDS by `make pictures` (`layout/picture.py`). lna_bias abuts
-lna_core's right edge, its mirror device M3 in line with M1's finger row and between dummy fingers. GDS
-and extracted netlists are built, never committed. lna_seq is 35 cells of sg13g2_stdcell on a 56 by 56 µm
+The pictures are made from the built GDS by `make pictures` (`layout/picture.py`). lna_bias is drawn to
+sit at lna_core's right edge, its mirror device M3 in line with M1's finger row and between dummy fingers;
+the two blocks' pins on that edge (vg, vcas, byp, byp_n) are not yet at the same heights, which the
+macro's assembly will join by short runs. GDS
+and extracted netlists are built, never committed. lna_seq is 37 cells of sg13g2_stdcell on a 56 by 56 µm
 block, placed and routed by the kit's OpenROAD flow (`make flow`: `flow/run.sh`, `flow/config.mk`, the SDC
 with its 5 % derate, and the block's own supply grid `flow/pdn.tcl`).
 
@@ -174,8 +209,9 @@ OpenROAD and its flow under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, 
 outside CI; `make fom` prints the figure-of-merit sizing table and writes `doc/fom.png`. Outside CI, each
 writing a committed record: `make screen` (the gain screen, `doc/screen.md`, about 30 min on 8 cores with
 `-j6`), `make model-records` (the model over a power sweep, `doc/model_records.md`), `make noise-split`
-(the noise contributions), `make curves` (the datasheet's curves from the last sign-off run) and `make
-pictures`.
+(the noise contributions), `make curves` (the datasheet's curves from the last sign-off run), `make
+pictures`, `make wires` (the wire loads from the extractions) and `make pad` (the bond pad's capacitance
+for `benches/rf_pad.spice`, from Magic's extraction of the kit's bondpad PCell: 94.6 fF).
 
 ## Sign-off
 
@@ -190,7 +226,7 @@ configurations end SIGNOFF PASS.
 
 ## Files
 
-`design/` circuits, `design/wires/` the drawn blocks' estimated wire loads for schematic runs · `layout/`
+`design/` circuits, `design/wires/` the drawn blocks' wire loads for schematic runs, generated from their extraction · `layout/`
 the KLayout scripts, the rule figures, the finger merge and the pictures · `benches/` ngspice decks ·
 `rtl/` the sequencer · `tb/` its benches, the model's tone bench and the d_cosim wrapper · `model/` the
 real-number model · `flow/` the OpenROAD flow's script, configuration, SDC and grid · `screen/` the gain
