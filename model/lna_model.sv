@@ -3,14 +3,14 @@
 module lna_model #(
     // defaults: the model bench at tt_27C_1v20
     // gain and band
-    parameter real GAIN_DB         = 17.57,   // peak voltage gain, rfout over the matched rfin pin
-    parameter real F0_HZ           = 2.443e9, // centre of the band
-    parameter real Q_LOADED        = 3.93,    // f0 over the -3 dB bandwidth
+    parameter real GAIN_DB         = 17.89,   // peak voltage gain, rfout over the matched rfin pin
+    parameter real F0_HZ           = 2.400e9, // centre of the band
+    parameter real Q_LOADED        = 4.03,    // f0 over the -3 dB bandwidth
     parameter real TANK_OVER_OUT   = 1.082,   // tank amplitude over rfout amplitude at 2.44 GHz
     // compression: i = a1*(x + a3*x^3) ahead of the bandpass, x at the pin
-    parameter real A3_PER_V2       = -3.64,
+    parameter real A3_PER_V2       = -4.05,
     // noise
-    parameter real NF_DB           = 2.04,
+    parameter real NF_DB           = 2.16,
     parameter real RS_OHM          = 50.0,
     parameter int  NOISE_SEED      = 1,
     parameter bit  NOISE_ON        = 1'b1,
@@ -19,7 +19,7 @@ module lna_model #(
     parameter real DET_K_PER_V2    = -5.68,
     parameter real DET_TAU_S       = 20e-9,
     // mirror gate and test mux into the pad
-    parameter real VBMON_V         = 0.763,
+    parameter real VBMON_V         = 0.764,
     parameter real R_BIAS_OHM      = 10e3,    // Ron of the vbmon gate plus 1/gm of the mirror diode
     parameter real R_DET_OHM       = 1.5e3,   // follower output plus Ron of the vdet gate
     parameter real C_PAD_F         = 5e-12,

@@ -89,43 +89,65 @@ reads the tank with the bypass path in place.
 ## Electrical characteristics
 
 Over the five sign-off corners (tt_27C_1v20; ss_85C_1v08 with fast resistors; ss_m40C_1v08; ff_m40C_1v32
-with slow resistors; ff_85C_1v08), with the load above, in mission mode (test_en low) unless stated. Typ
-is tt_27C_1v20; min and max are the extremes over the corners. "Extracted" means lna_core, lna_bias and
-lna_det simulated from their extracted layouts (capacitance only, alike fingers merged), with the
-inductors and the test mux as schematics. Every figure is from `signoff run signoff/prairie_lna.toml`
-on this revision (4 min 26 s on 8 cores), except where the run column names another.
+with slow resistors; ff_85C_1v08), with the load above, in mission mode (test_en low, en high, bypass low)
+unless stated, and with rfin driven through the chip's bond pad and its ESD pair (the kit's diodevdd_2kv
+and diodevss_2kv and 94.6 fF of pad), so gain, S11 and NF include them. Typ is tt_27C_1v20; min and max
+are the extremes over the corners. "Extracted" means lna_core, lna_bias and lna_det simulated from their
+extracted layouts (capacitance only, alike fingers merged), with the inductors and the test mux as
+schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this revision (10 min 53 s on
+8 cores), except where the run column names another.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| voltage gain | 2.44 GHz, V(rfout) over V(rfin) at the matched pin, limit 14 to 20 | 16.27 | 17.57 | 18.02 | dB | extracted | `sp` |
-| voltage gain, mismatch | 2.44 GHz, tt_27C_1v20, 20 fixed-seed samples | 17.38 | | 17.74 | dB | extracted | `sp` |
-| noise figure | worst over 2.40 to 2.48 GHz, limit 4.0 | 1.48 | 2.07 | 2.90 | dB | extracted | `noise` |
-| input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −17.9 | −17.9 | −13.7 | dB | extracted | `sp` |
-| Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.6 | 10.5 | 14.6 | | extracted | `sp` |
-| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 1.4 | 5.7 | 8.6 | dBm | model | `model` |
-| input P1dB | 2.44 GHz, tt_27C_1v20 | | −5.8 | | dBm | extracted | `p1db` |
-| supply power | test mode off, tt_27C_1v20, limit 10 | | 6.29 | | mW | extracted | `power` |
-| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.002 | 0.002 | 0.099 | dB | model and extracted | `model` |
-| whole chain tone gain | transient from power-up, −30 dBm, sequencer in the loop | 16.18 | 17.54 | 18.04 | dB | extracted | `chain` |
-| detector fit error | zeroed reading, −40 to −25 dBm, limit 1.5 | 0.033 | 0.053 | 0.233 | dB | extracted | `det` |
-| zeroed reading | −30 dBm at 2.44 GHz, chain | 10.9 | 30.1 | 65.4 | mV | extracted | `chain` |
-| BIAS reading (vbmon) | end of the BIAS dwell, chain | 0.684 | 0.764 | 0.859 | V | extracted | `chain` |
+| voltage gain | 2.44 GHz, V(rfout) over V(rfin) at the matched pin, limit 14 to 20 | 16.27 | 17.77 | 18.56 | dB | extracted | `sp` |
+| voltage gain, mismatch | 2.44 GHz, tt_27C_1v20, 20 fixed-seed samples | 17.65 | | 18.00 | dB | extracted | `sp` |
+| noise figure | worst over 2.40 to 2.48 GHz, limit 4.0 | 1.58 | 2.20 | 3.04 | dB | extracted | `noise` |
+| input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −14.7 | −14.1 | −13.1 | dB | extracted | `sp` |
+| Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.9 | 9.6 | 12.1 | | extracted | `sp` |
+| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 1.8 | 5.1 | 7.5 | dBm | model | `model` |
+| input P1dB | 2.44 GHz, tt_27C_1v20 | | −7.7 | | dBm | extracted | `p1db` |
+| supply power | test mode off, tt_27C_1v20, limit 10 | | 6.32 | | mW | extracted | `power` |
+| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.005 | 0.033 | 0.033 | dB | model and extracted | `model` |
+| whole chain tone gain | transient from power-up, −30 dBm, sequencer in the loop | 16.16 | 17.71 | 18.55 | dB | extracted | `chain` |
+| detector fit error | zeroed reading, −40 to −25 dBm, limit 1.5 | 0.035 | 0.050 | 0.170 | dB | extracted | `det` |
+| zeroed reading | −30 dBm at 2.44 GHz, chain | 9.8 | 27.5 | 61.6 | mV | extracted | `chain` |
+| BIAS reading (vbmon) | end of the BIAS dwell, chain | 0.684 | 0.763 | 0.859 | V | extracted | `chain` |
 | BIAS reading against vbmon | limit 5 | 0.038 | 0.054 | 0.055 | mV | extracted | `chain` |
 | ZERO reading (detector offset) | end of the ZERO dwell, chain | 0.167 | 0.250 | 0.263 | V | extracted | `chain` |
-| dcout in mission mode | undriven after power-up, limit 50 | 1.27 | 1.35 | 20.1 | mV | extracted | `chain` |
+| dcout in mission mode | undriven after power-up, limit 50 | 1.13 | 1.23 | 3.77 | mV | extracted | `chain` |
 | test mux Ron at vbmon's levels | limit 20 | 0.53 | 1.17 | 9.98 | kOhm | schematic | `mux` |
 | test mux Ron at vdet's levels | limit 2 | 0.21 | 0.32 | 0.69 | kOhm | schematic | `mux` |
 | test mux off leakage | both selects low, limit 1 (unmet) | 0.001 | 0.25 | **20.6** | nA | schematic | `mux` |
-| sequencer bench failures | tester's sequence, stopped-clock exits, clockless power-up | | 0 | | | RTL with the model | `seq` |
+| sequencer bench failures | tester's sequence, stopped-clock exits, clockless power-up, en low in every state | | 0 | | | RTL with the model | `seq` |
 | sequencer unknown outputs | reset test, RTL and synthesised netlist | | 0 | | | RTL and gates | `seq` |
-| sequencer setup slack | 10 MHz, slow and fast Liberty, 5 % derate | | 39.5 | | ns | routed | `flow` |
-| sequencer hold slack | slow and fast Liberty, 5 % derate | | 0.119 | | ns | routed | `flow` |
+| sequencer setup slack | 10 MHz, slow and fast Liberty, 5 % derate | | 39.4 | | ns | routed | `flow` |
+| sequencer hold slack | slow and fast Liberty, 5 % derate | | 0.121 | | ns | routed | `flow` |
 | sequencer routing violations | | | 0 | | | routed | `flow` |
+
+Bypass (en high, bypass high) and power-down (en low):
+
+| parameter | conditions | min | typ | max | unit | from | run |
+|---|---|---|---|---|---|---|---|
+| bypass voltage gain | 2.44 GHz, the gain row's definition, limit −6 to 4 | −2.07 | −1.18 | −1.03 | dB | extracted | `sp_bypass` |
+| gain step | high gain less bypass at 2.44 GHz | 18.3 | 18.9 | 19.6 | dB | extracted | `sp`, `sp_bypass` |
+| bypass S11 | worst over 2.40 to 2.48 GHz, limit −9 | −20.9 | −14.6 | −11.1 | dB | extracted | `sp_bypass` |
+| bypass Rollett K | least over 0.1 to 10 GHz, limit > 1 | 4.26 | 4.49 | 4.88 | | extracted | `sp_bypass` |
+| bypass noise figure | worst over 2.40 to 2.48 GHz, limit 12 | 8.55 | 9.88 | 11.13 | dB | extracted | `noise_bypass` |
+| bypass input P1dB | 2.44 GHz, tt_27C_1v20, limit −5 (aim 0) | | 10.4 | | dBm | extracted | `p1db_bypass` |
+| bypass supply power | tt_27C_1v20, iref's 0.12 mW included, limit 0.3 | | 0.120 | | mW | extracted | `power_bypass` |
+| vbmon's move into bypass | the mirror stays biased, limit 10 | 0.20 | 0.34 | 0.59 | mV | extracted | `lna_bias` |
+| gain step settling | −30 dBm tone within 0.5 dB of final after bypass's edge, worse direction, limit 0.5 | 0.036 | 0.049 | 0.095 | us | extracted | `step` |
+| power-down supply current | iref off, its 1 MOhm on vdd, limit 1 | 0.005 | 0.005 | 0.211 | uA | extracted | `pd` |
+| power-down supply current | a kit pMOS reference of about 100 uA left on, its draw included, limit 1 | 0.005 | 0.005 | 0.213 | uA | extracted | `pd` |
+| wake-up time | en and iref rising together, −30 dBm tone within 0.5 dB of final, limit 1 | 0.34 | 0.35 | 0.42 | us | extracted | `wake` |
+| power-down in the test mode | supply current with test_en still high, limit 10 | 0.021 | 0.028 | 0.379 | uA | extracted | `chain` |
 
 The mux's off leakage at ff_85C_1v08 misses its 1 nA budget and is out of reach after three recorded
 attempts (Design failures); through the tester's 10 MOhm it moves an undriven pin by 0.2 V at most, and
 it does not touch the RF path. signoff labels every RF row "met on the schematic" because ind_q10 and
-lna_mux have no layout; lna_core, lna_bias and lna_det are the extracted netlists in those runs.
+lna_mux have no layout; lna_core, lna_bias and lna_det are the extracted netlists in those runs. The
+bypass path is passive, so its input P1dB is set by the ESD diodes and the switches' junctions; it is
+held at typical only.
 
 ## Typical curves
 
@@ -147,6 +169,13 @@ corner. Its spread over the corners is mostly temperature and supply, which the 
 
 ![gain over corners](curve_corners.png)
 
+![modes](curve_modes.png)
+
+High gain (solid) beside bypass (dashed) at the five corners, and the tone gain at typical after
+bypass's edges and after en and iref rise together from power-down, from the `sp`, `sp_bypass`, `step`
+and `wake` benches. The brief dips at bypass's edges are the switches changing over; the gain is within
+0.5 dB of its final value 0.05 us after either edge at typical.
+
 ## Noise contributions
 
 Each contributor's share of the noise figure at 2.44 GHz, from the `noise_split` bench (`make
@@ -155,21 +184,27 @@ added output noise power, so the shares add up to the noise figure.
 
 | contributor | tt_27C_1v20 (dB) | ss_85C_1v08 (dB) |
 |---|---|---|
-| Lg's loss (ind_q10, Q = 10) | 0.712 | 0.768 |
-| M1 | 0.661 | 1.074 |
-| tank resistor Rt | 0.378 | 0.607 |
-| Lt's loss | 0.143 | 0.210 |
-| Ls's loss | 0.063 | 0.065 |
-| M2, the cascode | 0.042 | 0.068 |
-| Riso, M1's gate feed | 0.031 | 0.038 |
-| MIM capacitors' loss | 0.007 | 0.009 |
-| supply, reference and pad | 0.007 | 0.010 |
-| detector | 0.0005 | 0.0012 |
+| M1 | 0.788 | 1.216 |
+| Lg's loss (ind_q10, Q = 10) | 0.645 | 0.694 |
+| tank resistor Rt | 0.436 | 0.670 |
+| Lt's loss | 0.152 | 0.220 |
+| Ls's loss | 0.062 | 0.066 |
+| M2, the cascode | 0.033 | 0.055 |
+| Riso, M1's gate feed | 0.025 | 0.030 |
+| other core devices (the bypass path's off switches and resistors, the bleed) | 0.021 | 0.034 |
+| supply, reference, pad and ESD | 0.007 | 0.010 |
+| MIM capacitors' loss | 0.007 | 0.008 |
+| detector | 0.0006 | 0.0013 |
 | the rest | < 0.001 | < 0.001 |
-| noise figure at 2.44 GHz | 2.046 | 2.851 |
+| noise figure at 2.44 GHz | 2.177 | 3.004 |
 
-The input inductor's loss and M1 dominate. The tank (Rt with Lt's loss) is the third line, which is why
-Ls is kept at 0.8 nH and the core current at 5.3 mA. Riso (20 kOhm or more) costs about 0.03 dB.
+M1 and the input inductor's loss dominate. The tank (Rt with Lt's loss) is the third line, which is why
+Ls is kept at 0.8 nH and the core current at 5.3 mA. Riso (20 kOhm or more) costs about 0.03 dB, and the
+bypass path's parts, off in high gain, about 0.02 dB.
+
+In bypass the path is passive and its noise figure is its loss: the tank's own resistance, the path's
+load, is the largest share, then Rser and the on switches. The switch gates are fed through 20 kOhm, so
+the mode logic's channel noise does not reach the path (Design failures).
 
 ## Test mode
 
@@ -195,13 +230,14 @@ on the third rising edge after it rises (two synchroniser flops and the edge det
 for at least two clocks and low for at least two between strobes. The chain bench holds each strobe
 for four clocks.
 
-The sequencer is 35 cells of sg13g2_stdcell, routed by the kit's OpenROAD flow on a 56 by 56 um block
+The sequencer is 37 cells of sg13g2_stdcell, routed by the kit's OpenROAD flow on a 56 by 56 um block
 with its own supply grid on Metal1, Metal4 and Metal5 (`make flow`): no routing or antenna violation,
-setup slack 39.5 ns and hold slack 0.119 ns, the worse of its slow (1.08 V, 125 °C) and fast (1.32 V,
+setup slack 39.4 ns and hold slack 0.121 ns, the worse of its slow (1.08 V, 125 °C) and fast (1.32 V,
 −40 °C) Liberty with a 5 % derate (`flow` bench). Its self-checking bench around the model runs the
 tester's sequence with dcout checked in every state, test_en dropped with the clock stopped in BIAS,
-ZERO and SIGNAL, a new test started with the clock still stopped (it must start in BIAS) and a
-power-up with no clock; the reset test runs the RTL and the synthesised netlist and counts unknown
+ZERO and SIGNAL, a new test started with the clock still stopped (it must start in BIAS), a
+power-up with no clock, en dropped in every state with the clock running and stopped, en pulses of 3 to
+400 ns at any clock phase, and a wake into BIAS with test_en held high; the reset test runs the RTL and the synthesised netlist and counts unknown
 outputs (`seq` bench: 0 failures, 0 unknowns). In the `chain` bench the synthesised netlist runs in
 Icarus through ngspice's d_cosim and drives lna_afe's selects through kit buffers as transistors; the
 states read back 01, 10 and 11 at the three readings at every corner.
@@ -257,8 +293,12 @@ the worst error as guard band, so a passing die has a gain of 14 to 20 dB. The a
 for the process corners only: the resistor corner moves the detector's law by about 0.9 dB more than
 the gain (Design failures). At the high-resistance corner 4 of 20 samples, with gains of 17.9 to
 18.2 dB, read above the upper limit and would be lost. The simulated readings span 19.8 to 43.4 mV.
-The limits hold at 27 °C and 1.2 V only: the reading moves with temperature and supply (10.9 mV at
-ss_85C_1v08, 65.4 mV at ff_m40C_1v32 in the `chain` bench).
+The limits hold at 27 °C and 1.2 V only: the reading moves with temperature and supply.
+
+These limits were recorded before the RF pad, the bypass path and the redrawn core. On this revision
+the `chain` bench reads 27.5 mV at typical for a gain of 17.77 dB, where the law above predicts
+17.14 dB, so the limits no longer hold their 0.5 dB aim and must not be used until `make screen` is
+rerun on this revision; it has not been.
 
 ## Layout
 
@@ -268,19 +308,26 @@ ss_85C_1v08, 65.4 mV at ff_m40C_1v32 in the `chain` bench).
 
 | block | area | LU.b, farthest N+ from a substrate tie (rule 20 um) | least space beside a wide line |
 |---|---|---|---|
-| lna_core | 13,238 um² | 8.57 um | Metal1 2.71, Metal2 0.375, Metal3 0.400, Metal4 2.71, Metal5 0.600 um (0.600 beside Metal5 over 10 um) |
-| lna_bias | 1,971 um² | 4.10 um | Metal1 1.99 um |
+| lna_core | 18,476 um² | 2.48 um | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal4 1.00, Metal5 0.600 um (0.600 beside Metal5 over 10 um) |
+| lna_bias | 2,500 um² | 3.06 um | Metal1 0.240 um |
 | lna_det | 908 um² | 7.30 um | Metal1 10.8, Metal2 1.57, Metal5 5.50 um |
 
 The figures are printed by the layout scripts (`make layouts`). The wide-line rules are 0.22 um beside
 Metal1 lines wider than 0.3 um, 0.24 um beside Metal2 to Metal5 lines wider than 0.39 um over a run above
 1 um (0.6 um where width and run pass 10 um) and 5 um on TopMetal2; a space wider than 20 um is not
-reported. lna_bias abuts lna_core's right edge, its mirror device in line with M1's fingers. Each block
-passes the kit's DRC deck and LVS in its own configuration. 
+reported. lna_bias is drawn to sit at lna_core's right edge, its mirror device in line with M1's fingers;
+the pins on that edge are joined by the macro's assembly. Each block passes the kit's DRC deck and LVS in
+its own configuration.
+
+In lna_core, M1 and M2 share the x diffusion in one row (30.9 fF of wiring on x), M1's gate bars are fed
+from both ends through 2 × 2 TopVia1 stacks (1.18 Ω from Cex's top plate to the lumped gates, from one
+extraction with resistance), and contacted ptap rings surround the transistor row, Cb, Cex and Cblk. The
+bypass switches S1 and S2 stand on either side of Cblk, with Rser, the bleed and the gate resistors below
+it.
 
 ![lna_seq](lna_seq.png)
 
-lna_seq, routed by the kit's OpenROAD flow: 56 by 56 um (3,136 um²) with 35 cells, made by `make
+lna_seq, routed by the kit's OpenROAD flow: 56 by 56 um (3,136 um²) with 37 cells, made by `make
 pictures` from the flow's GDS. The sign-off counts its routing violations from the detailed router. The
 kit's DRC deck (`run_drc.py`, density left out, since the block is filled with the macro around it) was
 run by hand once on this GDS and reported no violation; it is not part of the `flow` bench, where it did
@@ -307,20 +354,24 @@ gain row's definition (review R7: the two sides come from different networks).
 
 | parameter | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | unit |
 |---|---|---|---|---|---|---|
-| GAIN_DB | 17.57 | 16.60 | 17.97 | 18.28 | 17.87 | dB |
-| F0_HZ | 2.443 | 2.362 | 2.368 | 2.532 | 2.361 | GHz |
-| Q_LOADED | 3.93 | 4.10 | 4.12 | 3.86 | 4.18 | |
-| TANK_OVER_OUT | 1.082 | 1.074 | 1.075 | 1.091 | 1.074 | |
-| A3_PER_V2 | −3.64 | −8.85 | −9.53 | −1.80 | −5.95 | 1/V² |
-| NF_DB | 2.04 | 2.84 | 1.80 | 1.47 | 2.55 | dB |
+| GAIN_DB | 17.89 | 16.89 | 18.29 | 18.61 | 18.15 | dB |
+| F0_HZ | 2.400 | 2.331 | 2.331 | 2.476 | 2.325 | GHz |
+| Q_LOADED | 4.03 | 4.18 | 4.20 | 3.97 | 4.28 | |
+| TANK_OVER_OUT | 1.082 | 1.075 | 1.075 | 1.091 | 1.075 | |
+| A3_PER_V2 | −4.05 | −8.67 | −8.65 | −2.36 | −6.13 | 1/V² |
+| NF_DB | 2.16 | 3.01 | 1.88 | 1.55 | 2.69 | dB |
 | DET_OFFSET_V | 0.251 | 0.250 | 0.168 | 0.254 | 0.264 | V |
-| DET_K_PER_V2 | −5.68 | −3.13 | −9.24 | −9.74 | −4.77 | 1/V² |
-| VBMON_V | 0.763 | 0.822 | 0.859 | 0.719 | 0.684 | V |
-| IIP3 (model) | 5.65 | 1.70 | 1.39 | 8.64 | 3.43 | dBm |
-| model gain − lna_afe gain | 0.002 | 0.006 | 0.006 | 0.099 | 0.003 | dB |
+| DET_K_PER_V2 | −5.68 | −3.13 | −9.25 | −9.74 | −4.77 | 1/V² |
+| VBMON_V | 0.764 | 0.823 | 0.859 | 0.719 | 0.684 | V |
+| IIP3 (model) | 5.14 | 1.76 | 1.78 | 7.52 | 3.26 | dBm |
+| model gain − lna_afe gain | 0.033 | 0.005 | 0.008 | 0.008 | 0.011 | dB |
+
+The core-alone fit does not include the pad, and its bandpass centre sits at 2.33 to 2.48 GHz: the redrawn
+core's tank carries the bypass switch S2's drain and 109 fF of wiring. The gain at 2.44 GHz, which the
+rows read, holds within 0.033 dB of the whole lna_afe at every corner.
 
 The model's defaults are the tt_27C_1v20 column. `make model-records` runs it over a power sweep of
 one and two tones and writes `doc/model_records.md` with the plot below; a cubic holds to its 1 dB
-point (−4 dBm at typical), and the transistors compress at −5.8 dBm (`p1db`).
+point (about −4.5 dBm at typical), and the transistors compress at −7.7 dBm (`p1db`, with the pad).
 
 ![model tones](model_tones.png)

@@ -6,27 +6,27 @@ The model runs at its default parameters, which are those of the `model` bench a
 
 | parameter | value |
 |---|---|
-| GAIN_DB | 17.57 |
-| F0_HZ | 2.443e+09 |
-| Q_LOADED | 3.93 |
+| GAIN_DB | 17.89 |
+| F0_HZ | 2.4e+09 |
+| Q_LOADED | 4.03 |
 | TANK_OVER_OUT | 1.082 |
-| A3_PER_V2 | -3.64 |
-| NF_DB | 2.04 |
+| A3_PER_V2 | -4.05 |
+| NF_DB | 2.16 |
 | DET_OFFSET_V | 0.251 |
 | DET_K_PER_V2 | -5.68 |
-| VBMON_V | 0.763 |
+| VBMON_V | 0.764 |
 
-The cubic's closed form gives an IIP3 of 5.64 dBm (the grey line in the plot).
+The cubic's closed form gives an IIP3 of 5.17 dBm (the grey line in the plot).
 
 ![tones and IM3](model_tones.png)
 
 | input per tone (dBm) | tone at rfout (dBV) | IM3 at rfout (dBV) | IIP3 from this level (dBm) | one-tone gain (dB) | compression (dB) |
 |---|---|---|---|---|---|
-| -40.0 | -32.43 | -123.73 | 5.65 | 17.569 | 0.000 |
-| -35.0 | -27.43 | -108.73 | 5.65 | 17.569 | 0.001 |
-| -30.0 | -22.44 | -93.73 | 5.65 | 17.567 | 0.002 |
-| -25.0 | -17.45 | -78.73 | 5.64 | 17.562 | 0.007 |
-| -20.0 | -12.50 | -63.73 | 5.62 | 17.546 | 0.024 |
-| -15.0 | -7.66 | -48.73 | 5.54 | 17.494 | 0.075 |
-| -10.0 | -3.17 | -33.73 | 5.28 | 17.329 | 0.240 |
-| -5.0 | -0.03 | -18.73 | 4.35 | 16.785 | 0.784 |
+| -40.0 | -32.19 | -122.48 | 5.14 | 17.810 | 0.000 |
+| -35.0 | -27.19 | -107.48 | 5.14 | 17.809 | 0.001 |
+| -30.0 | -22.20 | -92.48 | 5.14 | 17.807 | 0.002 |
+| -25.0 | -17.22 | -77.48 | 5.13 | 17.801 | 0.008 |
+| -20.0 | -12.27 | -62.48 | 5.11 | 17.783 | 0.026 |
+| -15.0 | -7.44 | -47.48 | 5.02 | 17.726 | 0.084 |
+| -10.0 | -3.02 | -32.48 | 4.73 | 17.542 | 0.268 |
+| -5.0 | -0.14 | -17.48 | 3.67 | 16.933 | 0.877 |
