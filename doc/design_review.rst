@@ -225,3 +225,100 @@ The plan for the drawn blocks, the model and the sequencer, read with three shor
      - set_timing_derate for 5 % in the sequencer's SDC
      - the flow bench times 6_final.odb with its SPEF at the slow and fast Liberty under the flow's final SDC, and fails unless that SDC holds the derates
      - setup slack 39.5 ns, hold slack 0.119 ns, 0 routing violations
+
+Review of the signed-off design and of the plan beyond the specification (H1 to H8, J1 to J5)
+--------------------------------------------------------------------------------------------
+
+The landed design read and run again (H), and the plan for the modes, the pad and the macro read by hand
+calculation (J). The sign-off run here is the one on this revision, with the pad at rfin and the
+redrawn lna_core and lna_bias. H1, H2, H6 and J5 belong to the model and the gain screen, which come
+next; the macro's own findings come with its assembly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - H1
+     - The model's IIP3 reads 1.5 to 3.5 dB above a two-tone run on the transistors
+     - high
+     - not made here: a transistor two-tone bench and a row holding the model to it within 1 dB come with the model's next stage
+     - none yet
+     - open; the model's IIP3 is 1.76 to 7.52 dBm over the corners in this run (row iip3, limit -12)
+   * - H2
+     - Md and Mbd in lna_det are not unit-matched
+     - medium
+     - not made here: lna_det is redesigned and redrawn with the gain screen
+     - none yet
+     - open
+   * - H3
+     - The schematic rows describe a circuit that is not drawn
+     - high
+     - M1 and M2 drawn as one row sharing the x diffusion; design/wires/*.spice generated from the extractions by design/wires/from_extraction.py (make wires), coupling terms included
+     - tests/test_wires_from_extraction.py; sp_schematic against sp at typical in the sign-off run
+     - x's wiring 30.9 fF (112.6 before); sp_schematic 17.77 dB and -14.05 dB S11 against sp's 17.77 dB and -14.14 dB; k_schematic 8.8 to 12.6
+   * - H4
+     - M1's gate feed has about 8 ohm that a capacitance-only extraction cannot see
+     - medium
+     - M1's gate bars fed from both ends through 2 x 2 TopVia1 stacks, a Metal3 strap along them and a TopMetal1 strap from Cex's top plate
+     - one extraction of lna_core with resistance, outside CI
+     - 1.18 ohm from Cex's top plate and 1.38 ohm from Cb's bottom plate to the lumped gates (5.64 and 5.84 ohm in the first drawing); NF 2.20 dB at typical with the pad
+   * - H5
+     - No guard ring around M1 and M2, Cb over untied substrate
+     - medium
+     - contacted ptap rings around the transistor row, Cb, Cex and Cblk with its resistors, tied to Cdv's bottom plate in Metal4
+     - signoff run signoff/lna_core.toml (DRC, LVS, core_gain)
+     - SIGNOFF PASS; LU.b 2.48 um; core_gain 17.82, 16.36 and 18.56 dB
+   * - H6
+     - Merging fingers by m overstates mismatch, and the merge's docstring claims otherwise
+     - low
+     - not made here: stated and corrected with the gain screen's rerun
+     - none yet
+     - open
+   * - H7
+     - The README's reason for the lower extracted K is wrong
+     - low
+     - the cause found and stated: 0.5 fF between rfout's run and M1's gate net vg in the first drawing; the redraw keeps them 0.16 fF apart
+     - sp at typical on the first drawing's merged netlist with single couplings removed (outside CI)
+     - removing rfout-vg alone raised K's minimum from 10.5 (at 0.1 GHz) to 66.8; on the redrawn core K's minimum is 9.6 at 1.76 GHz, 7.9 to 12.1 over the corners
+   * - H8
+     - Benches carry copies of neighbouring blocks
+     - medium
+     - model_core.sp, model_det.sp, model_det_load.sp and lna_det.sp instantiate lna_bias; lna_bias.sp instantiates the drawn lna_core (both drawn cells in signoff/lna_bias.toml); lna_core.sp includes lna_bias's schematic, since signoff judges a drawn block's row only with every listed cell drawn
+     - the benches' netlists; the model and block rows in the sign-off runs
+     - model_gain 0.005 to 0.033 dB; mirror_current 5.41 to 5.45 mA into the drawn lna_core
+   * - J1
+     - The mirror stops in bypass if M4 shares M2's switched gate
+     - high
+     - M4 on a gate node of its own (vcr, fed through Rcr); only M2's gate is switched
+     - row bypass_mirror (lna_bias bench in the sign-off), and the planted fault m4_gate_on_vcas (schematic and drawing, rebuilt, extracted and merged)
+     - vbmon moves 0.20 to 0.59 mV into bypass; the fault moves it 1044 to 1310 mV and is caught by bypass_mirror; bypass_step 0.036 to 0.095 us
+   * - J2
+     - An L-match through Lg cannot meet bypass S11 into the tank
+     - high
+     - 100 ohm of rppd in series, switches S1 and S2 either side of a 1.5 pF Cblk, the block floating on 50 kOhm rhigh; Lg retuned to 6.0 nH for the pad and the drawn core
+     - rows bypass_s11, bypass_gain, bypass_nf at every corner; Rt +-10 % at typical on the schematic
+     - bypass S11 -11.1 to -20.9 dB, gain -2.07 to -1.03 dB, NF 8.55 to 11.13 dB; at Rt +-10 % S11 -15.3 and -16.3 dB
+   * - J3
+     - The power-down current fails as benched (the 1 MOhm and an iref left on)
+     - high
+     - a series pMOS between the iref pin and Rin, opened in power-down; the bench's reference left on is a kit pMOS source from vdd
+     - rows pd_current and pd_current_iref_on at every corner
+     - 0.005 to 0.211 uA and 0.005 to 0.213 uA (limit 1)
+   * - J4
+     - A large input in bypass pushes the switches out of their states
+     - medium
+     - Rser between g and S1; the switch gates fed through 20 kOhm, so they follow the channel at RF
+     - row bypass_p1db at typical
+     - 10.4 dBm (limit -5, aim 0)
+   * - J5
+     - The weak-inversion detector cannot stay well below n*UT over the corners
+     - medium
+     - not made here: the detector's law is redesigned with the gain screen
+     - none yet
+     - open; the detector row holds (0.035 to 0.170 dB)
