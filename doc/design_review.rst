@@ -297,7 +297,7 @@ next; the macro's own findings come with its assembly.
      - high
      - M4 on a gate node of its own (vcr, fed through Rcr); only M2's gate is switched
      - row bypass_mirror (lna_bias bench in the sign-off), and the planted fault m4_gate_on_vcas (schematic and drawing, rebuilt, extracted and merged)
-     - vbmon moves 0.20 to 0.59 mV into bypass; the fault moves it 1044 to 1310 mV and is caught by bypass_mirror; bypass_step 0.036 to 0.095 us
+     - vbmon moves 0.20 to 0.59 mV into bypass; the fault moves it 1044 to 1532 mV at the five corners and is caught by bypass_mirror; bypass_step 0.036 to 0.095 us
    * - J2
      - An L-match through Lg cannot meet bypass S11 into the tank
      - high
