@@ -41,16 +41,21 @@ def save(fig, out_dir, name):
     plt.close(fig)
 
 
+def gain_and_s11(spec_dir, bench, corner):
+    """Frequency (GHz), the gain row's voltage gain and S11 (dB) from 1 to 4 GHz of an sp-type bench."""
+    ntwk = read_two_port(corner_file(spec_dir, bench, corner, sp.FILE_NAME), sp.Z0_PORTS_OHM)
+    keep = (ntwk.f >= 1e9) & (ntwk.f <= 4e9)
+    z0_ohm = ntwk.z0[0].real
+    s11, s21 = ntwk.s[keep, 0, 0], ntwk.s[keep, 1, 0]
+    return ntwk.f[keep] / 1e9, figures.gain_db(s11, s21, z0_ohm[0], z0_ohm[1]), figures.reflection_db(s11)
+
+
 def sparams(spec_dir, out_dir):
     fig, (ax_gain, ax_s11) = plt.subplots(1, 2, figsize=(2 * SIZE_IN[0], SIZE_IN[1]))
     for corner in CORNERS:
-        ntwk = read_two_port(corner_file(spec_dir, "sp", corner, sp.FILE_NAME), sp.Z0_PORTS_OHM)
-        keep = (ntwk.f >= 1e9) & (ntwk.f <= 4e9)
-        z0_ohm = ntwk.z0[0].real
-        s11, s21 = ntwk.s[keep, 0, 0], ntwk.s[keep, 1, 0]
-        f_ghz = ntwk.f[keep] / 1e9
-        ax_gain.plot(f_ghz, figures.gain_db(s11, s21, z0_ohm[0], z0_ohm[1]), label=corner)
-        ax_s11.plot(f_ghz, figures.reflection_db(s11), label=corner)
+        f_ghz, gain_db, s11_db = gain_and_s11(spec_dir, "sp", corner)
+        ax_gain.plot(f_ghz, gain_db, label=corner)
+        ax_s11.plot(f_ghz, s11_db, label=corner)
     for ax, label in ((ax_gain, "voltage gain (dB)"), (ax_s11, "S11 (dB)")):
         ax.axvspan(2.40, 2.48, color="0.9")
         ax.set_xlabel("frequency (GHz)")
@@ -110,15 +115,10 @@ def modes(spec_dir, out_dir):
     fig, (ax_gain, ax_s11, ax_time) = plt.subplots(1, 3, figsize=(3 * SIZE_IN[0], SIZE_IN[1]))
     for bench, style, name in (("sp", "-", "high gain"), ("sp_bypass", "--", "bypass")):
         for k, corner in enumerate(CORNERS):
-            ntwk = read_two_port(corner_file(spec_dir, bench, corner, sp.FILE_NAME), sp.Z0_PORTS_OHM)
-            keep = (ntwk.f >= 1e9) & (ntwk.f <= 4e9)
-            z0_ohm = ntwk.z0[0].real
-            s11, s21 = ntwk.s[keep, 0, 0], ntwk.s[keep, 1, 0]
-            f_ghz = ntwk.f[keep] / 1e9
+            f_ghz, gain_db, s11_db = gain_and_s11(spec_dir, bench, corner)
             label = corner if bench == "sp" else None
-            color = f"C{k}"
-            ax_gain.plot(f_ghz, figures.gain_db(s11, s21, z0_ohm[0], z0_ohm[1]), style, color=color, label=label)
-            ax_s11.plot(f_ghz, figures.reflection_db(s11), style, color=color)
+            ax_gain.plot(f_ghz, gain_db, style, color=f"C{k}", label=label)
+            ax_s11.plot(f_ghz, s11_db, style, color=f"C{k}")
     for bench, name in (("step", "bypass at 50 ns, high gain at 700 ns"), ("wake", "en and iref at 50 ns")):
         folder = os.path.dirname(corner_file(spec_dir, bench, CORNERS[0], "settle.txt"))
         time, v_in, v_out = settle.read_waves(os.path.join(folder, "settle.txt"))

@@ -8,34 +8,13 @@ line, both orders of a pair summed. Capacitance on pieces of metal that the sche
 """
 
 import os
-import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from layout.merge_fingers import NetlistError, logical_lines, number  # noqa: E402
+
 LEAST_F = 0.05e-15
-_NUMBER = re.compile(r"([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[afpnumkg])?$", re.IGNORECASE)
-_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-class ExtractionError(ValueError):
-    pass
-
-
-def number(text, where):
-    match = _NUMBER.match(text.strip())
-    if not match:
-        raise ExtractionError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * _SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
-def logical_lines(text):
-    """Lines with '+' continuations joined, each with the number of its first physical line."""
-    lines = []
-    for count, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+") and lines:
-            lines[-1][1] += " " + raw[1:].strip()
-        else:
-            lines.append([count, raw.strip()])
-    return lines
+ExtractionError = NetlistError
 
 
 def subcircuit(text, source):
