@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# model bench at one corner: lna_det and the core with its inductors, each alone, give the parameters of
-# model/lna_model.sv; the model in Icarus gives IIP3 and its tone gain, which is held against the whole
-# lna_afe by the gain row's definition (benches/sp.sp).
+# model bench at one corner: lna_det and the core with its inductors, each alone and in both modes, give
+# the parameters of model/lna_model.sv; the model in Icarus gives IIP3 and its tone gain in both modes,
+# which are held against the whole lna_afe (benches/sp.sp, sp_bypass.sp and twotone.sp).
 set -euo pipefail
 root=$(pwd)
 : "${SIGNOFF_DIR:?run this through signoff}" "${SIGNOFF_HEADER:?run this through signoff}" "${SIGNOFF_NETLIST:?run this through signoff}"
@@ -38,24 +38,39 @@ c_det=$("$py" -m rfpost.model load "$run" | awk '$1 == "c_det_f" && $2 == "=" { 
 deck model_det "$run"
 simulate model_det "$run"
 
-# core with its inductors alone, the detector's capacitance at the tank
+# core with its inductors alone, the detector's capacitance at the tank, in high gain and in bypass
 deck model_core "$run" ".param c_det=$c_det"
 simulate model_core "$run"
+deck model_core_bypass "$run" ".param c_det=$c_det"
+simulate model_core_bypass "$run"
+
+# the whole lna_afe: S-parameters in both modes (the gain row's definition, and S11 for the model's pin)
+# and two tones
+deck sp "$run/afe"
+simulate sp "$run/afe"
+"$py" -m rfpost.sp "$run/afe" > "$run/afe/sp_figures.txt"
+deck sp_bypass "$run/afe_bypass"
+simulate sp_bypass "$run/afe_bypass"
+"$py" -m rfpost.sp "$run/afe_bypass" > "$run/afe_bypass/sp_figures.txt"
+# A command bench gets no kit cells from signoff, and the deck's mode pins are driven through kit buffers.
+deck twotone "$run/twotone" ".include ${PDK_ROOT:?}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+simulate twotone "$run/twotone"
 
 # parameters
 "$py" -m rfpost.model params "$run"
 
-# the model in Icarus at those parameters
+# the model in Icarus at those parameters, in high gain at -30 dBm and in bypass at -20 dBm
 iverilog -g2012 -DMODEL_PARAMS -I"$run" -o "$run/tones.vvp" model/lna_model.sv tb/lna_model_tones.sv > "$run/iverilog.log" 2>&1 \
   || { echo "model: iverilog failed, see $run/iverilog.log" >&2; exit 1; }
-vvp -n "$run/tones.vvp" +pin_dbm=-30 +tones=2 +record="$run/tones_two.csv" +params="$run/tones_params.txt" > "$run/tones_two.log" 2>&1 \
-  || { echo "model: the two-tone run failed, see $run/tones_two.log" >&2; exit 1; }
-vvp -n "$run/tones.vvp" +pin_dbm=-30 +tones=1 +record="$run/tones_one.csv" > "$run/tones_one.log" 2>&1 \
-  || { echo "model: the one-tone run failed, see $run/tones_one.log" >&2; exit 1; }
-
-# the whole lna_afe by the gain row's definition
-deck sp "$run/afe"
-simulate sp "$run/afe"
-"$py" -m rfpost.sp "$run/afe" > "$run/afe/sp_figures.txt"
+tones() {
+  local name=$1
+  shift
+  vvp -n "$run/tones.vvp" "$@" +record="$run/$name.csv" > "$run/$name.log" 2>&1 \
+    || { echo "model: the run $name failed, see $run/$name.log" >&2; exit 1; }
+}
+tones tones_two +pin_dbm=-30 +tones=2 +params="$run/tones_params.txt"
+tones tones_one +pin_dbm=-30 +tones=1
+tones tones_bypass_two +pin_dbm=-20 +tones=2 +bypass=1
+tones tones_bypass_one +pin_dbm=-20 +tones=1 +bypass=1
 
 "$py" -m rfpost.model tones "$run"

@@ -5,11 +5,13 @@ XLg rfin g ind_q10 l=6.0n
 XLs src 0 ind_q10 l=0.8n
 XLt vdd tank ind_q10 l=3n
 
-* 50 ohm source, noiseless so that inoise_spectrum is the added noise
-.param pin_dbm=-30
+* 50 ohm source, noiseless so that inoise_spectrum is the added noise; the second tone is off but in
+* the two-tone run
+.param pin_dbm=-30 tones=1
 .param asrc='2*sqrt(2*50*1e-3*10**(pin_dbm/10))'
 Vin emf 0 dc 0 ac 1 sin(0 {asrc} 2.44e9)
-Rs emf rfin 50 noisy=0
+Vin2 emf emf2 dc 0 sin(0 {asrc*(tones-1)} 2.46e9)
+Rs emf2 rfin 50 noisy=0
 
 * mixer input, noiseless, and the detector's input capacitance (c_det, from model_det at this corner)
 Cmix rfout 0 150f
@@ -78,5 +80,15 @@ foreach p -40 -36 -33 -30 -27 -24 -21 -18 -15
   let a_out_v = 2/tw*sqrt(ico^2 + iso^2)
   print pin_dbm a_in_v a_out_v >> core_tone.txt
 end
+
+* two tones at 2.44 and 2.46 GHz, -30 dBm each: the pin and rfout over the last 100 ns, two periods of the
+* beat, for a3 from IM3 (the single-tone gain misses the AM-PM); M1's gate has settled by 90 ns
+alterparam pin_dbm = -30
+alterparam tones = 2
+reset
+save rfin rfout
+tran 2p 200n 90n 2p
+set wr_vecnames
+wrdata core_twotone.txt v(rfin) v(rfout)
 .endc
 .end

@@ -2,11 +2,15 @@
 
     python -m rfpost.model load RUN_DIR      reads det_y.txt; prints c_det_f, the detector's load on the tank
     python -m rfpost.model params RUN_DIR    reads det_y.txt, det_law.txt, core_op.txt, core_ac.txt,
-                                             core_noise.txt and core_tone.txt; prints the parameters and
-                                             writes lna_model.params and lna_model_params.svh
-    python -m rfpost.model tones RUN_DIR     reads lna_model.params, tones_params.txt, tones_two.csv,
-                                             tones_one.csv and afe/sp_figures.txt; prints iip3_dbm and
-                                             gain_err_db
+                                             core_noise.txt, core_tone.txt, core_twotone.txt, bypass_ac.txt,
+                                             bypass_noise.txt, bypass_twotone.txt, afe/lna.s2p and
+                                             afe_bypass/lna.s2p; prints the parameters and writes
+                                             lna_model.params and lna_model_params.svh
+    python -m rfpost.model tones RUN_DIR     reads lna_model.params, tones_params.txt, the model's records
+                                             (tones_two.csv, tones_one.csv, tones_bypass_two.csv,
+                                             tones_bypass_one.csv), afe/sp_figures.txt,
+                                             afe_bypass/sp_figures.txt and twotone/twotone-LEVEL.txt; prints
+                                             iip3_dbm, gain_err_db and their bypass and transistor peers
     python -m rfpost.model records DIR PNG   reads DIR/params.txt, DIR/two_*.csv and DIR/one_*.csv; prints
                                              the records page in Markdown and draws the tones and IM3
                                              against the input level in PNG
@@ -19,12 +23,13 @@ import sys
 
 import numpy as np
 
-from rfpost import figures, iip3, noise
+from rfpost import figures, iip3, noise, sp, twotone
 from rfpost.cli import print_figures, read_text, run, run_dir_from
 from rfpost.errors import InputError
 from rfpost.tables import parse_number, read_number_columns
+from rfpost.touchstone import read_two_port
 
-RS_OHM = 50.0                # the RF pin's source; the model's rfin is the voltage at the matched pin
+RS_OHM = 50.0                # the RF pin's source; the model's rfin is half its EMF
 F_SPOT_HZ = 2.44e9           # gain row, detector tone, spot NF
 F1_HZ, F2_HZ = 2.44e9, 2.46e9  # iip3 row
 HALF_POWER_DB = 20 * math.log10(math.sqrt(0.5))
@@ -38,8 +43,16 @@ PARAMETERS = {
     "f0_hz": "F0_HZ",
     "q_loaded": "Q_LOADED",
     "tank_over_out": "TANK_OVER_OUT",
+    "pin_over_matched": "PIN_OVER_MATCHED",
     "a3_per_v2": "A3_PER_V2",
     "nf_db": "NF_DB",
+    "bypass_gain_db": "GAIN_BYPASS_DB",
+    "bypass_f0_hz": "F0_BYPASS_HZ",
+    "bypass_q_loaded": "Q_BYPASS",
+    "bypass_tank_over_out": "TANK_OVER_OUT_BYPASS",
+    "bypass_pin_over_matched": "PIN_OVER_MATCHED_BYPASS",
+    "bypass_a3_per_v2": "A3_BYPASS_PER_V2",
+    "bypass_nf_db": "NF_BYPASS_DB",
     "det_offset_v": "DET_OFFSET_V",
     "det_k_per_v2": "DET_K_PER_V2",
     "vbmon_v": "VBMON_V",
@@ -98,13 +111,38 @@ def cubic_coefficient(a_in_v, a_out_v):
     return float(4 / 3 * g1 / g0), float(g0)
 
 
-def iip3_closed_form_dbm(a3_per_v2, rs_ohm=RS_OHM):
-    """IIP3 of a cubic, per tone available from rs: A_IP3^2 = 4/(3*|a3|) at the matched pin, P = A^2/(2*Rs)."""
-    return 10 * math.log10(4 / (3 * abs(a3_per_v2)) / (2 * rs_ohm) / 1e-3)
+def cubic_from_two_tones(a1_pin_v, a2_pin_v, ratio_lower, ratio_upper):
+    """|a3| (1/V^2, with a1 = 1) from IM3 over its nearer tone at the output, two tones at the pin.
+
+    For y = a1*(x + a3*x^3) each product over its nearer tone is 3/4*|a3|*A1*A2 (Razavi, "RF
+    Microelectronics", 2nd ed., the section on intermodulation). The geometric mean of the two ratios takes out the
+    bandpass's tilt across the pair, as the model's own mean of its two products does.
+    """
+    if min(a1_pin_v, a2_pin_v, ratio_lower, ratio_upper) <= 0:
+        raise ValueError("a tone or a product is absent")
+    return 4 / 3 * math.sqrt(ratio_lower * ratio_upper) / (a1_pin_v * a2_pin_v)
+
+
+def two_tone_cubic(time_s, pin_v, out_v, f1_hz=F1_HZ, f2_hz=F2_HZ):
+    """|a3| from a two-tone record of the pin and the output, over its last two beat periods."""
+    width_s = twotone.BEAT_PERIODS / abs(f2_hz - f1_hz)
+    if time_s[-1] - time_s[0] < width_s:
+        raise ValueError(f"the record is shorter than {twotone.BEAT_PERIODS} beat periods")
+    lower_hz, upper_hz = twotone.products_hz(f1_hz, f2_hz)
+    a1, a2 = (abs(a) for a in twotone.correlate(time_s, pin_v, (f1_hz, f2_hz), time_s[-1], width_s))
+    fund1, fund2, im_lower, im_upper = (abs(a) for a in twotone.correlate(
+        time_s, out_v, (f1_hz, f2_hz, lower_hz, upper_hz), time_s[-1], width_s))
+    return cubic_from_two_tones(a1, a2, im_lower / fund1, im_upper / fund2)
+
+
+def iip3_closed_form_dbm(a3_per_v2, pin_over_matched=1.0, rs_ohm=RS_OHM):
+    """IIP3 of a cubic, per tone available from rs: A_IP3^2 = 4/(3*|a3|) at the pin, whose amplitude is
+    |1 + S11| times half the EMF, P = (EMF/2)^2/(2*Rs)."""
+    return 10 * math.log10(4 / (3 * abs(a3_per_v2)) / pin_over_matched ** 2 / (2 * rs_ohm) / 1e-3)
 
 
 def pin_dbm_of(amplitude_v, rs_ohm=RS_OHM):
-    """Available power of a tone whose amplitude at the matched pin is amplitude_v."""
+    """Available power of a tone whose source has an EMF of twice amplitude_v."""
     return 10 * math.log10(amplitude_v ** 2 / (2 * rs_ohm) / 1e-3)
 
 
@@ -177,8 +215,18 @@ def two_tone_figures(t_s, rfin_v, rfout_v, f1_hz=F1_HZ, f2_hz=F2_HZ):
 
 
 def tone_gain_db(t_s, rfin_v, rfout_v, f_hz=F_SPOT_HZ):
-    """20*log10 of the tone's amplitude at rfout over its amplitude at the pin."""
+    """20*log10 of the tone's amplitude at rfout over its amplitude at rfin."""
     return 20 * math.log10(tone_amplitude(t_s, rfout_v, f_hz) / tone_amplitude(t_s, rfin_v, f_hz))
+
+
+def pin_over_matched(path):
+    """|1 + S11| at 2.44 GHz of an sp bench's Touchstone file: the pin's voltage over half the EMF."""
+    ntwk = read_two_port(path, sp.Z0_PORTS_OHM)
+    try:
+        i = figures.index_at(ntwk.f, F_SPOT_HZ)
+    except ValueError as err:
+        raise InputError(path, err) from None
+    return float(abs(1 + ntwk.s[i, 0, 0]))
 
 
 # files
@@ -252,6 +300,39 @@ def admittances(run_dir):
     return c_off, c_on
 
 
+def path_parameters(run_dir, prefix):
+    """Peak gain, f0, Q, tank over rfout and NF of a path from PREFIX_ac.txt and PREFIX_noise.txt."""
+    path = os.path.join(run_dir, f"{prefix}_ac.txt")
+    ac = read_number_columns(path, 5)
+    f_hz = ac[:, 0]
+    gain = ac[:, 1] + 1j * ac[:, 2]
+    tank = ac[:, 3] + 1j * ac[:, 4]
+    if np.any(np.diff(f_hz) <= 0):
+        raise InputError(path, "frequencies are not increasing")
+    try:
+        peak_db, f0_hz, q_loaded = bandpass_fit(f_hz, gain)
+        i = figures.index_at(f_hz, F_SPOT_HZ)
+    except ValueError as err:
+        raise InputError(path, err) from None
+
+    path = os.path.join(run_dir, f"{prefix}_noise.txt")
+    data = read_number_columns(path, 2)
+    try:
+        nf = noise.noise_figures(data[:, 0], data[:, 1])
+    except ValueError as err:
+        raise InputError(path, err) from None
+    return peak_db, f0_hz, q_loaded, float(abs(tank[i] / gain[i])), nf
+
+
+def two_tone_a3(run_dir, name):
+    """|a3| from a two-tone record NAME (time, v(rfin), v(rfout))."""
+    path = os.path.join(run_dir, name)
+    try:
+        return two_tone_cubic(*twotone.read_waves(path, ("v(rfin)", "v(rfout)")))
+    except ValueError as err:
+        raise InputError(path, err) from None
+
+
 def block_parameters(run_dir):
     """The model's parameters and the bench's other block figures, from the block simulations' files."""
     c_off, c_on = admittances(run_dir)
@@ -267,35 +348,24 @@ def block_parameters(run_dir):
 
     vbmon_v = read_figure_file(os.path.join(run_dir, "core_op.txt"), ["vbmon_v"])["vbmon_v"]
 
-    path = os.path.join(run_dir, "core_ac.txt")
-    ac = read_number_columns(path, 5)
-    f_hz = ac[:, 0]
-    gain = ac[:, 1] + 1j * ac[:, 2]
-    tank = ac[:, 3] + 1j * ac[:, 4]
-    if np.any(np.diff(f_hz) <= 0):
-        raise InputError(path, "frequencies are not increasing")
-    try:
-        peak_db, f0_hz, q_loaded = bandpass_fit(f_hz, gain)
-        i = figures.index_at(f_hz, F_SPOT_HZ)
-    except ValueError as err:
-        raise InputError(path, err) from None
-    tank_over_out = float(abs(tank[i] / gain[i]))
+    peak_db, f0_hz, q_loaded, tank_over_out, nf = path_parameters(run_dir, "core")
+    bypass_db, bypass_f0_hz, bypass_q, bypass_tank_over_out, bypass_nf = path_parameters(run_dir, "bypass")
 
-    path = os.path.join(run_dir, "core_noise.txt")
-    data = read_number_columns(path, 2)
-    try:
-        nf = noise.noise_figures(data[:, 0], data[:, 1])
-    except ValueError as err:
-        raise InputError(path, err) from None
-
+    # The single-tone sweep's magnitude misses the AM-PM, which IM3 sees, so a3's size comes from the
+    # two-tone run and only its sign from the sweep. The bypass path's switches compress.
     path = os.path.join(run_dir, "core_tone.txt")
     tone = read_groups(path, ("pin_dbm", "a_in_v", "a_out_v"))
     if np.any(tone[:, 1:] <= 0):
         raise InputError(path, "an amplitude is not positive")
     try:
-        a3, g0 = cubic_coefficient(tone[:, 1], tone[:, 2])
+        a3_tone, g0 = cubic_coefficient(tone[:, 1], tone[:, 2])
     except ValueError as err:
         raise InputError(path, err) from None
+    a3 = math.copysign(two_tone_a3(run_dir, "core_twotone.txt"), a3_tone)
+    bypass_a3 = -two_tone_a3(run_dir, "bypass_twotone.txt")
+
+    pin = pin_over_matched(os.path.join(run_dir, "afe", sp.FILE_NAME))
+    bypass_pin = pin_over_matched(os.path.join(run_dir, "afe_bypass", sp.FILE_NAME))
 
     return {
         "c_det_ff": c_off * 1e15,
@@ -304,11 +374,21 @@ def block_parameters(run_dir):
         "f0_hz": f0_hz,
         "q_loaded": q_loaded,
         "tank_over_out": tank_over_out,
+        "pin_over_matched": pin,
         "core_tone_gain_db": 20 * math.log10(g0),
+        "a3_tone_per_v2": a3_tone,
         "a3_per_v2": a3,
-        "iip3_closed_dbm": iip3_closed_form_dbm(a3),
+        "iip3_closed_dbm": iip3_closed_form_dbm(a3, pin),
         "nf_db": nf["nf_at_2g44_db"],
         "nf_max_db": nf["nf_max_db"],
+        "bypass_gain_db": bypass_db,
+        "bypass_f0_hz": bypass_f0_hz,
+        "bypass_q_loaded": bypass_q,
+        "bypass_tank_over_out": bypass_tank_over_out,
+        "bypass_pin_over_matched": bypass_pin,
+        "bypass_a3_per_v2": bypass_a3,
+        "bypass_iip3_closed_dbm": iip3_closed_form_dbm(bypass_a3, bypass_pin),
+        "bypass_nf_db": bypass_nf["nf_at_2g44_db"],
         "det_offset_v": offset_v,
         "det_k_per_v2": k,
         "det_law_err_db": law_err_db,
@@ -335,6 +415,26 @@ def params(run_dir):
     print_figures(values)
 
 
+def model_tones(run_dir, two_name, one_name, a3_per_v2, pin):
+    """The model's IIP3 (dBm) from its two-tone record, held against its cubic's closed form, and its
+    one-tone gain over the pin (dB)."""
+    path = os.path.join(run_dir, two_name)
+    try:
+        two = two_tone_figures(*read_record(path))
+    except ValueError as err:
+        raise InputError(path, err) from None
+    closed_dbm = iip3_closed_form_dbm(a3_per_v2, pin)
+    if abs(two["iip3_mean_dbm"] - closed_dbm) > CLOSED_FORM_TOL_DB:
+        raise InputError(path, f"IIP3 from IM3 at {two['pin_dbm']:.4g} dBm is {two['iip3_mean_dbm']:.4g} dBm "
+                               f"(mean of the two products), the cubic's closed form {closed_dbm:.4g} dBm")
+    path = os.path.join(run_dir, one_name)
+    try:
+        gain_db = tone_gain_db(*read_record(path)) - 20 * math.log10(pin)
+    except ValueError as err:
+        raise InputError(path, err) from None
+    return two, gain_db
+
+
 def tones(run_dir):
     names = list(PARAMETERS.values())
     wanted = read_figure_file(os.path.join(run_dir, "lna_model.params"), names)
@@ -344,30 +444,30 @@ def tones(run_dir):
         if not math.isclose(used[name], wanted[name], rel_tol=1e-6, abs_tol=1e-12):
             raise InputError(path, f"the model ran with {name} = {used[name]:.9g}, not {wanted[name]:.9g}")
 
-    path = os.path.join(run_dir, "tones_two.csv")
-    try:
-        two = two_tone_figures(*read_record(path))
-    except ValueError as err:
-        raise InputError(path, err) from None
-    closed_dbm = iip3_closed_form_dbm(used["A3_PER_V2"])
-    if abs(two["iip3_mean_dbm"] - closed_dbm) > CLOSED_FORM_TOL_DB:
-        raise InputError(path, f"IIP3 from IM3 at {two['pin_dbm']:.4g} dBm is {two['iip3_mean_dbm']:.4g} dBm "
-                               f"(mean of the two products), the cubic's closed form {closed_dbm:.4g} dBm")
-
-    path = os.path.join(run_dir, "tones_one.csv")
-    try:
-        model_gain_db = tone_gain_db(*read_record(path))
-    except ValueError as err:
-        raise InputError(path, err) from None
+    two, model_gain_db = model_tones(run_dir, "tones_two.csv", "tones_one.csv", used["A3_PER_V2"],
+                                     used["PIN_OVER_MATCHED"])
+    bypass_two, bypass_gain_db = model_tones(run_dir, "tones_bypass_two.csv", "tones_bypass_one.csv",
+                                             used["A3_BYPASS_PER_V2"], used["PIN_OVER_MATCHED_BYPASS"])
 
     afe_gain_db = read_figure_file(os.path.join(run_dir, "afe", "sp_figures.txt"), ["gain_db"])["gain_db"]
+    afe_bypass_db = read_figure_file(os.path.join(run_dir, "afe_bypass", "sp_figures.txt"), ["gain_db"])["gain_db"]
+    transistors = twotone.figures_of(os.path.join(run_dir, "twotone"))
     print_figures({
         "tone_pin_dbm": two["pin_dbm"],
         "iip3_dbm": two["iip3_dbm"],
         "iip3_mean_dbm": two["iip3_mean_dbm"],
+        "iip3_transistors_dbm": transistors["iip3_dbm"],
+        "im3_slope_db_per_db": transistors["im3_slope_db_per_db"],
+        "iip3_diff_db": two["iip3_dbm"] - transistors["iip3_dbm"],
+        "iip3_err_db": abs(two["iip3_dbm"] - transistors["iip3_dbm"]),
         "model_gain_db": model_gain_db,
         "afe_gain_db": afe_gain_db,
         "gain_err_db": abs(model_gain_db - afe_gain_db),
+        "bypass_tone_pin_dbm": bypass_two["pin_dbm"],
+        "bypass_iip3_dbm": bypass_two["iip3_dbm"],
+        "model_gain_bypass_db": bypass_gain_db,
+        "afe_gain_bypass_db": afe_bypass_db,
+        "gain_bypass_err_db": abs(bypass_gain_db - afe_bypass_db),
     })
 
 
@@ -412,7 +512,7 @@ def records(folder, png_path):
         except ValueError as err:
             raise InputError(two_path, err) from None
         try:
-            gain_db = tone_gain_db(*read_record(one_path))
+            gain_db = tone_gain_db(*read_record(one_path)) - 20 * math.log10(used["PIN_OVER_MATCHED"])
         except ValueError as err:
             raise InputError(one_path, err) from None
         rows.append((two["pin_dbm"], two["fund_dbv"], two["im3_dbv"], two["iip3_dbm"], gain_db))
@@ -434,7 +534,7 @@ def records(folder, png_path):
     for name, value in used.items():
         print(f"| {name} | {value:.6g} |")
     print()
-    closed_dbm = iip3_closed_form_dbm(used['A3_PER_V2'])
+    closed_dbm = iip3_closed_form_dbm(used["A3_PER_V2"], used["PIN_OVER_MATCHED"])
     plot_records(rows, closed_dbm, png_path)
     print(f"The cubic's closed form gives an IIP3 of {closed_dbm:.2f} dBm (the grey line in the plot).")
     print()

@@ -11,7 +11,7 @@ module lna_model_tones;
 
   real rfin = 0.0;
   real rfout, tank, dcout;
-  logic det_en = 1'b0, sel_bias = 1'b0, sel_det = 1'b0;
+  logic en = 1'b1, bypass = 1'b0, det_en = 1'b0, sel_bias = 1'b0, sel_det = 1'b0;
 
   // Noise is off here: at -30 dBm the IM3 products lie about 70 dB below the tones, under the model's
   // own noise in a 20 MHz bin. The corner's parameters come in through lna_model_params.svh when
@@ -22,20 +22,21 @@ module lna_model_tones;
 `endif
       .NOISE_ON(1'b0)
   ) dut (
-      .rfin(rfin), .det_en(det_en), .sel_bias(sel_bias), .sel_det(sel_det),
+      .rfin(rfin), .en(en), .bypass(bypass), .det_en(det_en), .sel_bias(sel_bias), .sel_det(sel_det),
       .rfout(rfout), .tank(tank), .dcout(dcout)
   );
 
   real pin_dbm, amplitude, ts_s, t_s;
-  int tones, record_fd, params_fd;
+  int tones, mode, record_fd, params_fd;
   string record_path, params_path;
 
   initial begin
     if (!$value$plusargs("pin_dbm=%f", pin_dbm) || !$value$plusargs("tones=%d", tones)
         || !$value$plusargs("record=%s", record_path) || !(tones == 1 || tones == 2)) begin
-      $display("lna_model_tones: needs +pin_dbm=DBM +tones=1|2 +record=FILE");
+      $display("lna_model_tones: needs +pin_dbm=DBM +tones=1|2 +record=FILE [+bypass=0|1]");
       $fatal(1);
     end
+    if ($value$plusargs("bypass=%d", mode)) bypass = (mode != 0);
 
     // parameters in effect, so that the caller can check what the model ran with
     if ($value$plusargs("params=%s", params_path)) begin
@@ -44,15 +45,23 @@ module lna_model_tones;
       $fdisplay(params_fd, "F0_HZ = %.9g", dut.F0_HZ);
       $fdisplay(params_fd, "Q_LOADED = %.9g", dut.Q_LOADED);
       $fdisplay(params_fd, "TANK_OVER_OUT = %.9g", dut.TANK_OVER_OUT);
+      $fdisplay(params_fd, "PIN_OVER_MATCHED = %.9g", dut.PIN_OVER_MATCHED);
       $fdisplay(params_fd, "A3_PER_V2 = %.9g", dut.A3_PER_V2);
       $fdisplay(params_fd, "NF_DB = %.9g", dut.NF_DB);
+      $fdisplay(params_fd, "GAIN_BYPASS_DB = %.9g", dut.GAIN_BYPASS_DB);
+      $fdisplay(params_fd, "F0_BYPASS_HZ = %.9g", dut.F0_BYPASS_HZ);
+      $fdisplay(params_fd, "Q_BYPASS = %.9g", dut.Q_BYPASS);
+      $fdisplay(params_fd, "TANK_OVER_OUT_BYPASS = %.9g", dut.TANK_OVER_OUT_BYPASS);
+      $fdisplay(params_fd, "PIN_OVER_MATCHED_BYPASS = %.9g", dut.PIN_OVER_MATCHED_BYPASS);
+      $fdisplay(params_fd, "A3_BYPASS_PER_V2 = %.9g", dut.A3_BYPASS_PER_V2);
+      $fdisplay(params_fd, "NF_BYPASS_DB = %.9g", dut.NF_BYPASS_DB);
       $fdisplay(params_fd, "DET_OFFSET_V = %.9g", dut.DET_OFFSET_V);
       $fdisplay(params_fd, "DET_K_PER_V2 = %.9g", dut.DET_K_PER_V2);
       $fdisplay(params_fd, "VBMON_V = %.9g", dut.VBMON_V);
       $fclose(params_fd);
     end
 
-    // per tone, available from 50 ohm: the matched pin carries half the source's EMF
+    // per tone, available from 50 ohm: the model's rfin is half the source's EMF
     amplitude = $sqrt(2.0 * RS_OHM * 1e-3 * 10.0 ** (pin_dbm / 10.0));
     ts_s = dut.TS_S;
 

@@ -20,17 +20,18 @@ module lna_seq_tb;
   localparam real ZERO_TOL_V   = 0.5e-3;
   localparam real ZEROED_TOL   = 0.05;
   localparam real IDLE_MAX_V   = 50e-3;
+  localparam real BYPASS_STEP_MIN_DB = 12.0;
 
   localparam logic [1:0] IDLE = 2'b00, BIAS = 2'b01, ZERO = 2'b10, SIGNAL = 2'b11;
 
-  logic       clk, rst_n, test_en, en, step;
+  logic       clk, rst_n, test_en, en, bypass, step;
   logic       det_en, sel_bias, sel_det;
   logic [1:0] state;
   real        rfin, rfout, tank, dcout;
 
   lna_seq sequencer (.clk, .rst_n, .test_en, .en, .step, .det_en, .sel_bias, .sel_det, .state);
 
-  lna_model model (.rfin, .det_en, .sel_bias, .sel_det, .rfout, .tank, .dcout);
+  lna_model model (.rfin, .en, .bypass, .det_en, .sel_bias, .sel_det, .rfout, .tank, .dcout);
 
   int  failures = 0;
   bit  clock_on = 0;
@@ -67,7 +68,7 @@ module lna_seq_tb;
     @(negedge clk) clock_on = 0;
   endtask
 
-  // tone at the matched pin, and its fundamental at the tank
+  // tone from 50 ohm (rfin is half its EMF), and its fundamental at the tank
   always #(TONE_STEP_NS) begin
     rfin = tone_on ? A_PIN_V * $sin(2.0 * PI * F_TONE_HZ * $realtime * 1e-9) : 0.0;
     if (tank_sum_on) begin
@@ -177,6 +178,8 @@ module lna_seq_tb;
     check_outputs(IDLE, 0, 0, {where, ", en low with the clock stopped"});
     #(3 * CLK_PERIOD_NS);
     check_outputs(IDLE, 0, 0, {where, ", en held low, clock stopped"});
+    check(rfout == 0.0 && tank == 0.0, $sformatf("%s, en held low: rfout %0.3g V, tank %0.3g V", where, rfout,
+                                                 tank));
   endtask
 
   // en rises with test_en high: IDLE through the synchronisers, then BIAS, and no sel_det before a step
@@ -198,7 +201,46 @@ module lna_seq_tb;
     wait_closed(0, 2, where);
   endtask
 
-  real v_bias, v_zero, v_signal, a_tank, zeroed_v, law_v;
+  // ZERO then SIGNAL from BIAS: the zeroed reading against the detector's law at the tank's amplitude
+  task automatic read_zero_and_signal(input string where, output real a_tank);
+    real v_zero, v_signal, zeroed_v, law_v;
+    strobe_step();
+    wait_state(ZERO, 8);
+    wait_closed(1, 2, {where, "ZERO"});
+    wait_until(mux_closed_at + DWELL_ZERO_NS);
+    check_outputs(ZERO, 0, 1, {where, "ZERO"});
+    v_zero = dcout;
+    $display("%sZERO reading %0.5f V, detector offset %0.5f V", where, v_zero, model.DET_OFFSET_V);
+    check($abs(v_zero - model.DET_OFFSET_V) <= ZERO_TOL_V,
+          $sformatf("%sZERO: dcout %0.5f V against the offset %0.5f V", where, v_zero, model.DET_OFFSET_V));
+
+    strobe_step();
+    wait_state(SIGNAL, 8);
+    tone_on = 1;
+    mux_closed_at = $realtime;
+    tank_cos = 0.0;
+    tank_sin = 0.0;
+    tank_samples = 0;
+    wait_until(mux_closed_at + DWELL_SIGNAL_NS - TANK_WINDOW_NS);
+    tank_sum_on = 1;
+    #(TANK_WINDOW_NS);
+    tank_sum_on = 0;
+    check_outputs(SIGNAL, 0, 1, {where, "SIGNAL"});
+    v_signal = dcout;
+    tone_on = 0;
+    a_tank = 2.0 * $sqrt(tank_cos ** 2 + tank_sin ** 2) / tank_samples;
+    zeroed_v = v_signal - v_zero;
+    law_v = model.DET_K_PER_V2 * a_tank ** 2;
+    $display("%sSIGNAL reading %0.5f V, zeroed %0.3f mV, k*A_tank^2 %0.3f mV at A_tank %0.2f mV", where,
+             v_signal, 1e3 * zeroed_v, 1e3 * law_v, 1e3 * a_tank);
+    check(law_v != 0.0 && zeroed_v * law_v > 0.0,
+          $sformatf("%szeroed reading %0.3f mV of the wrong sign", where, 1e3 * zeroed_v));
+    check(law_v != 0.0 && $abs(zeroed_v / law_v - 1.0) <= ZEROED_TOL,
+          $sformatf("%szeroed reading %0.3f mV against k*A_tank^2 %0.3f mV", where, 1e3 * zeroed_v,
+                    1e3 * law_v));
+  endtask
+
+  real v_bias, a_tank, a_tank_high_gain;
   integer toggle_seed = 7;
 
   initial begin
@@ -215,6 +257,7 @@ module lna_seq_tb;
     rst_n = 0;
     test_en = 0;
     en = 1;
+    bypass = 0;
     step = 0;
     #1;
     check_outputs(IDLE, 0, 0, "power-up, rst_n low");
@@ -234,36 +277,8 @@ module lna_seq_tb;
     read_bias("first BIAS");
     v_bias = dcout;
 
-    strobe_step();
-    wait_state(ZERO, 8);
-    wait_closed(1, 2, "ZERO");
-    wait_until(mux_closed_at + DWELL_ZERO_NS);
-    check_outputs(ZERO, 0, 1, "ZERO");
-    v_zero = dcout;
-    $display("ZERO reading %0.5f V, detector offset %0.5f V", v_zero, model.DET_OFFSET_V);
-    check($abs(v_zero - model.DET_OFFSET_V) <= ZERO_TOL_V,
-          $sformatf("ZERO: dcout %0.5f V against the offset %0.5f V", v_zero, model.DET_OFFSET_V));
-
-    strobe_step();
-    wait_state(SIGNAL, 8);
-    tone_on = 1;
-    mux_closed_at = $realtime;
-    wait_until(mux_closed_at + DWELL_SIGNAL_NS - TANK_WINDOW_NS);
-    tank_sum_on = 1;
-    #(TANK_WINDOW_NS);
-    tank_sum_on = 0;
-    check_outputs(SIGNAL, 0, 1, "SIGNAL");
-    v_signal = dcout;
-    tone_on = 0;
-    a_tank = 2.0 * $sqrt(tank_cos ** 2 + tank_sin ** 2) / tank_samples;
-    zeroed_v = v_signal - v_zero;
-    law_v = model.DET_K_PER_V2 * a_tank ** 2;
-    $display("SIGNAL reading %0.5f V, zeroed %0.3f mV, k*A_tank^2 %0.3f mV at A_tank %0.2f mV", v_signal,
-             1e3 * zeroed_v, 1e3 * law_v, 1e3 * a_tank);
-    check(law_v != 0.0 && zeroed_v * law_v > 0.0,
-          $sformatf("zeroed reading %0.3f mV of the wrong sign", 1e3 * zeroed_v));
-    check(law_v != 0.0 && $abs(zeroed_v / law_v - 1.0) <= ZEROED_TOL,
-          $sformatf("zeroed reading %0.3f mV against k*A_tank^2 %0.3f mV", 1e3 * zeroed_v, 1e3 * law_v));
+    read_zero_and_signal("", a_tank);
+    a_tank_high_gain = a_tank;
 
     strobe_step();
     wait_state(BIAS, 8);
@@ -389,6 +404,20 @@ module lna_seq_tb;
     wait_state(ZERO, 8);
     wait_closed(1, 2, "ZERO after en and test_en rose together");
     test_en = 0;
+    repeat (2) @(negedge clk);
+
+    // one test with the bypass path in place: the same readings, and a tank at least 12 dB lower
+    bypass = 1;
+    repeat (2) @(negedge clk);
+    enter_bias("bypass test");
+    read_bias("BIAS in bypass");
+    read_zero_and_signal("bypass, ", a_tank);
+    check(a_tank <= a_tank_high_gain * 10.0 ** (-BYPASS_STEP_MIN_DB / 20.0),
+          $sformatf("bypass: tank %0.2f mV against %0.2f mV in high gain", 1e3 * a_tank, 1e3 * a_tank_high_gain));
+    strobe_step();
+    wait_state(BIAS, 8);
+    test_en = 0;
+    bypass = 0;
     repeat (2) @(negedge clk);
 
     $display("failures = %0d", failures);

@@ -9,6 +9,9 @@ import pytest
 
 from rfpost import model
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+S2P = os.path.join(CASES, "known_gain_50_2000.s2p")
+
 TS_S = 25e-12
 N_RECORD = 2000
 
@@ -74,6 +77,30 @@ def test_iip3_closed_form_known_answer():
     # a3 = -4/3: A_IP3 = 1 V at the pin, 1 V^2/(2*50 ohm) = 10 mW
     assert model.iip3_closed_form_dbm(-4 / 3) == pytest.approx(10.0, abs=1e-9)
     assert model.iip3_closed_form_dbm(-4 / 3 * 10) == pytest.approx(0.0, abs=1e-9)
+    # a pin 2 times half the EMF reaches the intercept at a quarter of the power
+    assert model.iip3_closed_form_dbm(-4 / 3, 2.0) == pytest.approx(10.0 - 20 * math.log10(2), abs=1e-9)
+
+
+def two_tone_wave(a_pin, a3, stop=230e-9, step=2e-12):
+    time = np.arange(0, stop, step)
+    x = a_pin * (np.sin(2 * np.pi * model.F1_HZ * time) + np.sin(2 * np.pi * model.F2_HZ * time + 0.4))
+    return time, x, 7.5 * (x + a3 * x ** 3)
+
+
+@pytest.mark.parametrize("a3", [-3.6, 3.6])
+def test_cubic_from_two_tones_known_answer(a3):
+    assert model.two_tone_cubic(*two_tone_wave(0.01, a3)) == pytest.approx(abs(a3), rel=1e-3)
+
+
+def test_cubic_from_two_tones_refuses_a_short_record():
+    time, x, y = two_tone_wave(0.01, -3.6, stop=60e-9)
+    with pytest.raises(ValueError, match="shorter"):
+        model.two_tone_cubic(time, x, y)
+
+
+def test_pin_over_matched_known_answer():
+    row = next(line for line in open(S2P) if line.startswith("2.4400000000e+09")).split()
+    assert model.pin_over_matched(S2P) == pytest.approx(abs(1 + complex(float(row[1]), float(row[2]))), rel=1e-9)
 
 
 # two tones
@@ -176,6 +203,21 @@ def write_blocks(folder, k=-6.0):
     w = 2 * np.pi * 2.44e9
     (folder / "det_y.txt").write_text(f"2.44e9 1e-6 {w * 6.5e-15:.9e} 1e-6 {w * 8.1e-15:.9e}\n")
 
+    # a3 = -3.6 from two tones too; bypass at 0.8, f0 2.5 GHz, Q 1.6, a3 -0.2, NF 9 dB
+    write_wave(folder / "core_twotone.txt", *two_tone_wave(0.01, -3.6, stop=110e-9))
+    gain = bandpass(f_hz, 0.8, 2.5e9, 1.6)
+    np.savetxt(folder / "bypass_ac.txt", np.column_stack([f_hz, gain.real, gain.imag, gain.real, gain.imag]))
+    vn = np.sqrt(4 * 1.380649e-23 * 290 * 50 * (10 ** 0.9 - 1))
+    np.savetxt(folder / "bypass_noise.txt", np.column_stack([f_noise, np.full(9, vn)]))
+    write_wave(folder / "bypass_twotone.txt", *two_tone_wave(0.03, -0.2, stop=110e-9))
+    for mode in ("afe", "afe_bypass"):
+        (folder / mode).mkdir(exist_ok=True)
+        shutil.copy(S2P, folder / mode / "lna.s2p")
+
+
+def write_wave(path, time, x, y):
+    np.savetxt(path, np.column_stack([time, x, y]), header="time v(rfin) v(rfout)", comments="")
+
 
 def figures_of(text):
     values = {}
@@ -190,12 +232,17 @@ def test_params_command_known_answers(tmp_path, capsys):
     write_blocks(tmp_path)
     assert model.command(["params", str(tmp_path)]) == 0
     values = figures_of(capsys.readouterr().out)
-    assert values["a3_per_v2"] == pytest.approx(-3.6, rel=1e-6)
+    assert values["a3_per_v2"] == pytest.approx(-3.6, rel=1e-3)
+    assert values["a3_tone_per_v2"] == pytest.approx(-3.6, rel=1e-6)
+    assert values["bypass_a3_per_v2"] == pytest.approx(-0.2, rel=1e-3)
+    assert values["bypass_gain_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
+    assert values["bypass_nf_db"] == pytest.approx(9.0, abs=1e-9)
+    assert values["pin_over_matched"] == pytest.approx(model.pin_over_matched(S2P), rel=1e-6)
     assert values["det_k_per_v2"] == pytest.approx(-6.0, rel=1e-9)
     assert values["c_det_ff"] == pytest.approx(6.5, rel=1e-6)
     assert values["nf_db"] == pytest.approx(2.0, abs=1e-9)
     assert values["q_loaded"] == pytest.approx(3.9, rel=0.01)
-    assert "A3_PER_V2 = -3.6" in (tmp_path / "lna_model.params").read_text()
+    assert "A3_BYPASS_PER_V2 = -0.2" in (tmp_path / "lna_model.params").read_text()
     assert ".DET_K_PER_V2(-6)," in (tmp_path / "lna_model_params.svh").read_text()
 
 
@@ -207,6 +254,10 @@ def test_params_command_refuses_a_rising_detector(tmp_path, capsys):
 
 @pytest.mark.parametrize("name, damage", [
     ("core_tone.txt", None),
+    ("core_twotone.txt", None),
+    ("bypass_twotone.txt", "time v(rfin) v(rfout)\n0 0 0\n"),
+    ("bypass_ac.txt", None),
+    ("lna.s2p", None),
     ("core_tone.txt", "pin_dbm = -40\na_out_v = 1e-2\n"),
     ("det_law.txt", "a_tank_v = 0\nvdet_v = 0.25\nvdet_early_v = nan\n"),
     ("core_ac.txt", "1e9 0.1 0.2 0.3\n"),
@@ -214,26 +265,37 @@ def test_params_command_refuses_a_rising_detector(tmp_path, capsys):
 ])
 def test_params_command_missing_or_garbled_input_fails(tmp_path, capsys, name, damage):
     write_blocks(tmp_path)
+    path = tmp_path / "afe" / name if name.endswith(".s2p") else tmp_path / name
     if damage is None:
-        os.remove(tmp_path / name)
+        os.remove(path)
     else:
-        (tmp_path / name).write_text(damage)
+        path.write_text(damage)
     assert model.command(["params", str(tmp_path)]) == 1
     assert name in capsys.readouterr().err
 
 
 # the tones command
 
-def write_tones(folder, a3=-3.6, gain=7.5):
+def write_tones(folder, a3=-3.6, gain=7.5, bypass_a3=-0.2, bypass_gain=0.8):
+    """The model's records at its parameters, the transistors' sp figures and a two-tone run of theirs
+    (a3 = -0.5 at a matched pin, 14.3 dBm)."""
     shutil.copy(folder / "lna_model.params", folder / "tones_params.txt")
-    a_pin = math.sqrt(2 * 50 * 1e-3 * 10 ** (-30 / 10))
-    for name, tones in (("tones_two.csv", (model.F1_HZ, model.F2_HZ)), ("tones_one.csv", (model.F1_HZ,))):
-        t_s, x = record({f: a_pin for f in tones})
-        y = gain * (x + a3 * x ** 3)
-        np.savetxt(folder / name, np.column_stack([t_s, x, y]), delimiter=",", header="t_s,rfin_v,rfout_v",
-                   comments="")
-    (folder / "afe").mkdir()
+    pin = model.pin_over_matched(S2P)
+    for prefix, level_dbm, cubic, tone_gain in (("tones", -30, a3, gain), ("tones_bypass", -20, bypass_a3, bypass_gain)):
+        a_emf_half = math.sqrt(2 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+        for name, tones in (("two", (model.F1_HZ, model.F2_HZ)), ("one", (model.F1_HZ,))):
+            t_s, x = record({f: a_emf_half for f in tones})
+            v = pin * x
+            y = tone_gain * (v + cubic * v ** 3)
+            np.savetxt(folder / f"{prefix}_{name}.csv", np.column_stack([t_s, x, y]), delimiter=",",
+                       header="t_s,rfin_v,rfout_v", comments="")
     (folder / "afe" / "sp_figures.txt").write_text("gain_db = 17.0\n")
+    (folder / "afe_bypass" / "sp_figures.txt").write_text("gain_db = -1.0\n")
+    (folder / "twotone").mkdir()
+    for level_dbm in (-30, -25):
+        time, x, y = two_tone_wave(math.sqrt(2 * 50 * 1e-3 * 10 ** (level_dbm / 10)), -0.5)
+        np.savetxt(folder / "twotone" / f"twotone{level_dbm}.txt", np.column_stack([time, 2 * x, y]),
+                   header="time v(src) v(rfout)", comments="")
 
 
 def test_tones_command_known_answers(tmp_path, capsys):
@@ -243,9 +305,15 @@ def test_tones_command_known_answers(tmp_path, capsys):
     capsys.readouterr()
     assert model.command(["tones", str(tmp_path)]) == 0
     values = figures_of(capsys.readouterr().out)
-    assert values["iip3_dbm"] == pytest.approx(model.iip3_closed_form_dbm(-3.6), abs=0.01)
+    pin = model.pin_over_matched(S2P)
+    assert values["iip3_dbm"] == pytest.approx(model.iip3_closed_form_dbm(-3.6, pin), abs=0.01)
     assert values["model_gain_db"] == pytest.approx(20 * math.log10(7.5), abs=0.01)
     assert values["gain_err_db"] == pytest.approx(20 * math.log10(7.5) - 17.0, abs=0.01)
+    assert values["iip3_transistors_dbm"] == pytest.approx(model.iip3_closed_form_dbm(-0.5), abs=0.01)
+    assert values["iip3_err_db"] == pytest.approx(abs(values["iip3_dbm"] - values["iip3_transistors_dbm"]),
+                                                  abs=1e-6)
+    assert values["bypass_iip3_dbm"] == pytest.approx(model.iip3_closed_form_dbm(-0.2, pin), abs=0.01)
+    assert values["gain_bypass_err_db"] == pytest.approx(abs(20 * math.log10(0.8) + 1.0), abs=0.01)
 
 
 def test_tones_command_refuses_a_model_off_its_closed_form(tmp_path, capsys):
@@ -266,10 +334,14 @@ def test_tones_command_refuses_a_model_run_with_other_parameters(tmp_path, capsy
     assert "tones_params.txt" in capsys.readouterr().err
 
 
-def test_tones_command_missing_transistor_gain_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["afe/sp_figures.txt", "afe_bypass/sp_figures.txt", "twotone/twotone-25.txt",
+                                  "tones_bypass_two.csv"])
+def test_tones_command_missing_transistor_or_bypass_run_fails(tmp_path, capsys, name):
     write_blocks(tmp_path)
     model.command(["params", str(tmp_path)])
     write_tones(tmp_path)
-    os.remove(tmp_path / "afe" / "sp_figures.txt")
+    os.remove(tmp_path / name)
+    capsys.readouterr()
     assert model.command(["tones", str(tmp_path)]) == 1
-    assert "sp_figures.txt" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert os.path.basename(name) in err or "2 levels" in err
