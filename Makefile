@@ -150,7 +150,8 @@ build/seq/lna_seq_cosim.vvp: tb/lna_seq_cosim.sv $(FLOW_RESULTS)/6_final.odb
 
 # The model's long records, outside CI: one and two tones (2.44, 2.46 GHz) over a power sweep, in Icarus at
 # the model's defaults (the model bench at tt_27C_1v20), tabulated in doc/model_records.md with a plot.
-# The sweep stops at -5 dBm: a cubic turns over past its 1 dB point (about -4.5 dBm), where no amplifier does.
+# The sweep stops at -5 dBm, just past the cubic's 1 dB point (about -6 dBm at the defaults): further up a cubic turns
+# over, where no amplifier does.
 MODEL_LEVELS := -40 -35 -30 -25 -20 -15 -10 -5
 MODEL_RUNS   := build/model_records
 model-records: doc/model_records.md

@@ -247,9 +247,9 @@ next; the macro's own findings come with its assembly.
    * - H1
      - The model's IIP3 reads 1.5 to 3.5 dB above a two-tone run on the transistors
      - high
-     - not made here: a transistor two-tone bench and a row holding the model to it within 1 dB come with the model's next stage
-     - none yet
-     - open; the model's IIP3 is 1.76 to 7.52 dBm over the corners in this run (row iip3, limit -12)
+     - a two-tone bench on the whole lna_afe (twotone, rfpost/twotone.py with its tests); the model's a3 from two tones on the core alone, its pin at half the EMF times |1 + S11| at the corner
+     - rows iip3_transistors and model_iip3 at every corner, in the CI run of this revision
+     - transistors 0.42 to 5.31 dBm (IM3 slope 3.00 to 3.08 dB/dB); model within 0.017 to 0.146 dB of them (it read 0.9 to 2.2 dB high before)
    * - H2
      - Md and Mbd in lna_det are not unit-matched
      - medium

@@ -36,8 +36,9 @@ between the blocks; the sequencer `rtl/lna_seq.sv`; the model `model/lna_model.s
 
 ## Results
 
-From `signoff run signoff/prairie_lna.toml` on this revision (10 min 53 s on 8 cores; the run that the
-review table and the datasheet name too). lna_core, lna_bias and lna_det are extracted from their layouts
+From `signoff run signoff/prairie_lna.toml` (10 min 53 s on 8 cores; the run that the review table and
+the datasheet name too), with the model's rows, which this revision changed, from the CI run of this
+revision. lna_core, lna_bias and lna_det are extracted from their layouts
 (Magic, capacitance only, alike fingers merged by `m`); ind_q10 and lna_mux are schematics. Every RF
 bench drives rfin through the chip's bond pad and ESD pair (`benches/rf_pad.spice`), so gain, S11 and
 NF include them. "ext." marks a figure with the drawn blocks extracted, "sch." one on the committed
@@ -56,8 +57,12 @@ the corner's fitted parameters, "logic" and "routed" the sequencer's RTL, gates 
 | supply power, test mode off (mW) | ≤ 10 at tt | 6.32 | | | | | ext., `power` |
 | whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.71 | 16.16 | 17.55 | 18.55 | 17.31 | ext., `chain` |
 | input P1dB, stretch (dBm) | ≥ -20 at tt | -7.7 | | | | | ext., `p1db` |
-| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 5.14 | 1.76 | 1.78 | 7.52 | 3.26 | model, `model` |
-| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.033 | 0.005 | 0.008 | 0.008 | 0.011 | model and ext., `model` |
+| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 3.67 | 1.05 | 0.27 | 5.36 | 2.31 | model, `model` |
+| IIP3 on the transistors, the same tones (dBm) | ≥ -12 | 3.69 | 1.18 | 0.42 | 5.31 | 2.44 | ext., `twotone` |
+| model IIP3 against the transistors (dB) | ≤ 1 | 0.017 | 0.132 | 0.146 | 0.057 | 0.127 | model and ext., `model` |
+| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.032 | 0.006 | 0.011 | 0.009 | 0.012 | model and ext., `model` |
+| model against transistors in bypass at 2.44 GHz (dB) | ≤ 1 | 0.042 | 0.107 | 0.101 | 0.050 | 0.103 | model and ext., `model` |
+| model IIP3 in bypass (dBm) | ≥ 5 | 19.2 | 21.1 | 19.7 | 18.2 | 19.2 | model, `model` |
 | sequencer bench: failed checks | 0 | 0 | | | | | logic, `seq` |
 | sequencer reset test: unknown outputs | 0 | 0 | | | | | logic (RTL and gates), `seq` |
 | sequencer routed: violations | 0 | 0 | | | | | routed, `flow` |

@@ -94,8 +94,8 @@ unless stated, and with rfin driven through the chip's bond pad and its ESD pair
 and diodevss_2kv and 94.6 fF of pad), so gain, S11 and NF include them. Typ is tt_27C_1v20; min and max
 are the extremes over the corners. "Extracted" means lna_core, lna_bias and lna_det simulated from their
 extracted layouts (capacitance only, alike fingers merged), with the inductors and the test mux as
-schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this revision (10 min 53 s on
-8 cores), except where the run column names another.
+schematics. Every figure is from `signoff run signoff/prairie_lna.toml` (10 min 53 s on 8 cores), with the
+model's and the two-tone rows from the CI run of this revision.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
@@ -104,10 +104,12 @@ schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this 
 | noise figure | worst over 2.40 to 2.48 GHz, limit 4.0 | 1.58 | 2.20 | 3.04 | dB | extracted | `noise` |
 | input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −14.7 | −14.1 | −13.1 | dB | extracted | `sp` |
 | Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.9 | 9.6 | 12.1 | | extracted | `sp` |
-| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 1.8 | 5.1 | 7.5 | dBm | model | `model` |
+| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 0.27 | 3.67 | 5.36 | dBm | model | `model` |
+| input IIP3 on the transistors | the same tones on lna_afe behind the pad, IM3 slope 3.00 to 3.08 dB/dB | 0.42 | 3.69 | 5.31 | dBm | extracted | `twotone` |
+| model IIP3 against the transistors | limit 1 | 0.017 | 0.017 | 0.146 | dB | model and extracted | `model` |
 | input P1dB | 2.44 GHz, tt_27C_1v20 | | −7.7 | | dBm | extracted | `p1db` |
 | supply power | test mode off, tt_27C_1v20, limit 10 | | 6.32 | | mW | extracted | `power` |
-| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.005 | 0.033 | 0.033 | dB | model and extracted | `model` |
+| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.006 | 0.032 | 0.032 | dB | model and extracted | `model` |
 | whole chain tone gain | transient from power-up, −30 dBm, sequencer in the loop | 16.16 | 17.71 | 18.55 | dB | extracted | `chain` |
 | detector fit error | zeroed reading, −40 to −25 dBm, limit 1.5 | 0.035 | 0.050 | 0.170 | dB | extracted | `det` |
 | zeroed reading | −30 dBm at 2.44 GHz, chain | 9.8 | 27.5 | 61.6 | mV | extracted | `chain` |
@@ -134,6 +136,8 @@ Bypass (en high, bypass high) and power-down (en low):
 | bypass Rollett K | least over 0.1 to 10 GHz, limit > 1 | 4.26 | 4.49 | 4.88 | | extracted | `sp_bypass` |
 | bypass noise figure | worst over 2.40 to 2.48 GHz, limit 12 | 8.55 | 9.88 | 11.13 | dB | extracted | `noise_bypass` |
 | bypass input P1dB | 2.44 GHz, tt_27C_1v20, limit −5 (aim 0) | | 10.4 | | dBm | extracted | `p1db_bypass` |
+| bypass IIP3, model | tones at 2.44 and 2.46 GHz, −20 dBm each, limit ≥ 5 | 18.2 | 19.2 | 21.1 | dBm | model | `model` |
+| model against transistors in bypass | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.042 | 0.042 | 0.107 | dB | model and extracted | `model` |
 | bypass supply power | tt_27C_1v20, iref's 0.12 mW included, limit 0.3 | | 0.120 | | mW | extracted | `power_bypass` |
 | vbmon's move into bypass | the mirror stays biased, limit 10 | 0.20 | 0.34 | 0.59 | mV | extracted | `lna_bias` |
 | gain step settling | −30 dBm tone within 0.5 dB of final after bypass's edge, worse direction, limit 0.5 | 0.036 | 0.049 | 0.095 | us | extracted | `step` |
@@ -358,20 +362,37 @@ gain row's definition (review R7: the two sides come from different networks).
 | F0_HZ | 2.400 | 2.331 | 2.331 | 2.476 | 2.325 | GHz |
 | Q_LOADED | 4.03 | 4.18 | 4.20 | 3.97 | 4.28 | |
 | TANK_OVER_OUT | 1.082 | 1.075 | 1.075 | 1.091 | 1.075 | |
-| A3_PER_V2 | −4.05 | −8.67 | −8.65 | −2.36 | −6.13 | 1/V² |
+| PIN_OVER_MATCHED (\|1 + S11\|) | 0.826 | 0.798 | 0.836 | 0.854 | 0.827 | |
+| A3_PER_V2 | −8.33 | −16.05 | −17.49 | −5.31 | −11.16 | 1/V² |
 | NF_DB | 2.16 | 3.01 | 1.88 | 1.55 | 2.69 | dB |
+| GAIN_BYPASS_DB | −1.13 | −1.59 | −0.74 | −0.79 | −0.70 | dB |
+| F0_BYPASS_HZ | 2.430 | 2.343 | 2.356 | 2.524 | 2.357 | GHz |
+| Q_BYPASS | 3.69 | 3.58 | 4.00 | 3.80 | 3.98 | |
+| PIN_OVER_MATCHED_BYPASS | 0.907 | 0.911 | 0.874 | 0.943 | 0.879 | |
+| A3_BYPASS_PER_V2 | −0.196 | −0.124 | −0.183 | −0.227 | −0.205 | 1/V² |
+| NF_BYPASS_DB | 9.91 | 11.16 | 9.33 | 8.58 | 10.90 | dB |
 | DET_OFFSET_V | 0.251 | 0.250 | 0.168 | 0.254 | 0.264 | V |
 | DET_K_PER_V2 | −5.68 | −3.13 | −9.25 | −9.74 | −4.77 | 1/V² |
 | VBMON_V | 0.764 | 0.823 | 0.859 | 0.719 | 0.684 | V |
-| IIP3 (model) | 5.14 | 1.76 | 1.78 | 7.52 | 3.26 | dBm |
-| model gain − lna_afe gain | 0.033 | 0.005 | 0.008 | 0.008 | 0.011 | dB |
+| IIP3 (model) | 3.67 | 1.05 | 0.27 | 5.36 | 2.31 | dBm |
+| IIP3 (transistors, `twotone`) | 3.69 | 1.18 | 0.42 | 5.31 | 2.44 | dBm |
+| bypass IIP3 (model) | 19.2 | 21.1 | 19.7 | 18.2 | 19.2 | dBm |
+| model gain − lna_afe gain, high gain / bypass | 0.032 / 0.042 | 0.006 / 0.107 | 0.011 / 0.101 | 0.009 / 0.050 | 0.012 / 0.103 | dB |
 
-The core-alone fit does not include the pad, and its bandpass centre sits at 2.33 to 2.48 GHz: the redrawn
+The model's a3 comes from a two-tone run of the core alone at the corner (−30 dBm a tone, the geometric
+mean of the two IM3 products over their nearer tones), since a cubic fitted to the magnitude of
+single-tone compression misses the AM-PM and read the IIP3 1 to 2 dB high. Its pin is driven at half
+the source's EMF times \|1 + S11\| at 2.44 GHz from lna_afe's own S-parameters, which carry the pad. The
+model has en and bypass inputs: bypass switches to the bypass parameters, fitted from the core alone
+with bypass high (a3 from two tones at −20 dBm, assumed compressive); en low gives no output and turns
+the detector and the mux off. The mode changes settle with first-order time constants of 10 ns (bypass)
+and 122 ns (wake-up), set at typical from the `step` and `wake` benches, not fitted per corner. The
+core-alone fit does not include the pad, and its bandpass centre sits at 2.33 to 2.48 GHz: the redrawn
 core's tank carries the bypass switch S2's drain and 109 fF of wiring. The gain at 2.44 GHz, which the
-rows read, holds within 0.033 dB of the whole lna_afe at every corner.
+rows read, holds within 0.11 dB of the whole lna_afe in both modes at every corner.
 
 The model's defaults are the tt_27C_1v20 column. `make model-records` runs it over a power sweep of
-one and two tones and writes `doc/model_records.md` with the plot below; a cubic holds to its 1 dB
-point (about −4.5 dBm at typical), and the transistors compress at −7.7 dBm (`p1db`, with the pad).
+one and two tones and writes `doc/model_records.md` with the plot below; the transistors compress at
+−7.7 dBm (`p1db`, with the pad).
 
 ![model tones](model_tones.png)

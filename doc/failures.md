@@ -276,3 +276,26 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Fix:** 2 uA (a 120 mV ramp on the 5 pF pad) and a window of 90 to 150 mV; a gate left closed lands
   below it (vbmon, a live detector) or far above it (a detector that is off). Checked on two faulted
   sequencers in scratch copies: en ignored, and en clearing det_en but not the selects.
+
+## Model: IIP3 1.5 to 2.2 dB above the transistors
+- **What:** a two-tone bench on the whole lna_afe (`twotone`, tones at 2.44 and 2.46 GHz, -30 and -25 dBm
+  a tone, IM3 slope 3.00 to 3.08 dB per dB) read 3.69 dBm at typical, 1.18 at ss_85C_1v08, 0.42 at
+  ss_m40C_1v08, 5.31 at ff_m40C_1v32 and 2.44 at ff_85C_1v08, where the model read 5.18, 1.87, 1.88,
+  7.53 and 3.37 dBm.
+- **Cause:** two, pulling opposite ways. The model's a3 came from the magnitude of single-tone
+  compression, which misses the AM-PM: a two-tone run of the core alone gives an |a3| 2.06 times larger
+  at typical (8.33 against 4.05 /V²). And the model drove its pin at the matched value, while with the
+  pad |1 + S11| is 0.80 to 0.85 at 2.44 GHz.
+- **Fix:** |a3| from a two-tone run of the core alone at -30 dBm (the geometric mean of the two products
+  over their nearer tones, which removes the bandpass tilt; the single-tone sweep gives only its sign),
+  and the pin at half the source's EMF times |1 + S11| at the corner, from lna_afe's own sp run. With
+  the a3 fix alone the model read 2.04, -0.81, -1.18, 4.00 and 0.77 dBm; with both, 3.67, 1.05, 0.27,
+  5.36 and 2.31 dBm, within 0.15 dB of the transistors.
+
+## Model: Icarus crashed on a class, and a deck lost its cells
+- Icarus stopped with a segmentation fault compiling a SystemVerilog class for the model's two bandpass
+  paths; each path keeps plain state variables instead.
+- The twotone deck run inside the model bench stopped on an unknown sg13g2_buf_1: a command bench gets
+  no kit cells from signoff, so model.sh includes the kit's standard-cell SPICE itself.
+- ngspice wrote both levels to one file from `wrdata twotone$p.txt`, taking `p.txt` as the variable's
+  name; the deck writes `twotone{$p}.txt`.

@@ -10,23 +10,31 @@ The model runs at its default parameters, which are those of the `model` bench a
 | F0_HZ | 2.4e+09 |
 | Q_LOADED | 4.03 |
 | TANK_OVER_OUT | 1.082 |
-| A3_PER_V2 | -4.05 |
+| PIN_OVER_MATCHED | 0.826 |
+| A3_PER_V2 | -8.33 |
 | NF_DB | 2.16 |
+| GAIN_BYPASS_DB | -1.13 |
+| F0_BYPASS_HZ | 2.43e+09 |
+| Q_BYPASS | 3.69 |
+| TANK_OVER_OUT_BYPASS | 1.082 |
+| PIN_OVER_MATCHED_BYPASS | 0.907 |
+| A3_BYPASS_PER_V2 | -0.196 |
+| NF_BYPASS_DB | 9.91 |
 | DET_OFFSET_V | 0.251 |
 | DET_K_PER_V2 | -5.68 |
 | VBMON_V | 0.764 |
 
-The cubic's closed form gives an IIP3 of 5.17 dBm (the grey line in the plot).
+The cubic's closed form gives an IIP3 of 3.70 dBm (the grey line in the plot).
 
 ![tones and IM3](model_tones.png)
 
 | input per tone (dBm) | tone at rfout (dBV) | IM3 at rfout (dBV) | IIP3 from this level (dBm) | one-tone gain (dB) | compression (dB) |
 |---|---|---|---|---|---|
-| -40.0 | -32.19 | -122.48 | 5.14 | 17.810 | 0.000 |
-| -35.0 | -27.19 | -107.48 | 5.14 | 17.809 | 0.001 |
-| -30.0 | -22.20 | -92.48 | 5.14 | 17.807 | 0.002 |
-| -25.0 | -17.22 | -77.48 | 5.13 | 17.801 | 0.008 |
-| -20.0 | -12.27 | -62.48 | 5.11 | 17.783 | 0.026 |
-| -15.0 | -7.44 | -47.48 | 5.02 | 17.726 | 0.084 |
-| -10.0 | -3.02 | -32.48 | 4.73 | 17.542 | 0.268 |
-| -5.0 | -0.14 | -17.48 | 3.67 | 16.933 | 0.877 |
+| -40.0 | -33.85 | -121.20 | 3.67 | 17.809 | 0.000 |
+| -35.0 | -28.85 | -106.20 | 3.67 | 17.809 | 0.001 |
+| -30.0 | -23.86 | -91.20 | 3.67 | 17.806 | 0.003 |
+| -25.0 | -18.89 | -76.20 | 3.66 | 17.798 | 0.011 |
+| -20.0 | -13.96 | -61.20 | 3.62 | 17.773 | 0.037 |
+| -15.0 | -9.21 | -46.20 | 3.49 | 17.692 | 0.118 |
+| -10.0 | -5.04 | -31.20 | 3.08 | 17.431 | 0.378 |
+| -5.0 | -3.35 | -16.20 | 1.42 | 16.552 | 1.257 |
