@@ -58,9 +58,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_LIB   := layout/spice_sizes.py layout/rules.py layout/floorplan.py
 DRAWN        := lna_core lna_bias lna_det
 layouts: $(DRAWN:%=build/merged/%.spice)
+# The kit's PyCell library writes and removes scratch modules in the temp folder, so two layouts built at
+# once (the faults' builds run side by side) each get a folder of their own.
 build/layout/%.gds: layout/%.py design/%.spice $(LAYOUT_LIB)
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
+	mkdir -p build/layout build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 
 # Magic's extraction, one device per finger, then the fingers that share all four nets merged
 build/extracted/%.spice: build/layout/%.gds signoff/%.toml design/%.spice
