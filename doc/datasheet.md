@@ -177,7 +177,7 @@ corner. Its spread over the corners is mostly temperature and supply, which the 
 
 High gain (solid) beside bypass (dashed) at the five corners, and the tone gain at typical after
 bypass's edges and after en and iref rise together from power-down, from the `sp`, `sp_bypass`, `step`
-and `wake` benches. The brief dips at bypass's edges are the switches changing over; the gain is within
+and `wake` benches. The short dips at bypass's edges are the switches changing over; the gain is within
 0.5 dB of its final value 0.05 us after either edge at typical.
 
 ## Noise contributions

@@ -299,3 +299,12 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   no kit cells from signoff, so model.sh includes the kit's standard-cell SPICE itself.
 - ngspice wrote both levels to one file from `wrdata twotone$p.txt`, taking `p.txt` as the variable's
   name; the deck writes `twotone{$p}.txt`.
+
+## Faults' builds: two layouts raced on the kit's PyCell scratch file
+- **What:** the faults check ended ERROR on one run in two: the layout build of one planted fault
+  (on lna_core) stopped with a missing module while another (on lna_bias) built beside it.
+- **Cause:** the kit's PyCell library writes a scratch module `<name>_pre.py` into the system's temp
+  folder, imports it and deletes it; two KLayout runs side by side shared `/tmp` and one deleted the
+  other's file.
+- **Fix:** the Makefile runs each layout build with `TMPDIR` set to a folder of its own under
+  `build/tmp/`, so no two builds share the scratch files.
