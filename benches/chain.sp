@@ -124,10 +124,11 @@ let idle_dcout_mv = 1e3*abs(v_idle)
 let bias_err_mv = 1e3*abs(v_bias - v_vbmon)
 * zeroed_mv: V(ZERO) - V(SIGNAL) at -30 dBm, positive because dcout falls with input power
 let zeroed_mv = 1e3*(v_zero - v_sig)
-* law_ratio: the zeroed reading over k*A_tank^2, with the tank's amplitude in mission mode and k = 6 /V,
-* the law at typical (det bench, 3.2 mV at 23 mV of tank amplitude). Over the corners the ratio spans
-* 0.54 to 1.69, so a ratio outside 0.25 to 4 is a dead, stuck or swapped state.
-let law_ratio = zeroed_mv/(1e3*6*a_tank^2)
+* law_ratio: the zeroed reading over k*A_tank^2, with the tank's amplitude in mission mode and k = 1.27 /V,
+* the weak-inversion law at typical (this bench, 6.1 mV at -30 dBm). k fell from 6 /V when the detector
+* moved to weak inversion behind a 0.145 gate divider. A ratio outside 0.25 to 4 is a dead, stuck or
+* swapped state.
+let law_ratio = zeroed_mv/(1e3*1.27*a_tank^2)
 * state_at_bias, state_at_zero, state_at_signal: state[1:0] at each reading, 1, 2 and 3 when right
 let state_at_bias = 2*(s1_bias gt half) + (s0_bias gt half)
 let state_at_zero = 2*(s1_zero gt half) + (s0_zero gt half)

@@ -1,24 +1,29 @@
 * lna_det
 .subckt lna_det in vdet vbdet det_en vdd vss
 
-* Md's current is (vdd - vbdet)*2/Rbd, so the drop on RL is a ratio of rhigh resistors times
-* (vdd - vbdet). The rhigh corner and its temperature coefficient cancel, and Md, Mbd and Mf share
-* L = 0.3 um so that their gate voltages track.
+* Md and Mbd are unit fingers in weak inversion, and Mbd carries (vdd - vbdet)/Rbd from lna_bias, so
+* the step on RL is (RL/Rbd)*(vdd - vbdet)*(I0(a) - 1)/2 with a = A/(n*UT). That is a ratio of rhigh
+* resistors, and the law does not follow rhigh's absolute value. The divider sets a near 0.9 at the
+* strongest corner (ff_m40C_1v32, -25 dBm).
 
-* square-law device
-XCd in gd cap_cmim w=6u l=6u                          ; 54 fF: 0.9 of the tank swing on Md's gate
-XRb gd vbdet vss rhigh w=0.5u l=30u b=0               ; 89 kOhm, 40x Cd's reactance
-XMbd vbdet vbdet vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ; bias diode, matched to Md
-XMd dd gd vss vss sg13_lv_nmos w=2u l=0.3u ng=1       ; 2x Mbd, IC 6: square up to 0.16 V peak
-XRL vdd dd vss rhigh w=0.5u l=8.5u b=0                ; 25 kOhm: 0.5 V drop, 1.5 mV at -40 dBm
+* gate divider
+XCd in gd cap_cmim w=6.6u l=6.6u                      ; 65 fF, 20 fF on the tank
+XCg vss gd cap_cmim w=14u l=14u                       ; 0.29 pF with Md's 0.1 pF: 0.145 of the tank on Md's gate
+XRb gd vbdet vss rhigh w=0.5u l=7u b=0                ; 19 kOhm: 9 ns, so the gate's rectified offset settles in the dwell
+
+* square-law pair, 10 um units
+XMbd vbdet vbdet vss vss sg13_lv_nmos w=160u l=0.3u ng=16 ; 16 units at 0.8 uA each, 24 nA a square
+XMd dd gd vss vss sg13_lv_nmos w=80u l=0.3u ng=8      ; 8 units: 6 uA, and 11 uA with DIBL at 0.6 V drain
+XRL1 vdd dl vss rhigh w=0.5u l=9u b=0                 ; RL 50 kOhm in two bars: 0.6 V drop
+XRL2 dl dd vss rhigh w=0.5u l=9u b=0
 
 * filter
-XCdd dd vss cap_cmim w=14u l=14u                      ; 0.3 pF: 10 mV of carrier ripple on the drain
+XCdd dd vss cap_cmim w=8u l=8u                        ; 0.1 pF, 16 ns with RL
 XRf dd df vss rhigh w=0.5u l=10u b=0                  ; 30 kOhm
-XCf df vss cap_cmim w=14u l=14u                       ; 0.3 pF, 9 ns: the carrier 300x down
+XCf df vss cap_cmim w=10u l=10u                       ; 0.15 pF, 4.5 ns: the carrier 170x down
 
 * follower
-XMf vdd df vdet vss sg13_lv_nmos w=36u l=0.3u ng=6    ; weak inversion: gm 1.8 mS, vdet near 0.25 V
-XMs vdet vbdet vss vss sg13_lv_nmos w=10u l=0.3u ng=2 ; 10x Mbd; off with vbdet at vss
+XMf vdd df vdet vss sg13_lv_nmos w=36u l=0.3u ng=6    ; weak inversion, vdet near 0.23 V
+XMs vdet det_en vss vss sg13_lv_nmos w=10u l=6u ng=2  ; 120 uA sink in triode, off with det_en low
 
 .ends lna_det

@@ -10,30 +10,26 @@ from layout.spice_sizes import devices, um  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZES = devices(os.path.join(ROOT, "design", "lna_det.spice"), "lna_det")
 
-# column a: follower, matched pair and Cd, from the bottom up
+# column a: follower and its sink at the bottom, the matched row above them, Cd and Cg above the row
 MF_X, MF_Y = 0.6, 2.0
 MS_GAP = 0.62         # active to active between Mf and Ms
-ROW_X, ROW_Y = 0.6, 21.0
+ROW_X, ROW_Y = 0.6, 12.0
 ROW_PITCH = 1.5       # one unit finger a cell, separate actives
 ROW_TIE_GAP = 1.2     # row active to the centre of its tie strip
 CD_GAP = 2.4          # row active top to Cd's MIM
+CAP_GAP = 2.2         # MIM to MIM
 
-# columns b, c and d: Rb, then RL under Rf, then the two filter caps on one vss plate
-RB_X, RB_Y = 8.4, 1.6
-RES_X = 9.9
-RES_GAP = 1.82        # RL's body end to Rf's, keeps their implant frames 0.6 apart
+# columns b, c and d right of column a: Rb with the vbdet bus, RL and Rf, then the filter caps
+COLUMN_GAP = 0.8
+RB_RISE = 4.0         # Rb's body starts this far above the row's top, beside Cg
+RES_GAP = 1.82        # one rhigh body end to the next, keeps their implant frames 0.6 apart
 RES_HEAD = 0.28       # an rhigh's contact head sits this far outside its body
-CAP_X, CAP_Y = 13.6, 0.6
-CAP_GAP = 2.2
 
 # routing columns (M3) and rails
 VSS_X = 0.3
-VBDET_X = 8.0
-DF_X = 9.4
-STACK_X = 11.8        # Cdd and Cf top plates come down here, 0.85 from the wide vss plate
 RAIL_Y = 0.45
 TIE_H = 0.5
-DET_EN_Y = 14.0
+VSS_TOP_Y = 2.6       # Cg's top plate comes down to the vss column this far above its MIM
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
@@ -156,24 +152,24 @@ for x in (ms["stripes"][0], ms["stripes"][-1]):
 mf_gate_y = gate_strap(mf, mf["active"].top + 0.4)
 ms_gate_y = gate_strap(ms, ms["active"].top + 0.36)
 
-# substrate tie strip under column a
+# substrate tie strip under the follower
 tie_left, tie_right = MF_X - 0.2, ms["active"].right + 0.2
 place("ptap1", {"w": f"{tie_right - tie_left:.3f}u", "l": f"{TIE_H:.3f}u"}, tie_left, RAIL_Y - TIE_H / 2)
 for x in (tie_left + 0.5, (tie_left + tie_right) / 2, tie_right - 0.5):
     via1(x, RAIL_Y)
 
-# matched row: Md's fingers on either side of Mbd, a dummy at each end, one finger a cell
+# matched row: each half holds half of Md's and Mbd's units, mirrored about the centre, a dummy at each end
 md_fingers = int(SIZES["xmd"]["params"].get("ng", "1"))
 mbd_fingers = int(SIZES["xmbd"]["params"].get("ng", "1"))
-md_finger = um(SIZES["xmd"]["params"]["w"]) / md_fingers
 unit = um(SIZES["xmbd"]["params"]["w"]) / mbd_fingers
-half = md_fingers // 2
-roles = ["dummy"] + ["md"] * half + ["mbd"] * mbd_fingers + ["md"] * (md_fingers - half) + ["dummy"]
+assert abs(um(SIZES["xmd"]["params"]["w"]) / md_fingers - unit) < 1e-6, "Md and Mbd need one unit width"
+assert md_fingers % 2 == 0 and mbd_fingers % md_fingers == 0, "the row wants even Md units and a whole ratio"
+group = ["mbd"] * (mbd_fingers // md_fingers // 2) + ["md"] + ["mbd"] * (mbd_fingers // md_fingers // 2)
+half = group * (md_fingers // 2)
+roles = ["dummy"] + half + half[::-1] + ["dummy"]
 row = []
 for i, role in enumerate(roles):
-    name = "xmd" if role == "md" else "xmbd"
-    width = md_finger if role == "md" else unit
-    cell = mos(name, ROW_X + i * ROW_PITCH, ROW_Y, width=width, fingers=1)
+    cell = mos("xmd" if role == "md" else "xmbd", ROW_X + i * ROW_PITCH, ROW_Y, width=unit, fingers=1)
     cell["role"] = role
     row.append(cell)
 row_top = max(c["active"].top for c in row)
@@ -203,92 +199,115 @@ for cell in row:
         box("Metal1", source - 0.08, ROW_Y - ROW_TIE_GAP, source + 0.08, ROW_Y)
 md_gates = [c["gates"][0] for c in row if c["role"] == "md"]
 md_drains = [c["stripes"][1] for c in row if c["role"] == "md"]
+mbd_gates = [c["gates"][0] for c in row if c["role"] == "mbd"]
 box("Metal1", md_gates[0] - 0.13, row_top_pad - 0.13, md_gates[-1] + 0.13, row_top_pad + 0.13)
 row_right = row[-1]["active"].right
 place("ptap1", {"w": f"{row_right - ROW_X + 0.4:.3f}u", "l": f"{TIE_H:.3f}u"},
       ROW_X - 0.2, ROW_Y - ROW_TIE_GAP - TIE_H / 2)
 hline("Metal2", VSS_X - 0.15, row_right, row_vss_y)
 
-# Cd, with the tank port on its top plate
+# Cd with the tank port on its top plate, Cg beside it; their bottom plates are gd
 cd = cmim("xcd", ROW_X + 0.3, row_top + CD_GAP)
 label("in", "TopMetal1", cd.left + 0.6, cd.bottom + 0.6, cd.right - 0.6, cd.top - 0.6)
+cg = cmim("xcg", cd.right + CAP_GAP, cd.bottom)
+box("Metal5", cd.right, cd.bottom, cg.left, cd.top)
 
-# gd: Cd's bottom plate down to the Md gates, and across to Rb
+# gd: the bottom plates down to the Md gates
 gd_x = (md_gates[0] + md_gates[-1]) / 2
 gd_stack = stack("Metal5", gd_x, row_top_pad + 0.5)
 box("Metal1", gd_x - 0.35, row_top_pad, gd_x + 0.35, gd_stack.bottom + 0.05)
-box("Metal5", gd_stack.left, gd_stack.bottom, gd_stack.right, cd.bottom - 0.5)
+box("Metal5", gd_stack.left, gd_stack.bottom, gd_stack.right, cg.bottom)
 
-# Rb from gd down to vbdet
-rb = resistor("xrb", RB_X, RB_Y)
+# Cg's top plate to vss: over Cd to the left edge, then down the vss column
+vss_top_y = cg.top - VSS_TOP_Y
+vss_stack = stack("TopMetal1", VSS_X + 1.2, vss_top_y)
+box("TopMetal1", vss_stack.left, vss_top_y - 0.9, cg.left + 1.0, vss_top_y + 0.9)
+
+# columns right of column a
+column_x = max(ms["active"].right, row_right, cg.right + 0.6) + COLUMN_GAP
+vbdet_x = column_x + 0.3
+rb_x = column_x + 0.7
+df_x = column_x + 1.7
+res_x = column_x + 2.2
+stack_x = column_x + 4.1
+cap_x = column_x + 5.9
+
+# Rb from gd down to vbdet, its top beside Cg
+rb = resistor("xrb", rb_x, row_top + RB_RISE)
 rb_top = rb["high"].center()
-top_stack = stack("Metal5", VBDET_X, rb_top.y)
+top_stack = stack("Metal5", vbdet_x, rb_top.y)
 box("Metal1", top_stack.right - 0.1, rb["high"].bottom, rb["high"].right, rb["high"].top)
-box("Metal5", cd.right, cd.top, top_stack.right, top_stack.top)
+box("Metal5", cg.right, rb_top.y - 0.6, top_stack.right, rb_top.y + 0.6)
 
-# vbdet: Rb's low end, Ms gate and the bias diode on one M3 column
+# vbdet: Rb's low end and the bias units on one M3 column
 rb_low = rb["low"].center()
-low_stack = stack("Metal3", VBDET_X, rb_low.y)
+low_stack = stack("Metal3", vbdet_x, rb_low.y)
 box("Metal1", low_stack.right - 0.1, rb["low"].bottom, rb["low"].right, rb["low"].top)
-ms_stack = stack("Metal3", VBDET_X, ms_gate_y)
-box("Metal1", ms["gates"][0], ms_gate_y - 0.13, ms_stack.left + 0.1, ms_gate_y + 0.13)
-mbd_gates = [c["gates"][0] for c in row if c["role"] == "mbd"]
-hline("Metal2", mbd_gates[0], VBDET_X + 0.15, row_low_pad)
-via2(VBDET_X, row_low_pad)
-vline("Metal3", VBDET_X, rb_low.y, row_low_pad + 0.15)
+hline("Metal2", mbd_gates[0], vbdet_x + 0.15, row_low_pad)
+via2(vbdet_x, row_low_pad)
+vline("Metal3", vbdet_x, row_low_pad - 0.15, rb_low.y)
 label("vbdet", "Metal2", low_stack.left + 0.05, low_stack.bottom + 0.05, low_stack.right - 0.05, low_stack.top - 0.05)
 
-# RL from vdd up to dd, Rf from dd up to df
-rl = resistor("xrl", RES_X, vdd_y + RES_HEAD)
-rf = resistor("xrf", RES_X, rl["body"].top + RES_GAP)
-box("Metal1", rl["high"].left, rl["high"].bottom, rl["high"].right, rf["low"].top)
+# RL's two bars from vdd up to dd, Rf from dd up to df
+rl1 = resistor("xrl1", res_x, vdd_y + RES_HEAD)
+rl2 = resistor("xrl2", res_x, rl1["body"].top + RES_GAP)
+rf = resistor("xrf", res_x, rl2["body"].top + RES_GAP)
+box("Metal1", rl1["high"].left, rl1["high"].bottom, rl1["high"].right, rl2["low"].top)
+box("Metal1", rl2["high"].left, rl2["high"].bottom, rl2["high"].right, rf["low"].top)
 
-# filter caps on one vss plate
-cdd = cmim("xcdd", CAP_X, CAP_Y)
-cf = cmim("xcf", CAP_X, cdd.top + CAP_GAP)
-box("Metal5", cdd.left - 0.6, cdd.top, cdd.right + 0.6, cf.bottom)
+# filter caps beside their nodes, bottom plates on one vss strip
+dd_y = (rl2["high"].top + rf["low"].bottom) / 2
+df_y = rf["high"].center().y
+cdd_size = um(SIZES["xcdd"]["params"]["l"])
+cf_size = um(SIZES["xcf"]["params"]["l"])
+cf = cmim("xcf", cap_x, df_y - cf_size / 2)
+cdd = cmim("xcdd", cap_x, min(dd_y - cdd_size / 2, cf.bottom - CAP_GAP - cdd_size))
+strip_x = max(cdd.right, cf.right) + 0.6
+box("Metal5", strip_x - 0.1, RAIL_Y - 0.3, strip_x + 1.0, cf.top + 0.6)
+box("Metal5", cdd.right, cdd.bottom, strip_x, cdd.top)
 
-# dd: Cdd's top plate, RL and Rf, and the Md drains
-dd_y = (rl["high"].top + rf["low"].bottom) / 2
-dd_stack = stack("TopMetal1", STACK_X, dd_y)
-box("Metal1", rl["high"].left, dd_y - 0.25, dd_stack.left + 1.0, dd_y + 0.25)
+# dd: Cdd's top plate, the RL and Rf ends, and the Md drains
+dd_stack = stack("TopMetal1", stack_x, dd_y)
+box("Metal1", rl2["high"].left, dd_y - 0.25, dd_stack.left + 1.0, dd_y + 0.25)
 box("TopMetal1", dd_stack.right - 0.5, dd_y - 0.82, cdd.left + 1.0, dd_y + 0.82)
-vline("Metal3", STACK_X, dd_y, row_dd_y + 0.15)
-via2(STACK_X, row_dd_y)
-hline("Metal2", md_drains[0] - 0.15, STACK_X + 0.15, row_dd_y)
+box("TopMetal1", cdd.left + 0.2, dd_y - 0.82, cdd.left + 1.0, cdd.center().y + 0.82)
+vline("Metal3", stack_x, row_dd_y - 0.15, dd_y)
+via2(stack_x, row_dd_y)
+hline("Metal2", md_drains[0] - 0.15, stack_x + 0.15, row_dd_y)
 
 # df: Rf's top, Cf's top plate and the Mf gates
-df_y = rf["high"].center().y
-df_stack = stack("TopMetal1", STACK_X, df_y)
+df_stack = stack("TopMetal1", stack_x, df_y)
 box("Metal1", rf["high"].left, rf["high"].bottom, df_stack.left + 1.0, rf["high"].top)
 box("TopMetal1", df_stack.right - 0.5, df_y - 0.82, cf.left + 1.0, df_y + 0.82)
-stack("Metal3", DF_X, df_y)
-box("Metal1", DF_X, rf["high"].bottom, rf["high"].left + 0.1, rf["high"].top)
-vline("Metal3", DF_X, mf_gate_y, df_y)
-via2(DF_X, mf_gate_y)
+stack("Metal3", df_x, df_y)
+box("Metal1", df_x, rf["high"].bottom, rf["high"].left + 0.1, rf["high"].top)
+vline("Metal3", df_x, mf_gate_y, df_y)
+via2(df_x, mf_gate_y)
 mf_via_x = mf["gates"][-1] + 0.1
 via1(mf_via_x, mf_gate_y)
-hline("Metal2", mf_via_x - 0.15, DF_X + 0.15, mf_gate_y)
+hline("Metal2", mf_via_x - 0.15, df_x + 0.15, mf_gate_y)
 
 # vdd and vdet buses out to the left edge
-hline("Metal2", 0.0, rl["low"].center().x + 0.15, vdd_y)
-via1(rl["low"].center().x, vdd_y)
+hline("Metal2", 0.0, rl1["low"].center().x + 0.15, vdd_y)
+via1(rl1["low"].center().x, vdd_y)
 hline("Metal2", 0.0, ms["stripes"][1] + 0.15, vdet_y)
 label("vdd", "Metal2", 0.0, vdd_y - 0.15, 0.5, vdd_y + 0.15)
 label("vdet", "Metal2", 0.0, vdet_y - 0.15, 0.5, vdet_y + 0.15)
 
-# vss: bottom rail, the row's bus and the caps' plate
-hline("Metal2", VSS_X - 0.15, STACK_X + 0.6, RAIL_Y, width=0.6)
-vline("Metal3", VSS_X, RAIL_Y, row_vss_y)
+# det_en: Ms's gate out to the left edge
+ms_via_x = ms["gates"][0]
+via1(ms_via_x, ms_gate_y)
+hline("Metal2", 0.0, ms_via_x + 0.15, ms_gate_y)
+label("det_en", "Metal2", 0.0, ms_gate_y - 0.15, 0.5, ms_gate_y + 0.15)
+
+# vss: bottom rail, the row's bus, Cg's top plate and the caps' strip
+hline("Metal2", VSS_X - 0.15, strip_x + 0.6, RAIL_Y, width=0.6)
+vline("Metal3", VSS_X, RAIL_Y, vss_top_y)
+hline("Metal3", VSS_X - 0.15, vss_stack.center().x, vss_top_y)
 via2(VSS_X, RAIL_Y)
 via2(VSS_X, row_vss_y)
-plate_stack = stack("Metal5", STACK_X + 0.6, RAIL_Y)
-box("Metal5", plate_stack.left, plate_stack.bottom, cdd.left, plate_stack.top)
+stack("Metal5", strip_x + 0.45, RAIL_Y)
 label("vss", "Metal2", VSS_X - 0.15, RAIL_Y - 0.3, VSS_X + 0.5, RAIL_Y + 0.3)
-
-# det_en has no device here
-hline("Metal2", 0.0, 1.0, DET_EN_Y)
-label("det_en", "Metal2", 0.0, DET_EN_Y - 0.15, 1.0, DET_EN_Y + 0.15)
 
 layout.write(out)
 report(layout, top)

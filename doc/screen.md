@@ -15,41 +15,46 @@ draw. lna_core, lna_bias, lna_det are the finger-merged extracted netlists; sg13
 
 | corner | process | res | cap | gain (dB) | zeroed reading (mV) | worst error (dB) | outside the limits |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v20 | tt | typ | typ | 17.38 to 17.74 | 27.52 to 33.51 | 0.271 | 0 of 20 |
-| ss_27C_1v20 | ss | typ | typ | 17.33 to 17.64 | 26.24 to 31.33 | 0.423 | 0 of 20 |
-| ff_27C_1v20 | ff | typ | typ | 17.44 to 17.82 | 29.11 to 35.85 | 0.484 | 0 of 20 |
-| sf_27C_1v20 | sf | typ | typ | 17.36 to 17.69 | 26.91 to 32.48 | 0.339 | 0 of 20 |
-| fs_27C_1v20 | fs | typ | typ | 17.41 to 17.78 | 28.35 to 34.71 | 0.382 | 0 of 20 |
-| tt_27C_1v20_res_bcs | tt | bcs | typ | 16.82 to 17.18 | 19.75 to 24.12 | 1.123 | 0 of 20 |
-| tt_27C_1v20_res_wcs | tt | wcs | typ | 17.87 to 18.23 | 35.71 to 43.42 | 0.906 | 4 of 20 |
-| tt_27C_1v20_cap_bcs | tt | typ | bcs | 17.10 to 17.45 | 27.38 to 33.22 | 0.520 | 0 of 20 |
-| tt_27C_1v20_cap_wcs | tt | typ | wcs | 17.07 to 17.47 | 25.93 to 31.74 | 0.303 | 0 of 20 |
+| tt_27C_1v20 | tt | typ | typ | 17.55 to 17.89 | 4.96 to 5.89 | 0.252 | 0 of 20 |
+| ss_27C_1v20 | ss | typ | typ | 17.51 to 17.83 | 5.10 to 5.94 | 0.254 | 0 of 20 |
+| ff_27C_1v20 | ff | typ | typ | 17.60 to 17.95 | 5.08 to 6.10 | 0.242 | 0 of 20 |
+| sf_27C_1v20 | sf | typ | typ | 17.53 to 17.86 | 5.03 to 5.93 | 0.209 | 0 of 20 |
+| fs_27C_1v20 | fs | typ | typ | 17.57 to 17.93 | 5.02 to 6.01 | 0.220 | 0 of 20 |
+| tt_27C_1v20_res_bcs | tt | bcs | typ | 17.02 to 17.36 | 4.22 to 5.01 | 0.421 | 0 of 20 |
+| tt_27C_1v20_res_wcs | tt | wcs | typ | 18.01 to 18.35 | 5.65 to 6.71 | 0.259 | 0 of 20 |
+| tt_27C_1v20_cap_bcs | tt | typ | bcs | 17.72 to 18.06 | 5.12 to 6.07 | 0.283 | 0 of 20 |
+| tt_27C_1v20_cap_wcs | tt | typ | wcs | 16.88 to 17.28 | 4.48 to 5.34 | 0.345 | 0 of 20 |
 
 ## Fit and limits
 
 The predicted gain follows the detector's square law, gain = a + b·10·log10(reading / 1 mV) with
-b = 1 dB of gain per dB of reading, and a = 2.757 dB by least squares over every run.
-The worst error of the predicted gain is 1.123 dB (tt_27C_1v20_res_bcs, sample 5),
-0.403 dB rms. The limits take that error as guard band.
+b = 1 dB of gain per dB of reading, and a = 10.344 dB by least squares over every run.
+The worst error of the predicted gain is 0.421 dB (tt_27C_1v20_res_bcs, sample 17),
+0.130 dB rms. The limits take that error as guard band.
 
-Over the process corners alone (passives typical), the same law's worst error is 0.486 dB. The passives' corners add the rest: the resistor corner moves the
-detector's law as well as the gain (the law scales with the detector's rhigh load), and the tester
-cannot see it.
+Over the process corners alone (passives typical), the same law's worst error is 0.267 dB. The detector's law is a ratio of rhigh resistors (its load over the bias
+resistor in lna_bias) times the weak-inversion curvature, so the resistor corner moves the reading
+mainly through the gain. What is left of it comes from the bias units' current density, which
+follows rhigh's absolute value.
 
-A free least-squares line through the same runs has a slope of 0.409 dB per dB and a worst
-error of 0.301 dB. It is not used for the limits. Its slope describes how mismatch and the
+Mismatch in these runs is pessimistic. The merged netlists give each group of m fingers one draw
+of w and l, which overstates the gain's sigma by about 20 % against a per-finger netlist, and the
+guard band above carries that margin.
+
+A free least-squares line through the same runs has a slope of 0.830 dB per dB and a worst
+error of 0.347 dB. It is not used for the limits. Its slope describes how mismatch and the
 corners move the gain and the detector's law together within the simulated spread, while the limits
 at 14 and 20 dB lie outside that spread, where a die whose gain alone has changed moves its reading by
 the square law.
 
 | limit | predicted gain (dB) | zeroed reading (mV) |
 |---|---|---|
-| lower | 15.12 | 17.25 |
-| upper | 18.88 | 40.93 |
+| lower | 14.42 | 2.56 |
+| upper | 19.58 | 8.39 |
 
 A die passes when its zeroed reading lies within these limits.
 
 ## Run time
 
-The runs took 244 min of simulation in all (longest 170 s),
-and 28 min from the first deck to the last log.
+The runs took 313 min of simulation in all (longest 224 s),
+and 36 min from the first deck to the last log.
