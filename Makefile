@@ -124,14 +124,15 @@ $(FLOW_RESULTS)/6_final.odb: flow/run.sh flow/config.mk flow/constraint.sdc flow
 
 # Gain screen outside CI, on the built layouts: the screen bench at every corner of
 # its configuration with fixed-seed mismatch samples, a corner a job (make -j8 screen), then the fit and
-# the limits in doc/screen.md. signoff sim exits 1 when a sample misses the gain row, and such a die
-# belongs in the spread, so only a worse status stops here; rfpost.screen refuses a run without figures.
+# the limits in doc/screen.md and the recorded law in screen/law.toml, which row screen_law reads.
+# signoff sim exits 1 when a sample misses a gain row, and such a die belongs in the spread, so only a
+# worse status stops here; rfpost.screen refuses a run without figures.
 SCREEN_CONFIG  := screen/prairie_lna.toml
 SCREEN_SAMPLES := 20
 SCREEN_CORNERS := $(shell sed -n 's/^name = "\(.*_27C_1v20.*\)"/\1/p' $(SCREEN_CONFIG))
 .PHONY: screen
 screen: $(SCREEN_CORNERS:%=build/screen/%/done) | venv
-	$(PY) -m rfpost.screen record $(SCREEN_CONFIG) build/screen doc/screen.md --samples $(SCREEN_SAMPLES)
+	$(PY) -m rfpost.screen record $(SCREEN_CONFIG) build/screen doc/screen.md screen/law.toml --samples $(SCREEN_SAMPLES)
 build/screen/%/done: $(SCREEN_CONFIG) benches/screen.sp design/lna_afe.spice design/ind_q10.spice design/lna_mux.spice | layouts
 	mkdir -p build/screen
 	signoff sim $(SCREEN_CONFIG) screen --corner $* --samples $(SCREEN_SAMPLES) -j 1 --out build/screen/$* \

@@ -13,7 +13,8 @@ XRb gd vbdet vss rhigh w=0.5u l=7u b=0                ; 19 kOhm: 9 ns, so the ga
 
 * square-law pair, 10 um units
 XMbd vbdet vbdet vss vss sg13_lv_nmos w=160u l=0.3u ng=16 ; 16 units at 0.8 uA each, 24 nA a square
-XMd dd gd vss vss sg13_lv_nmos w=80u l=0.3u ng=8      ; 8 units: 6 uA, and 11 uA with DIBL at 0.6 V drain
+XMd dd gd ds vss sg13_lv_nmos w=80u l=0.3u ng=8       ; 8 units: 6 uA, and 11 uA with DIBL at 0.6 V drain
+XMsw ds det_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; opens Md's source with det_en low (Md leaked 1.2 uA off); 46 ohm, 1.4 % of Md's law
 XRL1 vdd dl vss rhigh w=0.5u l=9u b=0                 ; RL 50 kOhm in two bars: 0.6 V drop
 XRL2 dl dd vss rhigh w=0.5u l=9u b=0
 

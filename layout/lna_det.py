@@ -138,10 +138,11 @@ def label(name, metal, x1, y1, x2, y2):
     top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
-# follower Mf and its sink Ms
+# follower Mf and its sink Ms, then Md's source switch
 mf = mos("xmf", MF_X, MF_Y)
 ms_x = mf["active"].right + MS_GAP
 ms = mos("xms", ms_x, MF_Y)
+msw = mos("xmsw", ms["active"].right + MS_GAP, MF_Y)
 vdd_y = MF_Y + 0.47
 vdet_y = MF_Y + 1.15
 for k, x in enumerate(mf["stripes"]):
@@ -151,9 +152,13 @@ for x in (ms["stripes"][0], ms["stripes"][-1]):
     box("Metal1", x - 0.08, RAIL_Y, x + 0.08, MF_Y)
 mf_gate_y = gate_strap(mf, mf["active"].top + 0.4)
 ms_gate_y = gate_strap(ms, ms["active"].top + 0.36)
+msw_gate_y = gate_strap(msw, ms_gate_y)
+box("Metal1", ms["gates"][-1], ms_gate_y - 0.13, msw["gates"][0], ms_gate_y + 0.13)
+for x in (msw["stripes"][0], msw["stripes"][-1]):
+    box("Metal1", x - 0.08, RAIL_Y, x + 0.08, MF_Y)
 
 # substrate tie strip under the follower
-tie_left, tie_right = MF_X - 0.2, ms["active"].right + 0.2
+tie_left, tie_right = MF_X - 0.2, msw["active"].right + 0.2
 place("ptap1", {"w": f"{tie_right - tie_left:.3f}u", "l": f"{TIE_H:.3f}u"}, tie_left, RAIL_Y - TIE_H / 2)
 for x in (tie_left + 0.5, (tie_left + tie_right) / 2, tie_right - 0.5):
     via1(x, RAIL_Y)
@@ -175,17 +180,19 @@ for i, role in enumerate(roles):
 row_top = max(c["active"].top for c in row)
 row_vss_y = ROW_Y + 0.2
 row_dd_y = ROW_Y + 0.75
+row_ds_y = ROW_Y + 1.3
 row_top_pad = row_top + 0.4
 row_low_pad = ROW_Y - 0.4
 for cell in row:
     source, drain = cell["stripes"]
     gate = cell["gates"][0]
-    via1(source, row_vss_y)
     if cell["role"] == "md":
+        via1(source, row_ds_y)
         box("GatPoly", gate - 0.15, cell["active"].top, gate + 0.15, row_top_pad + 0.15)
         gate_contact(gate, row_top_pad)
         via1(drain, row_dd_y)
         continue
+    via1(source, row_vss_y)
     box("GatPoly", gate - 0.15, row_low_pad - 0.15, gate + 0.15, ROW_Y)
     gate_contact(gate, row_low_pad)
     if cell["role"] == "mbd":
@@ -199,12 +206,23 @@ for cell in row:
         box("Metal1", source - 0.08, ROW_Y - ROW_TIE_GAP, source + 0.08, ROW_Y)
 md_gates = [c["gates"][0] for c in row if c["role"] == "md"]
 md_drains = [c["stripes"][1] for c in row if c["role"] == "md"]
+md_sources = [c["stripes"][0] for c in row if c["role"] == "md"]
 mbd_gates = [c["gates"][0] for c in row if c["role"] == "mbd"]
 box("Metal1", md_gates[0] - 0.13, row_top_pad - 0.13, md_gates[-1] + 0.13, row_top_pad + 0.13)
 row_right = row[-1]["active"].right
 place("ptap1", {"w": f"{row_right - ROW_X + 0.4:.3f}u", "l": f"{TIE_H:.3f}u"},
       ROW_X - 0.2, ROW_Y - ROW_TIE_GAP - TIE_H / 2)
 hline("Metal2", VSS_X - 0.15, row_right, row_vss_y)
+
+# ds: Md's sources down an M3 column to its switch under the row
+ds_x = msw["stripes"][1]
+ds_low_y = MF_Y + 1.8
+hline("Metal2", min(md_sources[0], ds_x) - 0.15, max(md_sources[-1], ds_x) + 0.15, row_ds_y)
+via1(ds_x, ds_low_y)
+via2(ds_x, ds_low_y)
+box("Metal2", ds_x - 0.15, ds_low_y - 0.25, ds_x + 0.15, ds_low_y + 0.25)   # the pad's area over 0.144 um2
+via2(ds_x, row_ds_y)
+vline("Metal3", ds_x, ds_low_y, row_ds_y)
 
 # Cd with the tank port on its top plate, Cg beside it; their bottom plates are gd
 cd = cmim("xcd", ROW_X + 0.3, row_top + CD_GAP)
@@ -224,7 +242,7 @@ vss_stack = stack("TopMetal1", VSS_X + 1.2, vss_top_y)
 box("TopMetal1", vss_stack.left, vss_top_y - 0.9, cg.left + 1.0, vss_top_y + 0.9)
 
 # columns right of column a
-column_x = max(ms["active"].right, row_right, cg.right + 0.6) + COLUMN_GAP
+column_x = max(msw["active"].right, row_right, cg.right + 0.6) + COLUMN_GAP
 vbdet_x = column_x + 0.3
 rb_x = column_x + 0.7
 df_x = column_x + 1.7

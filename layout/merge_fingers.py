@@ -6,10 +6,11 @@ finger written with drain and source swapped has its ad and as, pd and ps exchan
 line, and every capacitor, is kept as written.
 
 The kit's model scales a device by m exactly in its nominal figures (gain, S11 and K agree with the
-per-finger netlist to five digits). Mismatch does not scale that way: the kit draws w and l once per
-instance, so the m copies share one draw and only delvto and factuo shrink with the area. Mismatch on a
-merged netlist is therefore pessimistic, by about 20 % in gain sigma on the core (0.096 dB merged against
-0.064 dB per finger over 20 samples). A device with the summed w and ng would not do: the model divides
+per-finger netlist to five digits). Mismatch differs in one respect: the kit draws w and l once per
+instance, so the m copies share that draw, while delvto and factuo shrink with the area as they would
+over separate fingers. A merged netlist can therefore only overstate mismatch. On the redrawn core the
+gain's sigma at typical over 60 fixed-seed samples is 0.087 dB merged and 0.091 dB per finger, equal
+within the samples' spread. A device with the summed w and ng would not do: the model divides
 the fringe capacitance per width by ng when the junctions are given, which took 33 fF from M1's gate at
 2.44 GHz.
 

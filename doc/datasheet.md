@@ -259,9 +259,12 @@ states read back 01, 10 and 11 at the three readings at every corner.
 4. Turn on the tone at −30 dBm available power at 2.44 GHz, strobe step, wait until state reads 11
    (SIGNAL), then for the SIGNAL dwell, and read dcout as V(SIGNAL).
 5. The zeroed reading is V(ZERO) − V(SIGNAL). It is positive, because the detector's output falls with
-   input power. A change of the wrong sign fails the die. Compare the zeroed reading with the screen
-   limits below.
-6. Turn off the tone and drop test_en. The macro returns to mission mode at once.
+   input power. A change of the wrong sign fails the die. Compare the zeroed reading with the high-gain
+   screen limits below.
+6. Still in SIGNAL, raise bypass and step the tone to −11 dBm, wait the SIGNAL dwell, and read dcout as
+   V(SIGNAL_BYPASS). The bypass gain step is about 19 dB below high gain, so the tank sits near the
+   amplitude of step 4. V(ZERO) − V(SIGNAL_BYPASS) is compared with the bypass screen limits below.
+7. Turn off the tone, drop bypass and drop test_en. The macro returns to mission mode at once.
 
 ### Dwell times
 
@@ -273,6 +276,7 @@ reading within 0.1 mV of its final value, counting the charge left on the pin by
 | BIAS, entered from a pin at 0 V | 1.2 us | 4 us | `bias_read` row tester_bias_settle: 3.08 us worst (ss_85C_1v08, extracted) |
 | ZERO, after BIAS | 1.2 us | 2 us | `mux` row tester_settle: 1.29 us worst (ss_m40C_1v08) |
 | SIGNAL, after ZERO | 0.4 us | 2 us | `det` (5 pF) and `mux` (100 pF) |
+| SIGNAL_BYPASS, after SIGNAL | 0.4 us | 2 us | `screen` (5 pF); with 100 pF as SIGNAL, whose step on the pin is larger |
 
 The detector's own settling is included in the SIGNAL dwell: the `det` bench reads each level 0.4 us
 after it is applied.

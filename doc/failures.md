@@ -308,3 +308,14 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   other's file.
 - **Fix:** the Makefile runs each layout build with `TMPDIR` set to a folder of its own under
   `build/tmp/`, so no two builds share the scratch files.
+
+## Detector redesigned: power-down current 1.48 uA at ff_85C_1v08
+- **What:** with the weak-inversion detector, the `pd` bench read 1.48 uA from vdd at ff_85C_1v08 with
+  en low (limit 1 uA), against 0.21 uA before.
+- **Cause:** Md grew to eight 10 um units to bring its current density into weak inversion. With det_en
+  low its gate sits at vss, but its drain stays at vdd through RL, and 80 um of lv nMOS leaks 1.2 uA
+  off at the fast hot corner. Found by shrinking Md, Ms and Mf in turn in a copy of the run's netlist:
+  only Md moved the current (1.48 to 0.30 uA).
+- **Fix:** Msw, a 10 um nMOS between Md's sources and vss gated by det_en, so the pair is a stack when
+  off. 0.13 uA at ff_85C_1v08. Its 46 ohm takes about 1.4 % from Md's law, which the screen's zeroed
+  reading carries.
