@@ -230,9 +230,10 @@ Review of the signed-off design and of the plan beyond the specification (H1 to 
 --------------------------------------------------------------------------------------------
 
 The landed design read and run again (H), and the plan for the modes, the pad and the macro read by hand
-calculation (J). The sign-off run here is the one on this revision, with the pad at rfin and the
-redrawn lna_core and lna_bias; H1, H2, H6 and J5 on the revision that redrew lna_det and reran the gain
-screen. The macro's own findings come with its assembly.
+calculation (J). H3 to H5, H7, H8 and J1 to J4 give the sign-off run of the revision that added the pad
+and redrew lna_core and lna_bias. H1, H2, H6 and J5 give the runs of the revision that redrew lna_det
+and reran the gain screen, whose Md switch also lowered the power-down current at ff_85C_1v08 from 0.211
+to 0.127 uA (J3). The macro's own findings come with its assembly.
 
 .. list-table::
    :header-rows: 1
@@ -248,14 +249,14 @@ screen. The macro's own findings come with its assembly.
      - The model's IIP3 reads 1.5 to 3.5 dB above a two-tone run on the transistors
      - high
      - a two-tone bench on the whole lna_afe (twotone, rfpost/twotone.py with its tests); the model's a3 from two tones on the core alone, its pin at half the EMF times |1 + S11| at the corner
-     - rows iip3_transistors and model_iip3 at every corner, in the CI run of this revision
-     - transistors 0.42 to 5.31 dBm (IM3 slope 3.00 to 3.08 dB/dB); model within 0.017 to 0.146 dB of them (it read 0.9 to 2.2 dB high before)
+     - rows iip3_transistors and model_iip3 at every corner (twotone and model benches, signoff sim, on the revision with the redrawn lna_det)
+     - transistors 0.55 to 5.31 dBm (IM3 slope 3.00 to 3.07 dB/dB); model within 0.060 to 0.151 dB of them (it read 0.9 to 2.2 dB high before)
    * - H2
      - Md and Mbd in lna_det are not unit-matched
      - medium
      - Md and Mbd drawn as 10 um by 0.3 um unit fingers, Md 8 and Mbd 16, in one row mirrored about its centre with a dummy at each end; layout/lna_det.py refuses sizes that are not whole units
      - signoff run signoff/lna_det.toml (DRC, LVS, the detector's row); row detector at every corner; make screen
-     - SIGNOFF PASS; detector fit error 0.028 to 0.045 dB (limit 1.5); screen worst error SCREEN_HG dB at high gain and SCREEN_BY dB in bypass over nine corners
+     - SIGNOFF PASS; detector fit error 0.028 to 0.045 dB (limit 1.5); screen worst error 0.473 dB at high gain and 0.412 dB in bypass over nine corners
    * - H3
      - The schematic rows describe a circuit that is not drawn
      - high
@@ -321,4 +322,4 @@ screen. The macro's own findings come with its assembly.
      - medium
      - Md in weak inversion behind a 0.145 capacitive divider (Cd 65 fF over Cg 0.29 pF), a near 0.9 at ff_m40C_1v32 and -25 dBm; Mbd biased by (vdd - vbdet)/Rbd so that the law is a ratio of rhigh resistors
      - row detector at every corner (the det bench at ss_85C_1v08 and ff_m40C_1v32 among them); make screen over nine corners
-     - fit error 0.042 dB at ss_85C_1v08 and 0.032 dB at ff_m40C_1v32, where the zeroed reading steps 3.14, 3.12 and 3.07 times for each 5 dB (a square law gives 3.16); screen worst error SCREEN_HG dB (was 1.12)
+     - fit error 0.042 dB at ss_85C_1v08 and 0.032 dB at ff_m40C_1v32, where the zeroed reading steps 3.14, 3.12 and 3.07 times for each 5 dB (a square law gives 3.16); screen worst error 0.473 dB (was 1.12)

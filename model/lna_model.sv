@@ -3,21 +3,21 @@
 module lna_model #(
     // defaults: the model bench at tt_27C_1v20
     // gain and band, high gain
-    parameter real GAIN_DB         = 17.89,   // peak voltage gain, rfout over the rfin pin
-    parameter real F0_HZ           = 2.400e9, // centre of the band
-    parameter real Q_LOADED        = 4.03,    // f0 over the -3 dB bandwidth
+    parameter real GAIN_DB         = 17.88,   // peak voltage gain, rfout over the rfin pin
+    parameter real F0_HZ           = 2.381e9, // centre of the band
+    parameter real Q_LOADED        = 4.05,    // f0 over the -3 dB bandwidth
     parameter real TANK_OVER_OUT   = 1.082,   // tank amplitude over rfout amplitude at 2.44 GHz
-    parameter real PIN_OVER_MATCHED = 0.826,  // |1 + S11| at 2.44 GHz, the pin over half the source's EMF
+    parameter real PIN_OVER_MATCHED = 0.834,  // |1 + S11| at 2.44 GHz, the pin over half the source's EMF
     // compression: i = a1*(v + a3*v^3) ahead of the bandpass, v at the pin
-    parameter real A3_PER_V2       = -8.33,   // from IM3, which sees the AM-PM
+    parameter real A3_PER_V2       = -8.06,   // from IM3, which sees the AM-PM
     parameter real NF_DB           = 2.16,
     // bypass, the same equations
-    parameter real GAIN_BYPASS_DB  = -1.13,
-    parameter real F0_BYPASS_HZ    = 2.430e9,
-    parameter real Q_BYPASS        = 3.69,
+    parameter real GAIN_BYPASS_DB  = -1.09,
+    parameter real F0_BYPASS_HZ    = 2.408e9,
+    parameter real Q_BYPASS        = 3.71,
     parameter real TANK_OVER_OUT_BYPASS = 1.082,
-    parameter real PIN_OVER_MATCHED_BYPASS = 0.907,
-    parameter real A3_BYPASS_PER_V2 = -0.196,
+    parameter real PIN_OVER_MATCHED_BYPASS = 0.901,
+    parameter real A3_BYPASS_PER_V2 = -0.200,
     parameter real NF_BYPASS_DB    = 9.91,
     // mode changes: first-order, from the step and wake benches at typical (0.049 us to within 0.5 dB
     // after bypass falls, about 5 time constants, and 0.35 us after en rises, about 2.9)
@@ -28,8 +28,8 @@ module lna_model #(
     parameter int  NOISE_SEED      = 1,
     parameter bit  NOISE_ON        = 1'b1,
     // detector law: vdet = offset + k * A_tank^2
-    parameter real DET_OFFSET_V    = 0.251,
-    parameter real DET_K_PER_V2    = -5.68,
+    parameter real DET_OFFSET_V    = 0.236,
+    parameter real DET_K_PER_V2    = -1.09,
     parameter real DET_TAU_S       = 20e-9,
     // mirror gate and test mux into the pad
     parameter real VBMON_V         = 0.764,

@@ -36,9 +36,10 @@ between the blocks; the sequencer `rtl/lna_seq.sv`; the model `model/lna_model.s
 
 ## Results
 
-From `signoff run signoff/prairie_lna.toml` (10 min 53 s on 8 cores; the run that the review table and
-the datasheet name too), with the model's rows, which this revision changed, from the CI run of this
-revision. lna_core, lna_bias and lna_det are extracted from their layouts
+From `signoff run signoff/prairie_lna.toml` on this revision, with the `chain`, `model`, `twotone` and
+`screen_law` benches rerun by `signoff sim` at the five corners (that run shared the machine with `make
+screen`, so the model and two-tone benches overran their time-outs, and the routed sequencer had not been
+built for `chain`); the datasheet names the same runs. lna_core, lna_bias and lna_det are extracted from their layouts
 (Magic, capacitance only, alike fingers merged by `m`); ind_q10 and lna_mux are schematics. Every RF
 bench drives rfin through the chip's bond pad and ESD pair (`benches/rf_pad.spice`), so gain, S11 and
 NF include them. "ext." marks a figure with the drawn blocks extracted, "sch." one on the committed
@@ -47,22 +48,22 @@ the corner's fitted parameters, "logic" and "routed" the sequencer's RTL, gates 
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | 14 to 20 | 17.77 | 16.27 | 17.67 | 18.56 | 17.45 | ext., `sp` |
-| gain, 20 mismatch samples (dB) | 14 to 20 | 17.65 to 18.00 | | | | | ext., `sp` |
+| gain at 2.44 GHz (dB) | 14 to 20 | 17.67 | 16.08 | 17.43 | 18.59 | 17.20 | ext., `sp` |
+| gain, 20 mismatch samples (dB) | 14 to 20 | 17.55 to 17.89 | | | | | ext., `sp` |
 | noise figure, 2.40 to 2.48 GHz (dB) | ≤ 4.0 (stretch 3.2 at tt) | 2.20 | 3.04 | 1.91 | 1.58 | 2.73 | ext., `noise` |
-| S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -14.1 | -13.1 | -14.7 | -13.1 | -14.1 | ext., `sp` |
+| S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -14.5 | -13.3 | -15.1 | -13.5 | -14.5 | ext., `sp` |
 | Rollett K, 0.1 to 10 GHz | > 1 | 9.6 | 12.1 | 10.4 | 7.9 | 9.8 | ext., `sp` |
 | Rollett K, 0.1 to 10 GHz | > 1 | 10.4 | 12.6 | 10.8 | 8.8 | 10.2 | sch., `sp_schematic` |
-| detector fit error, -40 to -25 dBm (dB) | ≤ 1.5 | 0.050 | 0.035 | 0.170 | 0.121 | 0.045 | ext., `det` |
+| detector fit error, -40 to -25 dBm (dB) | ≤ 1.5 | 0.029 | 0.042 | 0.045 | 0.032 | 0.028 | ext., `det` |
 | supply power, test mode off (mW) | ≤ 10 at tt | 6.32 | | | | | ext., `power` |
-| whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.71 | 16.16 | 17.55 | 18.55 | 17.31 | ext., `chain` |
-| input P1dB, stretch (dBm) | ≥ -20 at tt | -7.7 | | | | | ext., `p1db` |
-| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 3.67 | 1.05 | 0.27 | 5.36 | 2.31 | model, `model` |
-| IIP3 on the transistors, the same tones (dBm) | ≥ -12 | 3.69 | 1.18 | 0.42 | 5.31 | 2.44 | ext., `twotone` |
-| model IIP3 against the transistors (dB) | ≤ 1 | 0.017 | 0.132 | 0.146 | 0.057 | 0.127 | model and ext., `model` |
-| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.032 | 0.006 | 0.011 | 0.009 | 0.012 | model and ext., `model` |
-| model against transistors in bypass at 2.44 GHz (dB) | ≤ 1 | 0.042 | 0.107 | 0.101 | 0.050 | 0.103 | model and ext., `model` |
-| model IIP3 in bypass (dBm) | ≥ 5 | 19.2 | 21.1 | 19.7 | 18.2 | 19.2 | model, `model` |
+| whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.59 | 15.95 | 17.28 | 18.56 | 17.05 | ext., `chain` |
+| input P1dB, stretch (dBm) | ≥ -20 at tt | -7.6 | | | | | ext., `p1db` |
+| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 3.71 | 1.14 | 0.41 | 5.37 | 2.44 | model, `model` |
+| IIP3 on the transistors, the same tones (dBm) | ≥ -12 | 3.77 | 1.28 | 0.55 | 5.31 | 2.60 | ext., `twotone` |
+| model IIP3 against the transistors (dB) | ≤ 1 | 0.060 | 0.135 | 0.143 | 0.060 | 0.151 | model and ext., `model` |
+| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.027 | 0.024 | 0.028 | 0.011 | 0.032 | model and ext., `model` |
+| model against transistors in bypass at 2.44 GHz (dB) | ≤ 1 | 0.051 | 0.129 | 0.129 | 0.021 | 0.130 | model and ext., `model` |
+| model IIP3 in bypass (dBm) | ≥ 5 | 19.1 | 21.1 | 19.8 | 18.1 | 19.2 | model, `model` |
 | sequencer bench: failed checks | 0 | 0 | | | | | logic, `seq` |
 | sequencer reset test: unknown outputs | 0 | 0 | | | | | logic (RTL and gates), `seq` |
 | sequencer routed: violations | 0 | 0 | | | | | routed, `flow` |
@@ -72,17 +73,17 @@ The modes, the project's own rows (architecture budgets):
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| bypass gain at 2.44 GHz (dB) | -6 to 4 | -1.18 | -2.07 | -1.18 | -1.03 | -1.13 | ext., `sp_bypass` |
-| bypass S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -14.6 | -11.3 | -11.1 | -20.9 | -11.2 | ext., `sp_bypass` |
-| bypass Rollett K, 0.1 to 10 GHz | > 1 | 4.49 | 4.88 | 4.79 | 4.26 | 4.68 | ext., `sp_bypass` |
+| bypass gain at 2.44 GHz (dB) | -6 to 4 | -1.19 | -2.23 | -1.38 | -0.89 | -1.33 | ext., `sp_bypass` |
+| bypass S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -14.0 | -11.0 | -10.7 | -19.5 | -10.8 | ext., `sp_bypass` |
+| bypass Rollett K, 0.1 to 10 GHz | > 1 | 4.49 | 4.88 | 4.78 | 4.25 | 4.68 | ext., `sp_bypass` |
 | bypass noise figure, 2.40 to 2.48 GHz (dB) | ≤ 12 | 9.88 | 11.13 | 9.31 | 8.55 | 10.87 | ext., `noise_bypass` |
-| bypass input P1dB (dBm) | ≥ -5 at tt (aim 0) | 10.4 | | | | | ext., `p1db_bypass` |
+| bypass input P1dB (dBm) | ≥ -5 at tt (aim 0) | 10.3 | | | | | ext., `p1db_bypass` |
 | bypass supply power (mW) | ≤ 0.3 at tt | 0.120 | | | | | ext., `power_bypass` |
 | bypass: vbmon's move from high gain (mV) | ≤ 10 | 0.34 | 0.59 | 0.56 | 0.20 | 0.41 | ext., `lna_bias` |
 | gain step settling, worse direction, -30 dBm (us) | ≤ 0.5 | 0.049 | 0.085 | 0.095 | 0.036 | 0.062 | ext., `step` |
-| power-down supply current, iref off (uA) | ≤ 1 | 0.005 | 0.009 | 0.013 | 0.006 | 0.211 | ext., `pd` |
-| power-down supply current, a pMOS reference left on (uA) | ≤ 1 | 0.005 | 0.009 | 0.013 | 0.006 | 0.213 | ext., `pd` |
-| wake-up, en and iref together, to 0.5 dB of final (us) | ≤ 1 | 0.35 | 0.34 | 0.42 | 0.34 | 0.41 | ext., `wake` |
+| power-down supply current, iref off (uA) | ≤ 1 | 0.005 | 0.011 | 0.013 | 0.006 | 0.127 | ext., `pd` |
+| power-down supply current, a pMOS reference left on (uA) | ≤ 1 | 0.005 | 0.011 | 0.013 | 0.006 | 0.130 | ext., `pd` |
+| wake-up, en and iref together, to 0.5 dB of final (us) | ≤ 1 | 0.34 | 0.34 | 0.42 | 0.33 | 0.40 | ext., `wake` |
 
 The bypass step is 18.3 to 19.6 dB over the corners. K on the extracted core stays above 7.8; in the first
 drawing its minimum sat at 0.1 GHz, where 0.5 fF between rfout's run and M1's gate net vg set a
@@ -92,21 +93,25 @@ minimum from 10.5 to 66.8). The redraw keeps rfout 0.16 fF from vg, and K's mini
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| dcout undriven in mission mode (mV) | ≤ 50 | 1.23 | 1.26 | 1.13 | 1.26 | 3.77 | ext., `chain` |
-| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.042 | ext., `chain` |
-| zeroed reading over the detector's law | 0.25 to 4 | 0.95 | 0.52 | 1.60 | 1.62 | 0.80 | ext., `chain` |
-| power-down in the test mode: dcout under the tester's 2 uA (mV) | 90 to 150 | 116.8 | 116.8 | 117.5 | 116.9 | 116.5 | ext., `chain` |
-| power-down in the test mode: supply current (uA) | ≤ 10 | 0.028 | 0.032 | 0.023 | 0.021 | 0.379 | ext., `chain` |
+| dcout undriven in mission mode (mV) | ≤ 50 | 1.23 | 1.26 | 1.13 | 1.26 | 3.84 | ext., `chain` |
+| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.043 | ext., `chain` |
+| zeroed reading over the detector's law | 0.25 to 4 | 0.85 | 0.56 | 1.31 | 1.40 | 0.60 | ext., `chain` |
+| power-down in the test mode: dcout under the tester's 2 uA (mV) | 90 to 150 | 116.7 | 116.8 | 117.1 | 116.6 | 116.7 | ext., `chain` |
+| power-down in the test mode: supply current (uA) | ≤ 10 | 0.030 | 0.038 | 0.022 | 0.021 | 0.298 | ext., `chain` |
 | mux Ron at vbmon's levels (kOhm) | ≤ 20 | 1.17 | 2.98 | 9.98 | 0.53 | 0.80 | sch., `mux` |
 | mux Ron at vdet's levels (kOhm) | ≤ 2 | 0.32 | 0.61 | 0.69 | 0.21 | 0.41 | sch., `mux` |
 | mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.12 | **20.6** | sch., `mux` |
 | BIAS to ZERO settling, 100 pF tester (us) | ≤ 2 | 1.07 | 1.26 | 1.29 | 0.99 | 1.13 | sch., `mux` |
 | BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.68 | 3.08 | 2.88 | 2.27 | 2.63 | ext., `bias_read` |
+| screen law, high gain (dB) | ≤ 0.5 | 0.03 | 0.03 | 0.45 | 0.10 | 0.42 | ext., `screen_law` at 27 °C, 1.2 V |
+| screen law, bypass (dB) | ≤ 0.5 | 0.06 | 0.10 | 0.12 | 0.36 | 0.03 | ext., `screen_law` at 27 °C, 1.2 V |
+| screen: both readings within the limits | 1 | 1 | 1 | 1 | 1 | 1 | ext., `screen_law` at 27 °C, 1.2 V |
 
 The mux's off leakage at ff_85C_1v08 is unmet and out of reach after three recorded attempts (see
 `doc/failures.md`); it stays in `signoff/pending` with its best figure. The crossings beyond the five
-corners are in `doc/crossings.md`. The gain screen's limits in the datasheet were recorded before the pad
-and the bypass path were added; `make screen` has not been rerun on this revision.
+corners are in `doc/crossings.md`. The gain screen (`make screen`, `doc/screen.md`) predicts the gain from
+the zeroed reading within 0.473 dB at high gain and 0.412 dB in bypass over nine corners at the tester's
+27 °C and 1.2 V, 20 mismatch samples each; its recorded law is held in CI by the screen rows in the table above.
 
 Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: zero DRC errors in
 the kit's deck, an LVS match and one row on the extracted block at typical and the two process extremes.
@@ -117,7 +122,7 @@ detector takes its bias from the drawn lna_bias.
 |---|---|---|---|---|---|---|
 | lna_core | 18,476 µm² | core gain with its inductors and the pad, 14 to 20 dB | 17.82 / 16.36 / 18.56 dB | 455 fF | 2.48 µm | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal5 0.600 µm |
 | lna_bias | 2,500 µm² | mirror current into lna_core, 5.0 to 5.5 mA | 5.42 / 5.41 / 5.45 mA | 61 fF | 3.06 µm | Metal1 0.240 µm |
-| lna_det | 908 µm² | detector law fit, ≤ 1.5 dB | 0.050 / 0.033 / 0.087 dB | 35 fF | 7.30 µm | Metal1 10.8, Metal2 1.57, Metal5 5.50 µm |
+| lna_det | 2,303 µm² | detector law fit, ≤ 1.5 dB | 0.019 / 0.013 / 0.029 dB | 122 fF | 10.95 µm | Metal1 3.09, Metal2 1.57, Metal5 1.00 µm |
 
 LU.b and the wide-line spaces are printed by each layout script (`layout/rules.py`); the rules are 20 µm
 for LU.b, 0.22 µm beside Metal1 lines wider than 0.3 µm, 0.24 µm beside Metal2 to Metal5 lines wider than
@@ -128,8 +133,8 @@ before), M1's gate bars are fed from both ends through 2 × 2 TopVia1 stacks, an
 surround the transistor row, Cb, Cex and Cblk. The gate net's resistance, from one extraction with
 resistance outside CI, is 1.18 Ω from Cex's top plate and 1.38 Ω from Cb's bottom plate to the lumped
 gates (5.64 and 5.84 Ω in the first drawing). `design/wires/*.spice` is generated from the extractions
-(`make wires`), so `sp_schematic` reads 17.77 dB and -14.05 dB S11 at typical against `sp`'s 17.77 dB and
--14.14 dB.
+(`make wires`), so `sp_schematic` reads 17.68 dB and -14.38 dB S11 at typical against `sp`'s 17.67 dB and
+-14.50 dB.
 
 ## Layout
 
@@ -212,8 +217,8 @@ OpenROAD and its flow under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, 
 `bash .ci/run` is what CI runs: it installs what is missing and calls `make test`. While designing:
 `make sim BENCH=sp CORNER=ss_85C_1v08` runs one bench at one corner; `make crossings` runs the crossings
 outside CI; `make fom` prints the figure-of-merit sizing table and writes `doc/fom.png`. Outside CI, each
-writing a committed record: `make screen` (the gain screen, `doc/screen.md`, about 30 min on 8 cores with
-`-j6`), `make model-records` (the model over a power sweep, `doc/model_records.md`), `make noise-split`
+writing a committed record: `make screen` (the gain screen, `doc/screen.md` and `screen/law.toml`, 180 runs; its last run took
+112 min on 8 cores shared with sign-off runs), `make model-records` (the model over a power sweep, `doc/model_records.md`), `make noise-split`
 (the noise contributions), `make curves` (the datasheet's curves from the last sign-off run), `make
 pictures`, `make wires` (the wire loads from the extractions) and `make pad` (the bond pad's capacitance
 for `benches/rf_pad.spice`, from Magic's extraction of the kit's bondpad PCell: 94.6 fF).
@@ -235,7 +240,7 @@ configurations end SIGNOFF PASS.
 the KLayout scripts, the rule figures, the finger merge and the pictures · `benches/` ngspice decks ·
 `rtl/` the sequencer · `tb/` its benches, the model's tone bench and the d_cosim wrapper · `model/` the
 real-number model · `flow/` the OpenROAD flow's script, configuration, SDC and grid · `screen/` the gain
-screen's configuration · `rfpost/` post-processing · `sizing/` the FoM sizing · `signoff/` the configurations, the locked limits copy
+screen's configuration and recorded law · `rfpost/` post-processing · `sizing/` the FoM sizing · `signoff/` the configurations, the locked limits copy
 and `pending` · `crossings/` the crossings configuration · `tests/` (`cases/`, `fixtures/`, `faults/`) ·
 `doc/` the datasheet, the review table, failure notes, crossings, the screen and model records, the
 curves, `fom.png` and the layout pictures.

@@ -18,9 +18,9 @@ chip's RF bond pad and its ESD pair at rfin.
 - Bypass gain step of about 19 dB for strong signals: a passive path from the input to the tank, matched
   to 50 ohm, with the core's current off
 - Power-down to leakage, with the reference pin opened, so an iref left on draws nothing
-- Test mode: mirror gate voltage, detector offset and detector reading at one DC pin, stepped by a
+- Test mode: mirror gate voltage, detector offset and detector reading at one DC pin, in both gain steps, stepped by a
   four-state sequencer on sg13g2_stdcell with an asynchronous exit
-- Core, bias and detector drawn (0.016 mm² together) and the sequencer routed (0.003 mm²); the three
+- Core, bias and detector drawn (0.023 mm² together) and the sequencer routed (0.003 mm²); the three
   inductors are placed outside the macro
 - A real-number SystemVerilog model of gain, band, noise, compression, detector and mux, fitted at each
   corner
@@ -94,29 +94,29 @@ unless stated, and with rfin driven through the chip's bond pad and its ESD pair
 and diodevss_2kv and 94.6 fF of pad), so gain, S11 and NF include them. Typ is tt_27C_1v20; min and max
 are the extremes over the corners. "Extracted" means lna_core, lna_bias and lna_det simulated from their
 extracted layouts (capacitance only, alike fingers merged), with the inductors and the test mux as
-schematics. Every figure is from `signoff run signoff/prairie_lna.toml` (10 min 53 s on 8 cores), with the
-model's and the two-tone rows from the CI run of this revision.
+schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this revision, with the
+`chain`, `model`, `twotone` and `screen_law` benches rerun by `signoff sim` at the five corners.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| voltage gain | 2.44 GHz, V(rfout) over V(rfin) at the matched pin, limit 14 to 20 | 16.27 | 17.77 | 18.56 | dB | extracted | `sp` |
-| voltage gain, mismatch | 2.44 GHz, tt_27C_1v20, 20 fixed-seed samples | 17.65 | | 18.00 | dB | extracted | `sp` |
+| voltage gain | 2.44 GHz, V(rfout) over V(rfin) at the matched pin, limit 14 to 20 | 16.08 | 17.67 | 18.59 | dB | extracted | `sp` |
+| voltage gain, mismatch | 2.44 GHz, tt_27C_1v20, 20 fixed-seed samples | 17.55 | | 17.89 | dB | extracted | `sp` |
 | noise figure | worst over 2.40 to 2.48 GHz, limit 4.0 | 1.58 | 2.20 | 3.04 | dB | extracted | `noise` |
-| input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −14.7 | −14.1 | −13.1 | dB | extracted | `sp` |
-| Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.9 | 9.6 | 12.1 | | extracted | `sp` |
-| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 0.27 | 3.67 | 5.36 | dBm | model | `model` |
-| input IIP3 on the transistors | the same tones on lna_afe behind the pad, IM3 slope 3.00 to 3.08 dB/dB | 0.42 | 3.69 | 5.31 | dBm | extracted | `twotone` |
-| model IIP3 against the transistors | limit 1 | 0.017 | 0.017 | 0.146 | dB | model and extracted | `model` |
-| input P1dB | 2.44 GHz, tt_27C_1v20 | | −7.7 | | dBm | extracted | `p1db` |
+| input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −15.1 | −14.5 | −13.3 | dB | extracted | `sp` |
+| Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.9 | 9.6 | 12.0 | | extracted | `sp` |
+| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 0.41 | 3.71 | 5.37 | dBm | model | `model` |
+| input IIP3 on the transistors | the same tones on lna_afe behind the pad, IM3 slope 3.00 to 3.07 dB/dB | 0.55 | 3.77 | 5.31 | dBm | extracted | `twotone` |
+| model IIP3 against the transistors | limit 1 | 0.060 | 0.060 | 0.151 | dB | model and extracted | `model` |
+| input P1dB | 2.44 GHz, tt_27C_1v20 | | −7.6 | | dBm | extracted | `p1db` |
 | supply power | test mode off, tt_27C_1v20, limit 10 | | 6.32 | | mW | extracted | `power` |
-| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.006 | 0.032 | 0.032 | dB | model and extracted | `model` |
-| whole chain tone gain | transient from power-up, −30 dBm, sequencer in the loop | 16.16 | 17.71 | 18.55 | dB | extracted | `chain` |
-| detector fit error | zeroed reading, −40 to −25 dBm, limit 1.5 | 0.035 | 0.050 | 0.170 | dB | extracted | `det` |
-| zeroed reading | −30 dBm at 2.44 GHz, chain | 9.8 | 27.5 | 61.6 | mV | extracted | `chain` |
+| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.011 | 0.027 | 0.032 | dB | model and extracted | `model` |
+| whole chain tone gain | transient from power-up, −30 dBm, sequencer in the loop | 15.95 | 17.59 | 18.56 | dB | extracted | `chain` |
+| detector fit error | zeroed reading, −40 to −25 dBm, limit 1.5 | 0.028 | 0.029 | 0.045 | dB | extracted | `det` |
+| zeroed reading | −30 dBm at 2.44 GHz, chain | 2.1 | 5.2 | 11.5 | mV | extracted | `chain` |
 | BIAS reading (vbmon) | end of the BIAS dwell, chain | 0.684 | 0.763 | 0.859 | V | extracted | `chain` |
 | BIAS reading against vbmon | limit 5 | 0.038 | 0.054 | 0.055 | mV | extracted | `chain` |
-| ZERO reading (detector offset) | end of the ZERO dwell, chain | 0.167 | 0.250 | 0.263 | V | extracted | `chain` |
-| dcout in mission mode | undriven after power-up, limit 50 | 1.13 | 1.23 | 3.77 | mV | extracted | `chain` |
+| ZERO reading (detector offset) | end of the ZERO dwell, chain | 0.190 | 0.235 | 0.244 | V | extracted | `chain` |
+| dcout in mission mode | undriven after power-up, limit 50 | 1.13 | 1.23 | 3.84 | mV | extracted | `chain` |
 | test mux Ron at vbmon's levels | limit 20 | 0.53 | 1.17 | 9.98 | kOhm | schematic | `mux` |
 | test mux Ron at vdet's levels | limit 2 | 0.21 | 0.32 | 0.69 | kOhm | schematic | `mux` |
 | test mux off leakage | both selects low, limit 1 (unmet) | 0.001 | 0.25 | **20.6** | nA | schematic | `mux` |
@@ -130,21 +130,21 @@ Bypass (en high, bypass high) and power-down (en low):
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| bypass voltage gain | 2.44 GHz, the gain row's definition, limit −6 to 4 | −2.07 | −1.18 | −1.03 | dB | extracted | `sp_bypass` |
-| gain step | high gain less bypass at 2.44 GHz | 18.3 | 18.9 | 19.6 | dB | extracted | `sp`, `sp_bypass` |
-| bypass S11 | worst over 2.40 to 2.48 GHz, limit −9 | −20.9 | −14.6 | −11.1 | dB | extracted | `sp_bypass` |
-| bypass Rollett K | least over 0.1 to 10 GHz, limit > 1 | 4.26 | 4.49 | 4.88 | | extracted | `sp_bypass` |
+| bypass voltage gain | 2.44 GHz, the gain row's definition, limit −6 to 4 | −2.23 | −1.19 | −0.89 | dB | extracted | `sp_bypass` |
+| gain step | high gain less bypass at 2.44 GHz | 18.3 | 18.9 | 19.5 | dB | extracted | `sp`, `sp_bypass` |
+| bypass S11 | worst over 2.40 to 2.48 GHz, limit −9 | −19.5 | −14.0 | −10.7 | dB | extracted | `sp_bypass` |
+| bypass Rollett K | least over 0.1 to 10 GHz, limit > 1 | 4.25 | 4.49 | 4.88 | | extracted | `sp_bypass` |
 | bypass noise figure | worst over 2.40 to 2.48 GHz, limit 12 | 8.55 | 9.88 | 11.13 | dB | extracted | `noise_bypass` |
-| bypass input P1dB | 2.44 GHz, tt_27C_1v20, limit −5 (aim 0) | | 10.4 | | dBm | extracted | `p1db_bypass` |
-| bypass IIP3, model | tones at 2.44 and 2.46 GHz, −20 dBm each, limit ≥ 5 | 18.2 | 19.2 | 21.1 | dBm | model | `model` |
-| model against transistors in bypass | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.042 | 0.042 | 0.107 | dB | model and extracted | `model` |
+| bypass input P1dB | 2.44 GHz, tt_27C_1v20, limit −5 (aim 0) | | 10.3 | | dBm | extracted | `p1db_bypass` |
+| bypass IIP3, model | tones at 2.44 and 2.46 GHz, −20 dBm each, limit ≥ 5 | 18.1 | 19.1 | 21.1 | dBm | model | `model` |
+| model against transistors in bypass | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.021 | 0.051 | 0.130 | dB | model and extracted | `model` |
 | bypass supply power | tt_27C_1v20, iref's 0.12 mW included, limit 0.3 | | 0.120 | | mW | extracted | `power_bypass` |
 | vbmon's move into bypass | the mirror stays biased, limit 10 | 0.20 | 0.34 | 0.59 | mV | extracted | `lna_bias` |
 | gain step settling | −30 dBm tone within 0.5 dB of final after bypass's edge, worse direction, limit 0.5 | 0.036 | 0.049 | 0.095 | us | extracted | `step` |
-| power-down supply current | iref off, its 1 MOhm on vdd, limit 1 | 0.005 | 0.005 | 0.211 | uA | extracted | `pd` |
-| power-down supply current | a kit pMOS reference of about 100 uA left on, its draw included, limit 1 | 0.005 | 0.005 | 0.213 | uA | extracted | `pd` |
-| wake-up time | en and iref rising together, −30 dBm tone within 0.5 dB of final, limit 1 | 0.34 | 0.35 | 0.42 | us | extracted | `wake` |
-| power-down in the test mode | supply current with test_en still high, limit 10 | 0.021 | 0.028 | 0.379 | uA | extracted | `chain` |
+| power-down supply current | iref off, its 1 MOhm on vdd, limit 1 | 0.005 | 0.005 | 0.127 | uA | extracted | `pd` |
+| power-down supply current | a kit pMOS reference of about 100 uA left on, its draw included, limit 1 | 0.005 | 0.005 | 0.130 | uA | extracted | `pd` |
+| wake-up time | en and iref rising together, −30 dBm tone within 0.5 dB of final, limit 1 | 0.33 | 0.34 | 0.42 | us | extracted | `wake` |
+| power-down in the test mode | supply current with test_en still high, limit 10 | 0.021 | 0.030 | 0.298 | uA | extracted | `chain` |
 
 The mux's off leakage at ff_85C_1v08 misses its 1 nA budget and is out of reach after three recorded
 attempts (Design failures); through the tester's 10 MOhm it moves an undriven pin by 0.2 V at most, and
@@ -168,8 +168,10 @@ S-parameters with port 2 referred to 2 kOhm and the 150 fF kept. The grey band i
 ![detector](curve_detector.png)
 
 The zeroed reading V(ZERO) − V(SIGNAL) at dcout against the available input power, as the `det` bench
-reads it through the mux and the 5 pF pad. It follows a square law (1 dB per dB) within 0.25 dB at every
-corner. Its spread over the corners is mostly temperature and supply, which the tester sets.
+reads it through the mux and the 5 pF pad. It follows a square law (1 dB per dB) within 0.05 dB at every
+corner. Its spread over the corners is mostly temperature and supply, which the tester sets. At −40 dBm
+the reading is 0.2 to 1.2 mV, so a voltmeter needs about 10 uV of resolution there; the screen reads at
+−30 dBm (2 to 12 mV over the corners).
 
 ![gain over corners](curve_corners.png)
 
@@ -286,27 +288,28 @@ after it is applied.
 From `make screen` (`doc/screen.md`): 180 runs of the `screen` bench at the tester's conditions (27 °C,
 1.2 V), the process corners tt, ss, ff, sf and fs and the resistor and capacitor corners at typical
 devices, 20 fixed-seed mismatch samples each, on the extracted core, bias and detector with the
-inductors and the mux as schematics. Each run reads ZERO and SIGNAL (−30 dBm at 2.44 GHz) through the
-pad and takes the gain row's figure from the same mismatch draw, so S11's share of the reading is in
-the spread. The runs took 28 min on 8 cores (6 at a time).
+inductors and the mux as schematics. Each run reads ZERO, SIGNAL (−30 dBm, high gain) and SIGNAL_BYPASS
+(−11 dBm, bypass high) through the pad and takes both gain figures from the same mismatch draw, so
+S11's share of the reading is in the spread.
 
-| zeroed reading V(ZERO) − V(SIGNAL) | limit | predicted gain |
-|---|---|---|
-| lower | 17.25 mV | 15.12 dB |
-| upper | 40.93 mV | 18.88 dB |
+| step | zeroed reading | lower limit | upper limit | predicted gain at the limits |
+|---|---|---|---|---|
+| high gain | V(ZERO) − V(SIGNAL) | 2.45 mV | 7.83 mV | 14.47 to 19.53 dB |
+| bypass | V(ZERO) − V(SIGNAL_BYPASS) | 1.91 mV | 15.84 mV | −5.59 to 3.59 dB |
 
-The predicted gain is 2.757 dB + 10·log10(reading / 1 mV), the detector's square law. Its worst error
-is 1.12 dB over all the runs (0.40 dB rms), and 0.49 dB over the process corners alone; the limits take
-the worst error as guard band, so a passing die has a gain of 14 to 20 dB. The aim of 0.5 dB holds
-for the process corners only: the resistor corner moves the detector's law by about 0.9 dB more than
-the gain (Design failures). At the high-resistance corner 4 of 20 samples, with gains of 17.9 to
-18.2 dB, read above the upper limit and would be lost. The simulated readings span 19.8 to 43.4 mV.
-The limits hold at 27 °C and 1.2 V only: the reading moves with temperature and supply.
+The predicted gain is a + 10·log10(reading / 1 mV), the detector's square law, with a = 10.587 dB at
+high gain and −8.409 dB in bypass. Its worst error over all the runs is 0.473 dB at high gain and
+0.412 dB in bypass (0.142 and 0.132 dB rms); the limits take the worst error as guard band, so a passing
+die has a gain of 14 to 20 dB and a bypass gain of −6 to 4 dB. Over the process corners alone the worst
+error is 0.246 and 0.241 dB, over the resistor corners 0.473 and 0.412 dB and over the capacitor corners
+0.339 and 0.338 dB. Every simulated sample lies inside both pairs of limits (readings 3.94 to 6.39 mV at
+high gain and 4.35 to 5.89 mV in bypass). The limits hold at 27 °C and 1.2 V only, because the reading
+moves with temperature and supply.
 
-These limits were recorded before the RF pad, the bypass path and the redrawn core. On this revision
-the `chain` bench reads 27.5 mV at typical for a gain of 17.77 dB, where the law above predicts
-17.14 dB, so the limits no longer hold their 0.5 dB aim and must not be used until `make screen` is
-rerun on this revision; it has not been.
+Row `screen_law` of the sign-off holds the recorded law (`screen/law.toml`) in CI: the `screen` bench at
+the five corners' processes and passives, at 27 °C and 1.2 V, predicts each run's own gain within 0.5 dB
+in both steps, and each run's readings lie within the limits (rows `screen_pass` and
+`screen_pass_bypass`).
 
 ## Layout
 
@@ -318,7 +321,7 @@ rerun on this revision; it has not been.
 |---|---|---|---|
 | lna_core | 18,476 um² | 2.48 um | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal4 1.00, Metal5 0.600 um (0.600 beside Metal5 over 10 um) |
 | lna_bias | 2,500 um² | 3.06 um | Metal1 0.240 um |
-| lna_det | 908 um² | 7.30 um | Metal1 10.8, Metal2 1.57, Metal5 5.50 um |
+| lna_det | 2,303 um² | 10.95 um | Metal1 3.09, Metal2 1.57, Metal5 1.00 um |
 
 The figures are printed by the layout scripts (`make layouts`). The wide-line rules are 0.22 um beside
 Metal1 lines wider than 0.3 um, 0.24 um beside Metal2 to Metal5 lines wider than 0.39 um over a run above
@@ -362,26 +365,26 @@ gain row's definition (review R7: the two sides come from different networks).
 
 | parameter | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | unit |
 |---|---|---|---|---|---|---|
-| GAIN_DB | 17.89 | 16.89 | 18.29 | 18.61 | 18.15 | dB |
-| F0_HZ | 2.400 | 2.331 | 2.331 | 2.476 | 2.325 | GHz |
-| Q_LOADED | 4.03 | 4.18 | 4.20 | 3.97 | 4.28 | |
-| TANK_OVER_OUT | 1.082 | 1.075 | 1.075 | 1.091 | 1.075 | |
-| PIN_OVER_MATCHED (\|1 + S11\|) | 0.826 | 0.798 | 0.836 | 0.854 | 0.827 | |
-| A3_PER_V2 | −8.33 | −16.05 | −17.49 | −5.31 | −11.16 | 1/V² |
+| GAIN_DB | 17.88 | 16.87 | 18.28 | 18.61 | 18.14 | dB |
+| F0_HZ | 2.381 | 2.314 | 2.310 | 2.455 | 2.305 | GHz |
+| Q_LOADED | 4.05 | 4.19 | 4.22 | 4.00 | 4.29 |  |
+| TANK_OVER_OUT | 1.082 | 1.075 | 1.075 | 1.091 | 1.075 |  |
+| PIN_OVER_MATCHED (\|1 + S11\|) | 0.834 | 0.804 | 0.843 | 0.861 | 0.835 |  |
+| A3_PER_V2 | −8.06 | −15.44 | −16.58 | −5.24 | −10.59 | 1/V² |
 | NF_DB | 2.16 | 3.01 | 1.88 | 1.55 | 2.69 | dB |
-| GAIN_BYPASS_DB | −1.13 | −1.59 | −0.74 | −0.79 | −0.70 | dB |
-| F0_BYPASS_HZ | 2.430 | 2.343 | 2.356 | 2.524 | 2.357 | GHz |
-| Q_BYPASS | 3.69 | 3.58 | 4.00 | 3.80 | 3.98 | |
-| PIN_OVER_MATCHED_BYPASS | 0.907 | 0.911 | 0.874 | 0.943 | 0.879 | |
-| A3_BYPASS_PER_V2 | −0.196 | −0.124 | −0.183 | −0.227 | −0.205 | 1/V² |
+| GAIN_BYPASS_DB | −1.09 | −1.56 | −0.71 | −0.75 | −0.67 | dB |
+| F0_BYPASS_HZ | 2.408 | 2.322 | 2.334 | 2.502 | 2.335 | GHz |
+| Q_BYPASS | 3.71 | 3.60 | 4.02 | 3.82 | 3.99 |  |
+| PIN_OVER_MATCHED_BYPASS | 0.901 | 0.912 | 0.876 | 0.930 | 0.881 |  |
+| A3_BYPASS_PER_V2 | −0.200 | −0.122 | −0.179 | −0.238 | −0.201 | 1/V² |
 | NF_BYPASS_DB | 9.91 | 11.16 | 9.33 | 8.58 | 10.90 | dB |
-| DET_OFFSET_V | 0.251 | 0.250 | 0.168 | 0.254 | 0.264 | V |
-| DET_K_PER_V2 | −5.68 | −3.13 | −9.25 | −9.74 | −4.77 | 1/V² |
+| DET_OFFSET_V | 0.236 | 0.234 | 0.191 | 0.245 | 0.214 | V |
+| DET_K_PER_V2 | −1.09 | −0.71 | −1.66 | −1.80 | −0.76 | 1/V² |
 | VBMON_V | 0.764 | 0.823 | 0.859 | 0.719 | 0.684 | V |
-| IIP3 (model) | 3.67 | 1.05 | 0.27 | 5.36 | 2.31 | dBm |
-| IIP3 (transistors, `twotone`) | 3.69 | 1.18 | 0.42 | 5.31 | 2.44 | dBm |
-| bypass IIP3 (model) | 19.2 | 21.1 | 19.7 | 18.2 | 19.2 | dBm |
-| model gain − lna_afe gain, high gain / bypass | 0.032 / 0.042 | 0.006 / 0.107 | 0.011 / 0.101 | 0.009 / 0.050 | 0.012 / 0.103 | dB |
+| IIP3 (model) | 3.71 | 1.14 | 0.41 | 5.37 | 2.44 | dBm |
+| IIP3 (transistors, `twotone`) | 3.77 | 1.28 | 0.55 | 5.31 | 2.60 | dBm |
+| bypass IIP3 (model) | 19.1 | 21.1 | 19.8 | 18.1 | 19.2 | dBm |
+| model gain − lna_afe gain, high gain / bypass | 0.027 / 0.051 | 0.024 / 0.129 | 0.028 / 0.129 | 0.011 / 0.021 | 0.032 / 0.130 | dB |
 
 The model's a3 comes from a two-tone run of the core alone at the corner (−30 dBm a tone, the geometric
 mean of the two IM3 products over their nearer tones), since a cubic fitted to the magnitude of
@@ -391,12 +394,12 @@ model has en and bypass inputs: bypass switches to the bypass parameters, fitted
 with bypass high (a3 from two tones at −20 dBm, assumed compressive); en low gives no output and turns
 the detector and the mux off. The mode changes settle with first-order time constants of 10 ns (bypass)
 and 122 ns (wake-up), set at typical from the `step` and `wake` benches, not fitted per corner. The
-core-alone fit does not include the pad, and its bandpass centre sits at 2.33 to 2.48 GHz: the redrawn
+core-alone fit does not include the pad, and its bandpass centre sits at 2.31 to 2.46 GHz: the redrawn
 core's tank carries the bypass switch S2's drain and 109 fF of wiring. The gain at 2.44 GHz, which the
-rows read, holds within 0.11 dB of the whole lna_afe in both modes at every corner.
+rows read, holds within 0.13 dB of the whole lna_afe in both modes at every corner.
 
 The model's defaults are the tt_27C_1v20 column. `make model-records` runs it over a power sweep of
 one and two tones and writes `doc/model_records.md` with the plot below; the transistors compress at
-−7.7 dBm (`p1db`, with the pad).
+−7.6 dBm (`p1db`, with the pad).
 
 ![model tones](model_tones.png)

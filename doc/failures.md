@@ -182,10 +182,12 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Cause:** the resistor corner moves the detector's law by about 0.9 dB more than it moves the gain:
   the law scales with the detector's rhigh load RL, whose absolute value the tester cannot see. The
   rhigh ratio in lna_det cancels the corner in the DC operating point only, not in the law's k.
-- **Fix:** not made. A detector whose law is set by a ratio of resistors of one kind (a weak-inversion
-  square-law device biased by a current of V/R into a load of the same resistor) would remove it, at the
-  cost of redrawing lna_det and lna_bias. The datasheet states the limits with the full guard band and
-  the expected loss at the high-resistance corner.
+- **Fix:** the detector was redesigned so that its law is a ratio of rhigh resistors: Md in weak
+  inversion behind a 0.145 capacitive divider, its bias units Mbd fed with (vdd - vbdet)/Rbd from
+  lna_bias, and RL of the same rhigh, Md and Mbd as 10 um unit fingers in a common centroid. `make screen`
+  on the redrawn detector, with a bypass reading added: worst error 0.473 dB at high gain (0.246 dB over
+  the process corners, 0.473 dB over the resistor corners, 0.339 dB over the capacitor corners) and
+  0.412 dB in bypass, every sample inside the limits.
 
 ## lna_seq: the stock supply grid wants a 100 um core for 35 cells
 - **What:** the first routed lna_seq took a 160 by 160 um die for 720 um² of cells. With a smaller die the

@@ -6,35 +6,35 @@ The model runs at its default parameters, which are those of the `model` bench a
 
 | parameter | value |
 |---|---|
-| GAIN_DB | 17.89 |
-| F0_HZ | 2.4e+09 |
-| Q_LOADED | 4.03 |
+| GAIN_DB | 17.88 |
+| F0_HZ | 2.381e+09 |
+| Q_LOADED | 4.05 |
 | TANK_OVER_OUT | 1.082 |
-| PIN_OVER_MATCHED | 0.826 |
-| A3_PER_V2 | -8.33 |
+| PIN_OVER_MATCHED | 0.834 |
+| A3_PER_V2 | -8.06 |
 | NF_DB | 2.16 |
-| GAIN_BYPASS_DB | -1.13 |
-| F0_BYPASS_HZ | 2.43e+09 |
-| Q_BYPASS | 3.69 |
+| GAIN_BYPASS_DB | -1.09 |
+| F0_BYPASS_HZ | 2.408e+09 |
+| Q_BYPASS | 3.71 |
 | TANK_OVER_OUT_BYPASS | 1.082 |
-| PIN_OVER_MATCHED_BYPASS | 0.907 |
-| A3_BYPASS_PER_V2 | -0.196 |
+| PIN_OVER_MATCHED_BYPASS | 0.901 |
+| A3_BYPASS_PER_V2 | -0.2 |
 | NF_BYPASS_DB | 9.91 |
-| DET_OFFSET_V | 0.251 |
-| DET_K_PER_V2 | -5.68 |
+| DET_OFFSET_V | 0.236 |
+| DET_K_PER_V2 | -1.09 |
 | VBMON_V | 0.764 |
 
-The cubic's closed form gives an IIP3 of 3.70 dBm (the grey line in the plot).
+The cubic's closed form gives an IIP3 of 3.76 dBm (the grey line in the plot).
 
 ![tones and IM3](model_tones.png)
 
 | input per tone (dBm) | tone at rfout (dBV) | IM3 at rfout (dBV) | IIP3 from this level (dBm) | one-tone gain (dB) | compression (dB) |
 |---|---|---|---|---|---|
-| -40.0 | -33.85 | -121.20 | 3.67 | 17.809 | 0.000 |
-| -35.0 | -28.85 | -106.20 | 3.67 | 17.809 | 0.001 |
-| -30.0 | -23.86 | -91.20 | 3.67 | 17.806 | 0.003 |
-| -25.0 | -18.89 | -76.20 | 3.66 | 17.798 | 0.011 |
-| -20.0 | -13.96 | -61.20 | 3.62 | 17.773 | 0.037 |
-| -15.0 | -9.21 | -46.20 | 3.49 | 17.692 | 0.118 |
-| -10.0 | -5.04 | -31.20 | 3.08 | 17.431 | 0.378 |
-| -5.0 | -3.35 | -16.20 | 1.42 | 16.552 | 1.257 |
+| -40.0 | -33.87 | -121.30 | 3.71 | 17.704 | 0.000 |
+| -35.0 | -28.88 | -106.30 | 3.71 | 17.703 | 0.001 |
+| -30.0 | -23.88 | -91.30 | 3.71 | 17.701 | 0.003 |
+| -25.0 | -18.91 | -76.30 | 3.70 | 17.693 | 0.011 |
+| -20.0 | -13.98 | -61.30 | 3.66 | 17.668 | 0.036 |
+| -15.0 | -9.23 | -46.30 | 3.54 | 17.588 | 0.116 |
+| -10.0 | -5.04 | -31.30 | 3.13 | 17.331 | 0.373 |
+| -5.0 | -3.29 | -16.30 | 1.50 | 16.465 | 1.239 |
