@@ -55,7 +55,7 @@ clean:
 # Layouts: each script takes its sizes from design/NAME.spice
 PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_LIB   := layout/spice_sizes.py layout/rules.py layout/floorplan.py
+LAYOUT_LIB   := layout/primitives.py layout/spice_sizes.py layout/rules.py layout/floorplan.py
 DRAWN        := lna_core lna_bias lna_det
 layouts: $(DRAWN:%=build/merged/%.spice)
 # The kit's PyCell library writes and removes scratch modules in the temp folder, so two layouts built at
@@ -94,7 +94,7 @@ pad: build/layout/pad_cap.gds
 	signoff extract layout/pad_cap.toml pad_cap
 	@sed -n 's/^Cw[0-9]* pad vss \(.*\)/pad_cap_f = \1/p' build/extracted/pad_cap.spice | grep . \
 	  || { echo "pad: no capacitance from pad to vss in build/extracted/pad_cap.spice" >&2; exit 1; }
-build/layout/pad_cap.gds: layout/pad_cap.py
+build/layout/pad_cap.gds: layout/pad_cap.py layout/primitives.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 

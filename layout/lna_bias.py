@@ -6,6 +6,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from layout.floorplan import FINGER_L_UM, FINGER_W_UM, M1_ROW_Y0_UM  # noqa: E402
+from layout.primitives import Drawing  # noqa: E402
 from layout.rules import report  # noqa: E402
 from layout.spice_sizes import devices, um  # noqa: E402
 
@@ -41,36 +42,12 @@ COLUMN_GAP = 0.79    # active to active between columns
 PAD_W = 0.32         # gate pad, 0.3 high and over Metal1's least area
 BRIDGE_H = 0.2
 RBD_GAP = 1.3        # last column's active to Rbd's body, clear of the n-well
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Substrate": (40, 0), "Metal5": (67, 0), "EXTBlock": (111, 0),
-    "TopMetal1": (126, 0), "PolyRes": (128, 0),
-}
-PORT_DATATYPES = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal5": 67, "TopMetal1": 126}
+VIA2_PAD = 0.4       # Metal2 and Metal3 round a Via2, each over the 0.144 um2 least area alone
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("lna_bias")
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(pcell, params, x, y, rotation=0):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    trans = db.DCplxTrans(1, rotation, False, x, y)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return cell, trans
-
-
-def shapes(cell, trans, name):
-    """Merged shapes of one layer of a placed PCell, in the top cell's um, left to right."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-    found = [polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each()]
-    return sorted(found, key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
+draw = Drawing(layout, top)
 
 
 def mos(name, x, y, fingers=None):
@@ -80,9 +57,9 @@ def mos(name, x, y, fingers=None):
     finger_w = um(params["w"]) / ng
     fingers = fingers or ng
     kind = "pmos" if "pmos" in SIZES[name]["model"] else "nmos"
-    cell, trans = place(kind, {"w": f"{finger_w * fingers:.3f}u", "l": params["l"], "ng": str(fingers)}, x, y)
-    return {"stripes": shapes(cell, trans, "Metal1"), "gates": shapes(cell, trans, "GatPoly"),
-            "active": shapes(cell, trans, "Activ")[0]}
+    cell, trans = draw.place(kind, {"w": f"{finger_w * fingers:.3f}u", "l": params["l"], "ng": str(fingers)}, x, y)
+    return {"stripes": draw.shapes(cell, trans, "Metal1"), "gates": draw.shapes(cell, trans, "GatPoly"),
+            "active": draw.shapes(cell, trans, "Activ")[0]}
 
 
 def finger_um(name):
@@ -92,14 +69,14 @@ def finger_um(name):
 def resistor(name, x, y, rotation=0):
     params = SIZES[name]["params"]
     model = SIZES[name]["model"]
-    cell, trans = place(model, {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y, rotation)
-    body = shapes(cell, trans, "PolyRes")[0]
+    cell, trans = draw.place(model, {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y, rotation)
+    body = draw.shapes(cell, trans, "PolyRes")[0]
 
     # magic drops these from the resistors it writes back, so the top cell carries them too
-    box("EXTBlock", body.left, body.bottom, body.right, body.top)
+    draw.box("EXTBlock", body.left, body.bottom, body.right, body.top)
     if model == "rhigh":
-        box("nSD", body.left, body.bottom, body.right, body.top)
-    return shapes(cell, trans, "Metal1")
+        draw.box("nSD", body.left, body.bottom, body.right, body.top)
+    return draw.shapes(cell, trans, "Metal1")
 
 
 def tie_ring(x1, y1, x2, y2):
@@ -107,10 +84,10 @@ def tie_ring(x1, y1, x2, y2):
     sides = [(x1, y1, x2, y1 + TIE_W), (x1, y2 - TIE_W, x2, y2),
              (x1, y1, x1 + TIE_W, y2), (x2 - TIE_W, y1, x2, y2)]
     for side in sides:
-        box("Activ", *side)
-        box("Substrate", *side)
-        box("Metal1", *side)
-        box("pSD", side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
+        draw.box("Activ", *side)
+        draw.box("Substrate", *side)
+        draw.box("Metal1", *side)
+        draw.box("pSD", side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
 
     # contacts stop short of the corners, where the two sides' rows would crowd
     for horizontal, (a1, b1, a2, b2) in zip((True, True, False, False), sides):
@@ -121,7 +98,7 @@ def tie_ring(x1, y1, x2, y2):
         for k in range(count):
             along = first + k * 0.36
             x, y = (along, middle) if horizontal else (middle, along)
-            box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+            draw.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
 def gate_strap(gates, active, above, contact_x):
@@ -132,53 +109,22 @@ def gate_strap(gates, active, above, contact_x):
         y1 = active.bottom - GATE_GAP - STRAP_H
     y2 = y1 + STRAP_H
     for gate in gates:
-        box("GatPoly", gate.left, gate.center().y, gate.right, y2 if above else y1)
-    box("GatPoly", min(gates[0].left, contact_x - 0.15), y1, max(gates[-1].right, contact_x + 0.15), y2)
-    box("Cont", contact_x - 0.08, y1 + 0.07, contact_x + 0.08, y1 + 0.23)
-    box("Metal1", contact_x - PAD_W / 2, y1, contact_x + PAD_W / 2, y2)
+        draw.box("GatPoly", gate.left, gate.center().y, gate.right, y2 if above else y1)
+    draw.box("GatPoly", min(gates[0].left, contact_x - 0.15), y1, max(gates[-1].right, contact_x + 0.15), y2)
+    draw.box("Cont", contact_x - 0.08, y1 + 0.07, contact_x + 0.08, y1 + 0.23)
+    draw.box("Metal1", contact_x - PAD_W / 2, y1, contact_x + PAD_W / 2, y2)
     return y1, y2
 
 
 def gate_pad(gate, pad_x, y):
     """Contact a gate at (pad_x, y) through a poly stub across the gap."""
-    box("GatPoly", min(gate.left, pad_x - 0.16), y - 0.15, max(gate.right, pad_x + 0.16), y + 0.15)
-    box("Cont", pad_x - 0.08, y - 0.08, pad_x + 0.08, y + 0.08)
-    box("Metal1", pad_x - PAD_W / 2, y - 0.15, pad_x + PAD_W / 2, y + 0.15)
-
-
-def via1(x, y):
-    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via2(x, y):
-    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def stack(top_layer, x, y):
-    place("via_stack", {"b_layer": "Metal1", "t_layer": top_layer, "vn_columns": 2, "vn_rows": 2,
-                        "vt1_columns": 1, "vt1_rows": 1}, x, y)
-
-
-def hline(name, x1, x2, y, width=0.3):
-    box(name, x1, y - width / 2, x2, y + width / 2)
-
-
-def vline(name, x, y1, y2, width=0.3):
-    box(name, x - width / 2, y1, x + width / 2, y2)
+    draw.box("GatPoly", min(gate.left, pad_x - 0.16), y - 0.15, max(gate.right, pad_x + 0.16), y + 0.15)
+    draw.box("Cont", pad_x - 0.08, y - 0.08, pad_x + 0.08, y + 0.08)
+    draw.box("Metal1", pad_x - PAD_W / 2, y - 0.15, pad_x + PAD_W / 2, y + 0.15)
 
 
 def center(shape):
     return shape.center().x, shape.center().y
-
-
-def port(name, metal, x1, y1, x2, y2):
-    number = PORT_DATATYPES[metal]
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
 # mirror row in line with M1
@@ -193,7 +139,7 @@ mirror_gates = m3["gates"][DUMMIES:DUMMIES + m3_ng]
 assert len(drains) == 1, "M3's drain is routed as one stripe"
 drain_x = center(drains[0])[0]
 for stripe in sources:
-    box("Metal1", stripe.left, RAIL_Y, stripe.right, stripe.bottom)
+    draw.box("Metal1", stripe.left, RAIL_Y, stripe.right, stripe.bottom)
 
 # dummy gates to vss below the row
 for side in (m3["gates"][:DUMMIES], m3["gates"][DUMMIES + m3_ng:]):
@@ -208,35 +154,35 @@ vbmon_y = (bar_y1 + bar_y2) / 2
 m4 = mos("xm4", drain_x - 0.15, row.top + 1.4)
 m4_y = center(m4["active"])[1]
 m4_sources, m4_drains = m4["stripes"][0::2], m4["stripes"][1::2]
-via1(drain_x, center(drains[0])[1])
-box("Metal2", drain_x - 0.15, center(drains[0])[1], drain_x + 0.15, m4_y)
-box("Metal2", drain_x - 0.15, m4_y - 0.15, m4_sources[-1].right, m4_y + 0.15)
+draw.via("Via1", drain_x, center(drains[0])[1])
+draw.box("Metal2", drain_x - 0.15, center(drains[0])[1], drain_x + 0.15, m4_y)
+draw.box("Metal2", drain_x - 0.15, m4_y - 0.15, m4_sources[-1].right, m4_y + 0.15)
 for stripe in m4_sources:
-    via1(center(stripe)[0], m4_y)
+    draw.via("Via1", center(stripe)[0], m4_y)
 for stripe in m4_drains:
-    box("Metal1", stripe.left, bar_y1, stripe.right, stripe.bottom)
+    draw.box("Metal1", stripe.left, bar_y1, stripe.right, stripe.bottom)
 vcr_y1, vcr_y2 = gate_strap(m4["gates"], m4["active"], True, center(m4["active"])[0])
 vcr_x = m4["active"].right + 0.38
-box("Metal1", m4["gates"][0].left, vcr_y1, vcr_x + 0.15, vcr_y2)
-via1(vcr_x, (vcr_y1 + vcr_y2) / 2)
+draw.box("Metal1", m4["gates"][0].left, vcr_y1, vcr_x + 0.15, vcr_y2)
+draw.via("Via1", vcr_x, (vcr_y1 + vcr_y2) / 2)
 
 # vbmon pull-down beside M4, its gate contacted below
 mpv = mos("xmpv", m4["active"].right + PULL_GAP, M1_ROW_Y0_UM)
 mpv_source, mpv_drain = mpv["stripes"]
 assert mpv["active"].top + 0.18 <= bar_y1, "the pull-down's source clears the vbmon bar"
-box("Metal1", mpv_source.left, RAIL_Y, mpv_source.right, mpv_source.bottom)
-box("Metal1", VBMON_X, bar_y1, mpv["active"].right, bar_y2)
-box("Metal1", mpv_drain.left, mpv_drain.top, mpv_drain.right, bar_y1)
+draw.box("Metal1", mpv_source.left, RAIL_Y, mpv_source.right, mpv_source.bottom)
+draw.box("Metal1", VBMON_X, bar_y1, mpv["active"].right, bar_y2)
+draw.box("Metal1", mpv_drain.left, mpv_drain.top, mpv_drain.right, bar_y1)
 enb_pull_x = mpv["active"].left + 0.66
 enb_pull_y = mpv["active"].bottom - GATE_GAP - STRAP_H / 2
 gate_pad(mpv["gates"][0], enb_pull_x, enb_pull_y)
-box("GatPoly", mpv["gates"][0].left, enb_pull_y, mpv["gates"][0].right, mpv["gates"][0].bottom + 0.05)
+draw.box("GatPoly", mpv["gates"][0].left, enb_pull_y, mpv["gates"][0].right, mpv["gates"][0].bottom + 0.05)
 
 # Rin from Xmen's drain down to the vbmon bar
 rin_y = m4["active"].top + 1.6
 rin = resistor("xrin", RIN_X, rin_y)
-box("Metal1", VBMON_X, bar_y1, VBMON_X + 0.32, rin[0].top)
-box("Metal1", VBMON_X, rin[0].bottom, rin[0].right, rin[0].top)
+draw.box("Metal1", VBMON_X, bar_y1, VBMON_X + 0.32, rin[0].top)
+draw.box("Metal1", VBMON_X, rin[0].bottom, rin[0].right, rin[0].top)
 
 # tie ring round the mirror, the rail its lower side
 mirror_right = mpv["active"].right + 0.4 + TIE_W
@@ -244,32 +190,33 @@ mirror_top = rin_y + um(SIZES["xrin"]["params"]["l"]) + RESISTOR_CLEAR + TIE_W
 tie_ring(RING_X, RAIL_Y - 0.05, mirror_right, mirror_top)
 
 # Cbm, its top plate on vbmon and its plate below on vss
-cap, cap_trans = place("cmim", {"w": SIZES["xcbm"]["params"]["w"], "l": SIZES["xcbm"]["params"]["l"]}, CAP_X, CAP_Y)
-top_plate = shapes(cap, cap_trans, "TopMetal1")[0]
-cap_w, cap_l = um(SIZES["xcbm"]["params"]["w"]), um(SIZES["xcbm"]["params"]["l"])
+cbm = SIZES["xcbm"]["params"]
+cap, cap_trans = draw.place("cmim", {"w": cbm["w"], "l": cbm["l"]}, CAP_X, CAP_Y)
+top_plate = draw.shapes(cap, cap_trans, "TopMetal1")[0]
+cap_w, cap_l = um(cbm["w"]), um(cbm["l"])
 plate_x1 = CAP_X - 0.6
 plate_top = CAP_Y + cap_l + 0.6
 right_x = CAP_X + cap_w + 0.6
-via1(center(mpv_drain)[0], vbmon_y)
-box("Metal2", center(mpv_drain)[0] - 0.15, vbmon_y - 0.15, plate_x1 - 0.9, vbmon_y + 0.15)
-stack("TopMetal1", plate_x1 - 1.0, vbmon_y)
-box("TopMetal1", plate_x1 - 1.8, vbmon_y - 0.82, top_plate.left + 0.5, vbmon_y + 0.82)
+draw.via("Via1", center(mpv_drain)[0], vbmon_y)
+draw.box("Metal2", center(mpv_drain)[0] - 0.15, vbmon_y - 0.15, plate_x1 - 0.9, vbmon_y + 0.15)
+draw.via_stack("TopMetal1", plate_x1 - 1.0, vbmon_y)
+draw.box("TopMetal1", plate_x1 - 1.8, vbmon_y - 0.82, top_plate.left + 0.5, vbmon_y + 0.82)
 
 # vss tap on Cbm's plate from the mirror's rail
-box("Metal1", mirror_right, RAIL_Y, plate_x1 - 0.2, RAIL_Y + 0.4)
-stack("Metal5", plate_x1 - 0.55, RAIL_Y + 0.2)
-box("Metal5", plate_x1 - 0.9, RAIL_Y - 0.15, plate_x1 + 0.1, RAIL_Y + 0.55)
-box("Metal1", plate_x1 - 1.0, RAIL_Y, plate_x1 - 0.2, RAIL_Y + 0.4)
+draw.box("Metal1", mirror_right, RAIL_Y, plate_x1 - 0.2, RAIL_Y + 0.4)
+draw.via_stack("Metal5", plate_x1 - 0.55, RAIL_Y + 0.2)
+draw.box("Metal5", plate_x1 - 0.9, RAIL_Y - 0.15, plate_x1 + 0.1, RAIL_Y + 0.55)
+draw.box("Metal1", plate_x1 - 1.0, RAIL_Y, plate_x1 - 0.2, RAIL_Y + 0.4)
 
 # Riso along the bottom, from the cap's top plate to vg at the left edge
 riso = resistor("xriso", 1.0, RISO_Y, rotation=270)
 vg_end, riso_end = riso[0], riso[-1]
 riso_x, riso_y = top_plate.right - 0.82, CAP_Y - 1.3
-stack("TopMetal1", riso_x, riso_y)
-box("TopMetal1", riso_x - 0.82, riso_y - 0.82, riso_x + 0.82, top_plate.bottom + 0.5)
-box("Metal1", riso_x, riso_y - 0.3, riso_end.right, riso_y + 0.3)
-box("Metal1", riso_end.left, riso_end.bottom, riso_end.right, riso_y + 0.3)
-box("Metal1", 0.0, vg_end.bottom, vg_end.right, vg_end.top)
+draw.via_stack("TopMetal1", riso_x, riso_y)
+draw.box("TopMetal1", riso_x - 0.82, riso_y - 0.82, riso_x + 0.82, top_plate.bottom + 0.5)
+draw.box("Metal1", riso_x, riso_y - 0.3, riso_end.right, riso_y + 0.3)
+draw.box("Metal1", riso_end.left, riso_end.bottom, riso_end.right, riso_y + 0.3)
+draw.box("Metal1", 0.0, vg_end.bottom, vg_end.right, vg_end.top)
 
 # logic rows over Cbm and over Rcas and Rcr, tracks between the rows
 res_y = mirror_top + RESISTOR_CLEAR
@@ -289,7 +236,8 @@ for p_name, n_name in column_names:
     p = mos(p_name, x, prow_y)
     n = mos(n_name, x, nrow_y) if n_name else None
     if n:
-        box("GatPoly", p["gates"][0].left, p["gates"][0].top - 0.05, p["gates"][0].right, n["gates"][0].bottom + 0.05)
+        p_gate, n_gate = p["gates"][0], n["gates"][0]
+        draw.box("GatPoly", p_gate.left, p_gate.top - 0.05, p_gate.right, n_gate.bottom + 0.05)
     columns.append({"x": x, "p": p, "n": n})
     x = p["active"].right + COLUMN_GAP
 men, inv_byp, nand_en, nand_byp, nor_byp, nor_enb, inv_en, inv_det, det_switch = columns
@@ -310,7 +258,7 @@ def right(column, row):
 def link(column, stripe=-1):
     """Join the pMOS and nMOS stripes of one side of a column across the gap."""
     low, high = column["p"]["stripes"][stripe], column["n"]["stripes"][stripe]
-    box("Metal1", low.left, low.top, low.right, high.bottom)
+    draw.box("Metal1", low.left, low.top, low.right, high.bottom)
     return center(low)[0]
 
 
@@ -322,18 +270,18 @@ def pad(column, y, side="left"):
 
 
 def to_rail(stripe, y):
-    box("Metal1", stripe.left, min(stripe.bottom, y), stripe.right, max(stripe.top, y))
+    draw.box("Metal1", stripe.left, min(stripe.bottom, y), stripe.right, max(stripe.top, y))
 
 
 def bridge(stripe_a, stripe_b, y):
-    box("Metal1", stripe_a.left, y - BRIDGE_H / 2, stripe_b.right, y + BRIDGE_H / 2)
+    draw.box("Metal1", stripe_a.left, y - BRIDGE_H / 2, stripe_b.right, y + BRIDGE_H / 2)
 
 
 # n-well, its tap, and the tie ring round the logic
 nwell_x1, nwell_x2 = COLUMN_X0 - 0.31, logic_right + 0.31
-box("NWell", nwell_x1, ring_bottom_y + TIE_W + 0.4, nwell_x2, max(c["p"]["active"].top for c in columns) + 0.4)
+draw.box("NWell", nwell_x1, ring_bottom_y + TIE_W + 0.4, nwell_x2, max(c["p"]["active"].top for c in columns) + 0.4)
 ntap_x1, ntap_x2 = COLUMN_X0 + 0.1, logic_right - 0.1
-place("ntap1", {"w": f"{ntap_x2 - ntap_x1:.2f}u", "l": "0.6u"}, ntap_x1, ring_bottom_y + NTAP_GAP)
+draw.place("ntap1", {"w": f"{ntap_x2 - ntap_x1:.2f}u", "l": "0.6u"}, ntap_x1, ring_bottom_y + NTAP_GAP)
 vdd_y = ring_bottom_y + NTAP_GAP + 0.3
 rbd_x = logic_right + RBD_GAP + 0.61 + 0.31
 rbd_length = um(SIZES["xrbd"]["params"]["l"])
@@ -355,28 +303,28 @@ to_rail(right(nor_byp, "n"), vss_y)
 men_stripes = men["p"]["stripes"]
 iref_x = men_stripes[0].left - 0.3
 iref_y = prow_y - 0.45
-box("Metal1", iref_x - PAD_W / 2, iref_y - 0.15, men_stripes[-1].right, iref_y + 0.15)
+draw.box("Metal1", iref_x - PAD_W / 2, iref_y - 0.15, men_stripes[-1].right, iref_y + 0.15)
 for stripe in (men_stripes[0], men_stripes[-1]):
     to_rail(stripe, iref_y)
 ir_x = center(men_stripes[1])[0]
 ir_head = rin[-1]
-box("Metal1", min(ir_head.left, ir_x - 0.15), ir_head.bottom, max(ir_head.right, ir_x + 0.15), ir_head.top)
-via1(ir_x, center(men["p"]["active"])[1])
-via1(ir_x, center(ir_head)[1])
-vline("Metal2", ir_x, center(ir_head)[1], center(men["p"]["active"])[1])
+draw.box("Metal1", min(ir_head.left, ir_x - 0.15), ir_head.bottom, max(ir_head.right, ir_x + 0.15), ir_head.top)
+draw.via("Via1", ir_x, center(men["p"]["active"])[1])
+draw.via("Via1", ir_x, center(ir_head)[1])
+draw.vline("Metal2", ir_x, center(ir_head)[1], center(men["p"]["active"])[1])
 men_gates = men["p"]["gates"]
 for gate in men_gates:
-    box("GatPoly", gate.left, gate.top - 0.05, gate.right, y4)
+    draw.box("GatPoly", gate.left, gate.top - 0.05, gate.right, y4)
 gate_pad(men_gates[0], ir_x, y4)
-box("GatPoly", men_gates[0].left, y4 - 0.15, men_gates[-1].right, y4 + 0.15)
-via1(iref_x, iref_y)
-via2(iref_x, iref_y)
-vline("Metal3", iref_x, iref_y, top_y)
+draw.box("GatPoly", men_gates[0].left, y4 - 0.15, men_gates[-1].right, y4 + 0.15)
+draw.via("Via1", iref_x, iref_y)
+draw.via("Via2", iref_x, iref_y, pad=VIA2_PAD)
+draw.vline("Metal3", iref_x, iref_y, top_y)
 
 # byp inverter, byp out to the left edge
 byp_x = link(inv_byp)
-via1(byp_x, y1)
-hline("Metal2", 0.0, byp_x + 0.15, y1)
+draw.via("Via1", byp_x, y1)
+draw.hline("Metal2", 0.0, byp_x + 0.15, y1)
 
 # nand giving byp_n
 bypn_x = link(nand_en)
@@ -384,71 +332,71 @@ bridge(right(nand_en, "p"), left(nand_byp, "p"), center(nand_en["p"]["active"])[
 to_rail(left(nand_en, "n"), nand1_y)
 to_rail(left(nand_byp, "n"), nand1_y)
 bridge(left(nand_en, "n"), left(nand_byp, "n"), nand1_y)
-via1(bypn_x, y2)
+draw.via("Via1", bypn_x, y2)
 byp_gate_x = pad(inv_byp, y2)
-via1(byp_gate_x, y2)
-hline("Metal2", 0.0, bypn_x + 0.15, y2)
+draw.via("Via1", byp_gate_x, y2)
+draw.hline("Metal2", 0.0, bypn_x + 0.15, y2)
 
 # nor giving casf
 casf_x = link(nor_byp, 0)
 bridge(right(nor_byp, "p"), left(nor_enb, "p"), center(nor_byp["p"]["active"])[1])
 casf_n = right(nor_enb, "n")
-box("Metal1", casf_n.left, y2 - 0.15, casf_n.right, casf_n.bottom)
-via1(casf_x, y2)
-via1(center(casf_n)[0], y2)
+draw.box("Metal1", casf_n.left, y2 - 0.15, casf_n.right, casf_n.bottom)
+draw.via("Via1", casf_x, y2)
+draw.via("Via1", center(casf_n)[0], y2)
 casf_drop_x = nor_byp["x"] + 1.2
-hline("Metal2", casf_x - 0.15, center(casf_n)[0] + 0.15, y2)
-via2(casf_drop_x, y2)
+draw.hline("Metal2", casf_x - 0.15, center(casf_n)[0] + 0.15, y2)
+draw.via("Via2", casf_drop_x, y2, pad=VIA2_PAD)
 
 # bypass to both gate pairs and up to the top edge
 bypass_x1 = pad(nand_byp, y1)
 bypass_x2 = pad(nor_byp, y1, "right")
 for pad_x in (bypass_x1, bypass_x2):
-    via1(pad_x, y1)
-hline("Metal2", bypass_x1 - 0.15, bypass_x2 + 0.15, y1)
+    draw.via("Via1", pad_x, y1)
+draw.hline("Metal2", bypass_x1 - 0.15, bypass_x2 + 0.15, y1)
 bypass_x = nand_byp["x"] + 1.2
-via2(bypass_x, y1)
-vline("Metal3", bypass_x, y1, top_y)
+draw.via("Via2", bypass_x, y1, pad=VIA2_PAD)
+draw.vline("Metal3", bypass_x, y1, top_y)
 
 # en inverter, enb to Xmen, the nor and the vbmon pull-down
 enb_x = link(inv_en)
 en_x1 = pad(nand_en, y3)
 en_x2 = pad(inv_en, y3)
 for pad_x in (en_x1, en_x2):
-    via1(pad_x, y3)
-hline("Metal2", en_x1 - 0.15, en_x2 + 0.15, y3)
+    draw.via("Via1", pad_x, y3)
+draw.hline("Metal2", en_x1 - 0.15, en_x2 + 0.15, y3)
 en_x = nor_enb["x"] + 1.2
-via2(en_x, y3)
-vline("Metal3", en_x, y3, top_y)
+draw.via("Via2", en_x, y3, pad=VIA2_PAD)
+draw.vline("Metal3", en_x, y3, top_y)
 enb_gate_x = pad(nor_enb, y4)
 for via_x in (ir_x, enb_gate_x, enb_x):
-    via1(via_x, y4)
-hline("Metal2", ir_x - 0.15, enb_x + 0.15, y4)
+    draw.via("Via1", via_x, y4)
+draw.hline("Metal2", ir_x - 0.15, enb_x + 0.15, y4)
 enb_drop_x = nand_en["x"] + 1.2
-via2(enb_drop_x, y4)
+draw.via("Via2", enb_drop_x, y4, pad=VIA2_PAD)
 
 # detector bias inverter, then the switch and the pull-down on denb
 denb_x = link(inv_det)
 det_en_x = pad(inv_det, y3)
-via1(det_en_x, y3)
-via2(det_en_x, y3)
-vline("Metal3", det_en_x, y3, top_y)
+draw.via("Via1", det_en_x, y3)
+draw.via("Via2", det_en_x, y3, pad=VIA2_PAD)
+draw.vline("Metal3", det_en_x, y3, top_y)
 denb_gate_x = pad(det_switch, y2)
-box("Metal1", denb_x - 0.08, y2 - 0.15, denb_gate_x, y2 + 0.15)
+draw.box("Metal1", denb_x - 0.08, y2 - 0.15, denb_gate_x, y2 + 0.15)
 
 # Rbd beside the logic, from the switch to vbdet
 rbd_w = um(SIZES["xrbd"]["params"]["w"])
 rbd = resistor("xrbd", rbd_x, center(det_switch["p"]["active"])[1] + rbd_w / 2, rotation=270)
 nbs, vbdet_end = rbd[0], rbd[-1]
 switch = right(det_switch, "p")
-box("Metal1", switch.left, center(nbs)[1] - 0.15, nbs.right, center(nbs)[1] + 0.15)
+draw.box("Metal1", switch.left, center(nbs)[1] - 0.15, nbs.right, center(nbs)[1] + 0.15)
 vbdet_x = center(vbdet_end)[0]
 pull = right(det_switch, "n")
 vbdet_y = center(pull)[1]
-via1(center(pull)[0], vbdet_y)
-via1(vbdet_x, center(vbdet_end)[1])
-hline("Metal2", center(pull)[0] - 0.15, vbdet_x + 0.15, vbdet_y)
-vline("Metal2", vbdet_x, center(vbdet_end)[1], top_y)
+draw.via("Via1", center(pull)[0], vbdet_y)
+draw.via("Via1", vbdet_x, center(vbdet_end)[1])
+draw.hline("Metal2", center(pull)[0] - 0.15, vbdet_x + 0.15, vbdet_y)
+draw.vline("Metal2", vbdet_x, center(vbdet_end)[1], top_y)
 
 # Rcas and Rcr between the two rings, under the casf drop
 rcas_w = um(SIZES["xrcas"]["params"]["w"])
@@ -456,50 +404,50 @@ rcas = resistor("xrcas", casf_drop_x - rcas_w / 2, res_y)
 rcr = resistor("xrcr", casf_drop_x + rcas_w / 2 + RCR_GAP, res_y)
 vcas_end, casf_end = rcas[0], rcas[-1]
 vcr_end, rcr_vdd = rcr[0], rcr[-1]
-stack("Metal3", casf_drop_x, center(casf_end)[1])
-vline("Metal3", casf_drop_x, center(casf_end)[1], y2)
-box("Metal1", 0.0, vcas_end.bottom, vcas_end.right, vcas_end.top)
+draw.via_stack("Metal3", casf_drop_x, center(casf_end)[1])
+draw.vline("Metal3", casf_drop_x, center(casf_end)[1], y2)
+draw.box("Metal1", 0.0, vcas_end.bottom, vcas_end.right, vcas_end.top)
 rcr_x = center(vcr_end)[0]
-via1(rcr_x, center(vcr_end)[1])
-box("Metal2", vcr_x - 0.15, vcr_y1, vcr_x + 0.15, center(vcr_end)[1] + 0.15)
-hline("Metal2", vcr_x - 0.15, rcr_x + 0.15, center(vcr_end)[1])
-via1(rcr_x, center(rcr_vdd)[1])
-via1(rcr_x, vdd_y)
-vline("Metal2", rcr_x, center(rcr_vdd)[1], vdd_y)
+draw.via("Via1", rcr_x, center(vcr_end)[1])
+draw.box("Metal2", vcr_x - 0.15, vcr_y1, vcr_x + 0.15, center(vcr_end)[1] + 0.15)
+draw.hline("Metal2", vcr_x - 0.15, rcr_x + 0.15, center(vcr_end)[1])
+draw.via("Via1", rcr_x, center(rcr_vdd)[1])
+draw.via("Via1", rcr_x, vdd_y)
+draw.vline("Metal2", rcr_x, center(rcr_vdd)[1], vdd_y)
 
 # enb down the left column to the pull-down's gate
-via1(enb_pull_x, enb_pull_y)
-via2(enb_pull_x, enb_pull_y)
+draw.via("Via1", enb_pull_x, enb_pull_y)
+draw.via("Via2", enb_pull_x, enb_pull_y, pad=VIA2_PAD)
 jog_y = enb_pull_y + 0.6
-vline("Metal3", enb_pull_x, enb_pull_y, jog_y)
-hline("Metal3", min(enb_pull_x, enb_drop_x) - 0.15, max(enb_pull_x, enb_drop_x) + 0.15, jog_y)
-vline("Metal3", enb_drop_x, jog_y, y4)
+draw.vline("Metal3", enb_pull_x, enb_pull_y, jog_y)
+draw.hline("Metal3", min(enb_pull_x, enb_drop_x) - 0.15, max(enb_pull_x, enb_drop_x) + 0.15, jog_y)
+draw.vline("Metal3", enb_drop_x, jog_y, y4)
 
 # vss from the logic's ring to Cbm's plate, vdd to the right edge
 stack_x = (logic_ring_right + right_x) / 2
 assert stack_x - 0.8 > logic_ring_right, "room for the vss stack right of the logic's ring"
-stack("Metal5", stack_x, ring_bottom_y + TIE_W / 2)
-box("Metal5", stack_x - 0.5, plate_top - 0.6, stack_x + 0.5, ring_bottom_y + TIE_W / 2 + 0.35)
-box("Metal1", logic_ring_right, ring_bottom_y, stack_x + 0.3, ring_bottom_y + TIE_W)
+draw.via_stack("Metal5", stack_x, ring_bottom_y + TIE_W / 2)
+draw.box("Metal5", stack_x - 0.5, plate_top - 0.6, stack_x + 0.5, ring_bottom_y + TIE_W / 2 + 0.35)
+draw.box("Metal1", logic_ring_right, ring_bottom_y, stack_x + 0.3, ring_bottom_y + TIE_W)
 vdd_x = center(right(det_switch, "p"))[0]
-via1(vdd_x, vdd_y)
-hline("Metal2", vdd_x - 0.15, right_x, vdd_y)
+draw.via("Via1", vdd_x, vdd_y)
+draw.hline("Metal2", vdd_x - 0.15, right_x, vdd_y)
 
 # vbmon to the right edge on Cbm's top plate
 vbmon_pin_y = CAP_Y + cap_l / 2
-box("TopMetal1", top_plate.right - 1.0, vbmon_pin_y - 1.0, right_x, vbmon_pin_y + 1.0)
+draw.box("TopMetal1", top_plate.right - 1.0, vbmon_pin_y - 1.0, right_x, vbmon_pin_y + 1.0)
 
 # ports
-port("vg", "Metal1", 0.0, vg_end.bottom, 0.3, vg_end.top)
-port("vcas", "Metal1", 0.0, vcas_end.bottom, 0.3, vcas_end.top)
-port("byp", "Metal2", 0.0, y1 - 0.15, 0.3, y1 + 0.15)
-port("byp_n", "Metal2", 0.0, y2 - 0.15, 0.3, y2 + 0.15)
+draw.label("vg", "Metal1", 0.0, vg_end.bottom, 0.3, vg_end.top)
+draw.label("vcas", "Metal1", 0.0, vcas_end.bottom, 0.3, vcas_end.top)
+draw.label("byp", "Metal2", 0.0, y1 - 0.15, 0.3, y1 + 0.15)
+draw.label("byp_n", "Metal2", 0.0, y2 - 0.15, 0.3, y2 + 0.15)
 for name, pin_x in (("iref", iref_x), ("bypass", bypass_x), ("en", en_x), ("det_en", det_en_x)):
-    port(name, "Metal3", pin_x - 0.15, top_y - 0.3, pin_x + 0.15, top_y)
-port("vbdet", "Metal2", vbdet_x - 0.15, top_y - 0.3, vbdet_x + 0.15, top_y)
-port("vbmon", "TopMetal1", right_x - 0.5, vbmon_pin_y - 1.0, right_x, vbmon_pin_y + 1.0)
-port("vdd", "Metal2", right_x - 0.3, vdd_y - 0.15, right_x, vdd_y + 0.15)
-port("vss", "Metal5", right_x - 0.5, vbmon_pin_y + 4.0, right_x, vbmon_pin_y + 6.0)
+    draw.label(name, "Metal3", pin_x - 0.15, top_y - 0.3, pin_x + 0.15, top_y)
+draw.label("vbdet", "Metal2", vbdet_x - 0.15, top_y - 0.3, vbdet_x + 0.15, top_y)
+draw.label("vbmon", "TopMetal1", right_x - 0.5, vbmon_pin_y - 1.0, right_x, vbmon_pin_y + 1.0)
+draw.label("vdd", "Metal2", right_x - 0.3, vdd_y - 0.15, right_x, vdd_y + 0.15)
+draw.label("vss", "Metal5", right_x - 0.5, vbmon_pin_y + 4.0, right_x, vbmon_pin_y + 6.0)
 
 layout.write(out)  # noqa: F821
 report(layout, top)

@@ -5,6 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from layout.floorplan import FINGER_L_UM, FINGER_W_UM, M1_ROW_Y0_UM  # noqa: E402
+from layout.primitives import Drawing  # noqa: E402
 from layout.rules import report  # noqa: E402
 from layout.spice_sizes import devices, um  # noqa: E402
 
@@ -44,26 +45,13 @@ TM1_OVER_MIM = 0.04  # its TopMetal1 plate beyond the MIM
 STACK = 2.1          # a via stack that holds 2 x 2 TopVia1
 GRID = 0.005
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "EXTBlock": (111, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "PolyRes": (128, 0), "prBoundary": (189, 0),
-}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
-PIN_NUMBER = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("lna_core")
-
-
-def box(name, x1, y1, x2, y2):
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    left, bottom = round(x1 / GRID) * GRID, round(y1 / GRID) * GRID
-    right, top_edge = left + round((x2 - x1) / GRID) * GRID, bottom + round((y2 - y1) / GRID) * GRID
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(left, bottom, right, top_edge))
+draw = Drawing(layout, top, grid=GRID)
 
 
 def via_array(name, x1, y1, x2, y2):
@@ -80,41 +68,24 @@ def via_array(name, x1, y1, x2, y2):
         for j in range(rows):
             x = left + i * (size + space)
             y = bottom + j * (size + space)
-            box(name, x, y, x + size, y + size)
+            draw.box(name, x, y, x + size, y + size)
 
 
 def stack(x1, y1, x2, y2, lower, upper):
     """Metal pads from LOWER to UPPER over one box, with via arrays between them."""
     names = METALS[METALS.index(lower):METALS.index(upper) + 1]
     for name in names:
-        box(name, x1, y1, x2, y2)
+        draw.box(name, x1, y1, x2, y2)
     for name in names[:-1]:
         margin = 0.42 if VIAS[name] == "TopVia1" else 0.1
         via_array(VIAS[name], x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
-def place(pcell, params, x, y, rotation=0):
-    """One kit PCell, turned by ROTATION degrees, with its bounding box's lower left at (x, y)."""
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    turn = db.DCplxTrans(1, rotation, False, 0, 0)
-    bbox = cell.dbbox().transformed(turn)
-    trans = db.DCplxTrans(1, rotation, False, x - bbox.left, y - bbox.bottom)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return cell, trans
-
-
-def shapes(cell, trans, name):
-    """Merged shapes of one layer of a placed PCell, left to right, then bottom to top."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-    found = [polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each()]
-    return sorted(found, key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
-
-
 def cap(name, x, y):
     """A cap_cmim of the schematic; returns its Metal5 plate and TopMetal1 plate."""
     params = SIZES[name]["params"]
-    cell, trans = place("cmim", {"w": params["w"], "l": params["l"]}, x, y)
-    return shapes(cell, trans, "Metal5")[0], shapes(cell, trans, "TopMetal1")[0]
+    cell, trans = draw.place("cmim", {"w": params["w"], "l": params["l"]}, x, y, anchor="cell")
+    return draw.shapes(cell, trans, "Metal5")[0], draw.shapes(cell, trans, "TopMetal1")[0]
 
 
 def mos(name, x, y, rotation=0):
@@ -124,67 +95,52 @@ def mos(name, x, y, rotation=0):
     """
     params = SIZES[name]["params"]
     kind = "pmos" if "pmos" in SIZES[name]["model"] else "nmos"
-    cell = layout.create_cell(kind, "SG13_dev", {"w": params["w"], "l": params["l"], "ng": params["ng"]})
-    turn = db.DCplxTrans(1, rotation, False, 0, 0)
-    active = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged().bbox().to_dtype(layout.dbu)
-    active = active.transformed(turn)
-    trans = db.DCplxTrans(1, rotation, False, x - active.left, y - active.bottom)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    cell, trans = draw.place(kind, {"w": params["w"], "l": params["l"], "ng": params["ng"]}, x, y, rotation,
+                             anchor="Activ")
     along = (lambda b: b.center().y) if rotation % 180 else (lambda b: b.center().x)
     finger = um(params["w"]) / int(params["ng"])
-    stripes = [s for s in shapes(cell, trans, "Metal1") if max(s.width(), s.height()) > finger - 0.01]
-    return {"stripes": sorted(stripes, key=along), "gates": sorted(shapes(cell, trans, "GatPoly"), key=along),
-            "active": active.moved(x - active.left, y - active.bottom)}
+    stripes = [s for s in draw.shapes(cell, trans, "Metal1") if max(s.width(), s.height()) > finger - 0.01]
+    return {"stripes": sorted(stripes, key=along), "gates": sorted(draw.shapes(cell, trans, "GatPoly"), key=along),
+            "active": draw.shapes(cell, trans, "Activ")[0]}
 
 
 def resistor(name, x, y, rotation=0):
     """A resistor of the schematic; returns its two Metal1 heads, left to right or bottom to top."""
     params = SIZES[name]["params"]
     model = SIZES[name]["model"]
-    cell, trans = place(model, {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y, rotation)
-    body = shapes(cell, trans, "PolyRes")[0]
+    cell, trans = draw.place(model, {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y, rotation,
+                             anchor="cell")
+    body = draw.shapes(cell, trans, "PolyRes")[0]
 
     # Magic writes these resistors back without EXTBlock (and rhigh without nSD), so the top cell carries them
-    box("EXTBlock", body.left, body.bottom, body.right, body.top)
+    draw.box("EXTBlock", body.left, body.bottom, body.right, body.top)
     if model == "rhigh":
-        box("nSD", body.left, body.bottom, body.right, body.top)
-    heads = shapes(cell, trans, "Metal1")
+        draw.box("nSD", body.left, body.bottom, body.right, body.top)
+    heads = draw.shapes(cell, trans, "Metal1")
     return sorted(heads, key=lambda b: (b.center().x, b.center().y) if rotation % 180 else (b.center().y, b.center().x))
 
 
-def label(name, metal, x1, y1, x2, y2):
-    number = PIN_NUMBER[metal]
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
 def contact(x, y):
-    box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    draw.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
 def vertical_gate_bar(gates, x):
     """Poly bar at x beside the ends of horizontal gates, contacted at each one; returns its x span."""
-    box("GatPoly", x, gates[0].bottom - 0.1, x + BAR, gates[-1].top + 0.1)
-    box("Metal1", x, gates[0].bottom - 0.1, x + BAR, gates[-1].top + 0.1)
+    draw.box("GatPoly", x, gates[0].bottom - 0.1, x + BAR, gates[-1].top + 0.1)
+    draw.box("Metal1", x, gates[0].bottom - 0.1, x + BAR, gates[-1].top + 0.1)
     for gate in gates:
         contact(x + BAR / 2, gate.center().y)
     return x, x + BAR
-
-
-def via1(x, y):
-    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 def stripe_bars_vertical(stripes, first_x, second_x, y1, y2):
     """Metal2 bars along a turned switch: even stripes to the bar at first_x, odd ones to second_x."""
     for index, stripe in enumerate(stripes):
         x, y = (first_x, second_x)[index % 2], stripe.center().y
-        box("Metal1", stripe.left, y - 0.105, stripe.right, y + 0.105)
-        box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        draw.box("Metal1", stripe.left, y - 0.105, stripe.right, y + 0.105)
+        draw.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     for x in (first_x, second_x):
-        box("Metal2", x - 0.2, y1, x + 0.2, y2)
+        draw.box("Metal2", x - 0.2, y1, x + 0.2, y2)
 
 
 def tower_positions(y1, y2, pitch=2.6):
@@ -195,14 +151,14 @@ def tower_positions(y1, y2, pitch=2.6):
 
 def tie_bar(x1, y1, x2, y2, skip=0.0):
     """Straight contacted ptap stripe; contacts along its length, none within SKIP of its ends."""
-    box("Activ", x1, y1, x2, y2)
-    box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    draw.box("Activ", x1, y1, x2, y2)
+    draw.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
     along_x = x2 - x1 >= y2 - y1
     if along_x:
-        box("Metal1", x1 + 0.07, y1 + 0.12, x2 - 0.07, y2 - 0.12)
+        draw.box("Metal1", x1 + 0.07, y1 + 0.12, x2 - 0.07, y2 - 0.12)
         start, stop, middle = x1 + skip + 0.25, x2 - skip - 0.25, (y1 + y2) / 2
     else:
-        box("Metal1", x1 + 0.12, y1 + 0.07, x2 - 0.12, y2 - 0.07)
+        draw.box("Metal1", x1 + 0.12, y1 + 0.07, x2 - 0.12, y2 - 0.07)
         start, stop, middle = y1 + skip + 0.25, y2 - skip - 0.25, (x1 + x2) / 2
     count = int((stop - start) // 0.5) + 1
     for k in range(count):
@@ -273,22 +229,22 @@ ring_box = (band[0], y0 + RING_BOTTOM, band[2], y0 + w2 + RING_TOP)
 ring(*ring_box, left=False)
 
 # active: M1's height along the row, M2's height over each pair of G2 and 0.23 beyond it
-box("Activ", row_left, y0, row_right, y0 + w1)
+draw.box("Activ", row_left, y0, row_right, y0 + w1)
 g2_x = x_of["g2"]
 for first, second in zip(g2_x[0::2], g2_x[1::2] + [None]):
-    box("Activ", first[0] - SD_EXTENSION, y0, second[1] + SD_EXTENSION if second else row_right, y0 + w2)
+    draw.box("Activ", first[0] - SD_EXTENSION, y0, second[1] + SD_EXTENSION if second else row_right, y0 + w2)
 
 # gates: G1 down to the vg bar, G2 up to the vcas bar
 vg_bar = (y0 - ENDCAP - BAR_SPACE - BAR, y0 - ENDCAP - BAR_SPACE)
 vcas_bar = (y0 + w2 + ENDCAP, y0 + w2 + ENDCAP + BAR)
 for left, right in x_of["g1"]:
-    box("GatPoly", left, vg_bar[0], right, y0 + w1 + ENDCAP)
+    draw.box("GatPoly", left, vg_bar[0], right, y0 + w1 + ENDCAP)
     contact((left + right) / 2, (vg_bar[0] + vg_bar[1]) / 2)
 for left, right in x_of["g2"]:
-    box("GatPoly", left, y0 - ENDCAP, right, vcas_bar[1])
+    draw.box("GatPoly", left, y0 - ENDCAP, right, vcas_bar[1])
     contact((left + right) / 2, (vcas_bar[0] + vcas_bar[1]) / 2)
-box("GatPoly", row_left, vg_bar[0], row_right, vg_bar[1])
-box("GatPoly", row_left, vcas_bar[0], row_right, vcas_bar[1])
+draw.box("GatPoly", row_left, vg_bar[0], row_right, vg_bar[1])
+draw.box("GatPoly", row_left, vcas_bar[0], row_right, vcas_bar[1])
 
 # src and tank stripes, each with one Via1 to its Metal2 column; x with one contact to the x line
 src_bus = (y0 + SRC_BUS[0], y0 + SRC_BUS[1])
@@ -301,30 +257,30 @@ for kind, height, via_y, column in (("src", w1, y0 + 0.175, (src_bus[1], y0 + 0.
         pitch = (height - 2 * CONTACT_ENCLOSURE - CONTACT) / max(1, count - 1)
         for k in range(count):
             contact(middle, y0 + CONTACT_ENCLOSURE + CONTACT / 2 + k * pitch)
-        box("Metal1", middle - 0.105, y0 + 0.02, middle + 0.105, y0 + height - 0.02)
-        box("Via1", middle - 0.095, via_y - 0.095, middle + 0.095, via_y + 0.095)
-        box("Metal2", middle - 0.105, column[0], middle + 0.105, column[1])
+        draw.box("Metal1", middle - 0.105, y0 + 0.02, middle + 0.105, y0 + height - 0.02)
+        draw.box("Via1", middle - 0.095, via_y - 0.095, middle + 0.095, via_y + 0.095)
+        draw.box("Metal2", middle - 0.105, column[0], middle + 0.105, column[1])
 x_line = y0 + X_LINE
 for left, right in x_of["x"]:
     middle = (left + right) / 2
     contact(middle, x_line)
-    box("Metal1", middle - 0.11, x_line - 0.23, middle + 0.11, x_line + 0.21)
-    box("Via1", middle - 0.095, x_line - 0.095, middle + 0.095, x_line + 0.095)
-box("Metal2", x_of["x"][0][0] - 0.15, x_line - 0.11, x_of["x"][-1][1] + 0.15, x_line + 0.11)
+    draw.box("Metal1", middle - 0.11, x_line - 0.23, middle + 0.11, x_line + 0.21)
+    draw.box("Via1", middle - 0.095, x_line - 0.095, middle + 0.095, x_line + 0.095)
+draw.box("Metal2", x_of["x"][0][0] - 0.15, x_line - 0.11, x_of["x"][-1][1] + 0.15, x_line + 0.11)
 
 # vg: Metal1 on the bar, a Metal3 strap over it tied at every tank column, TopMetal1 over both tied down
 # every other period and joined to Cex's top plate, and a stack of 2 x 2 TopVia1 at each end
 vg_metal = (y0 + VG_METAL_BOTTOM, vg_bar[1])
 feed_left = (row_left - STACK_GAP - STACK, row_left - STACK_GAP)
 feed_right = (row_right + STACK_GAP, row_right + STACK_GAP + STACK)
-box("Metal1", feed_left[0], vg_metal[0], feed_right[1], vg_metal[1])
-box("Metal3", feed_left[0], vg_metal[0], feed_right[1], vg_metal[1] - 0.09)
+draw.box("Metal1", feed_left[0], vg_metal[0], feed_right[1], vg_metal[1])
+draw.box("Metal3", feed_left[0], vg_metal[0], feed_right[1], vg_metal[1] - 0.09)
 for index, (left, right) in enumerate(x_of["tank"]):
     middle = (left + right) / 2
     stack(middle - 0.2, vg_metal[0] + 0.15, middle + 0.2, vg_metal[1] - 0.09, "Metal1", "Metal3")
     if index % 2 == 0:
         stack(middle - 0.4, y0 - 1.3, middle + 0.4, y0 - 0.5, "Metal3", "Metal5")
-        box("TopVia1", middle - 0.21, y0 - 1.11, middle + 0.21, y0 - 0.69)
+        draw.box("TopVia1", middle - 0.21, y0 - 1.11, middle + 0.21, y0 - 0.69)
 feed_y = (vg_metal[0], vg_metal[0] + STACK)
 for x1, x2 in (feed_left, feed_right):
     stack(x1, feed_y[0], x2, feed_y[1], "Metal1", "TopMetal1")
@@ -332,21 +288,21 @@ vg_strap = (ring_box[1], y0 - 0.2)
 
 # vcas: Metal1 on the bar and a Metal3 strap tied at every src column, out at the right end
 vcas_metal = (vcas_bar[0] + 0.06, y0 + w2 + VCAS_METAL_TOP)
-box("Metal1", row_left, vcas_metal[0], feed_right[1], vcas_metal[1])
-box("Metal3", row_left, vcas_metal[0], feed_right[1], vcas_metal[1])
+draw.box("Metal1", row_left, vcas_metal[0], feed_right[1], vcas_metal[1])
+draw.box("Metal3", row_left, vcas_metal[0], feed_right[1], vcas_metal[1])
 for left, right in x_of["src"]:
     middle = (left + right) / 2
     stack(middle - 0.145, vcas_metal[0] + 0.15, middle + 0.145, vcas_metal[1] - 0.1, "Metal1", "Metal3")
 vcas_x = feed_right[0]
 stack(vcas_x, vcas_metal[0], vcas_x + 0.8, vcas_metal[1], "Metal3", "Metal4")
-box("Metal3", vcas_x, vcas_metal[0], width, vcas_metal[1])
-label("vcas", "Metal3", width - 1.0, vcas_metal[0], width, vcas_metal[1])
+draw.box("Metal3", vcas_x, vcas_metal[0], width, vcas_metal[1])
+draw.label("vcas", "Metal3", width - 1.0, vcas_metal[0], width, vcas_metal[1])
 
 # src and tank buses
 for y1, y2, layers, start in ((*src_bus, ("Metal2", "Metal3", "Metal4"), feed_left[0]),
                               (*tank_bus, ("Metal2", "Metal3"), min(row_left, riser_x))):
     for name in layers:
-        box(name, start, y1, row_right, y2)
+        draw.box(name, start, y1, row_right, y2)
     for name in layers[:-1]:
         via_array(VIAS[name], start + 0.1, y1 + 0.1, row_right - 0.1, y2 - 0.1)
 band_top = tank_bus[1]
@@ -355,13 +311,13 @@ band_top = tank_bus[1]
 cex_m5, cex_tm1 = cap("xcex", band[0] + RING - RING - RING_GAP - side["xcex"], MARGIN)
 cex_ring = plate_ring(cex_m5)
 for name in ("Metal2", "Metal3", "Metal4"):
-    box(name, cex_m5.right - 8.0, src_bus[0], feed_left[0], src_bus[1])
+    draw.box(name, cex_m5.right - 8.0, src_bus[0], feed_left[0], src_bus[1])
 stack(cex_m5.right - 8.0, src_bus[0], cex_m5.right - 1.0, src_bus[1], "Metal4", "Metal5")
-box("Metal5", cex_m5.left + 2.0, 0.0, cex_m5.right - 2.0, cex_m5.bottom)
-label("src", "Metal5", cex_m5.left + 2.0, 0.0, cex_m5.right - 2.0, 1.0)
-box("TopMetal1", cex_tm1.right - 2.0, vg_strap[0], feed_right[1], vg_strap[1])
-box("TopMetal1", feed_right[0], feed_y[0], width, feed_y[1])
-label("vg", "TopMetal1", width - 1.0, feed_y[0], width, feed_y[1])
+draw.box("Metal5", cex_m5.left + 2.0, 0.0, cex_m5.right - 2.0, cex_m5.bottom)
+draw.label("src", "Metal5", cex_m5.left + 2.0, 0.0, cex_m5.right - 2.0, 1.0)
+draw.box("TopMetal1", cex_tm1.right - 2.0, vg_strap[0], feed_right[1], vg_strap[1])
+draw.box("TopMetal1", feed_right[0], feed_y[0], width, feed_y[1])
+draw.label("vg", "TopMetal1", width - 1.0, feed_y[0], width, feed_y[1])
 assert abs(cex_ring[2] - RING - band[0]) < 1e-6 and cex_ring[0] >= 0.0
 
 # middle row: Cb, S1's strip, Cblk over the bypass resistors, S2's strip, the tank riser, Cdv
@@ -372,12 +328,12 @@ cdv_m5, cdv_tm1 = cap("xcdv", cdv_x, row_b)
 assert cblk_tm1.right + TM1_SPACE <= riser_x + 1e-6 and riser_x + CHANNEL + TM1_SPACE <= cdv_tm1.left + 1e-6
 
 # vg from Cex's top plate up to Cb's bottom plate
-box("Metal5", cex_m5.left + 1.0, cex_m5.top + 0.6, cex_m5.right - 3.0, row_b)
-box("TopMetal1", cex_m5.left + 1.0, cex_tm1.top, cex_m5.right - 3.0, cex_m5.top + 1.8)
+draw.box("Metal5", cex_m5.left + 1.0, cex_m5.top + 0.6, cex_m5.right - 3.0, row_b)
+draw.box("TopMetal1", cex_m5.left + 1.0, cex_tm1.top, cex_m5.right - 3.0, cex_m5.top + 1.8)
 via_array("TopVia1", cex_m5.left + 1.42, cex_m5.top + 0.7, cex_m5.right - 3.42, cex_m5.top + 1.38)
 assert cb_m5.left < cex_m5.left + 1.0 and cex_m5.right - 3.0 < cb_m5.right
-box("TopMetal1", 0.0, cb_tm1.top - 12.0, cb_tm1.left, cb_tm1.top - 2.0)
-label("g", "TopMetal1", 0.0, cb_tm1.top - 12.0, 1.0, cb_tm1.top - 2.0)
+draw.box("TopMetal1", 0.0, cb_tm1.top - 12.0, cb_tm1.left, cb_tm1.top - 2.0)
+draw.label("g", "TopMetal1", 0.0, cb_tm1.top - 12.0, 1.0, cb_tm1.top - 2.0)
 
 # vss: the row's ring up to Cdv's bottom plate, between the tank columns
 src_x = [(left + right) / 2 for left, right in x_of["src"]]
@@ -385,10 +341,10 @@ for k in range(VSS_STRAPS):
     aim = cdv_m5.left + 4.0 + k * (row_right - cdv_m5.left - 8.0) / max(1, VSS_STRAPS - 1)
     x = min(src_x, key=lambda s: abs(s - aim)) - 0.6
     stack(x, ring_box[3] - RING + 0.05, x + 1.2, ring_box[3] - 0.05, "Metal1", "Metal4")
-    box("Metal4", x, ring_box[3] - RING + 0.05, x + 1.2, row_b + 2.0)
+    draw.box("Metal4", x, ring_box[3] - RING + 0.05, x + 1.2, row_b + 2.0)
     stack(x, row_b + 0.8, x + 1.2, row_b + 2.0, "Metal4", "Metal5")
-label("vss", "Metal5", width - 1.0, row_b + 2.0, width, row_b + 12.0)
-box("Metal5", cdv_m5.right, row_b + 2.0, width, row_b + 12.0)
+draw.label("vss", "Metal5", width - 1.0, row_b + 2.0, width, row_b + 12.0)
+draw.box("Metal5", cdv_m5.right, row_b + 2.0, width, row_b + 12.0)
 
 # tank riser beside S2, from the tank bus up to Ct
 stack(riser_x, tank_bus[0], riser_x + CHANNEL, tank_bus[1], "Metal3", "TopMetal1")
@@ -410,21 +366,21 @@ byp_n_y, byp_y, vdd_y = row_b - 1.8, row_b - 2.6, row_b - 2.6
 # the ring to Cdv's bottom plate, on Metal4 under S2's strip
 tie = (column[2] - RING + 0.05, row_b + 0.3, column[2] - 0.05, row_b + 1.5)
 stack(*tie, "Metal1", "Metal4")
-box("Metal4", tie[0], tie[1], cdv_m5.left + 2.0, tie[3])
+draw.box("Metal4", tie[0], tie[1], cdv_m5.left + 2.0, tie[3])
 stack(cdv_m5.left + 0.8, tie[1], cdv_m5.left + 2.0, tie[3], "Metal4", "Metal5")
 
 # resistors under Cblk, from the bottom: the g stack, Rser and Rbl; Rbb; Rbc; Rg1 and Rg2
 x = inside_left
 g_stack = (x, row_b + 0.9, x + STACK, row_b + 0.9 + STACK)
 stack(*g_stack, "Metal1", "TopMetal1")
-box("TopMetal1", cb_tm1.right - 2.0, g_stack[1], g_stack[2], g_stack[3])
+draw.box("TopMetal1", cb_tm1.right - 2.0, g_stack[1], g_stack[2], g_stack[3])
 rser = resistor("xrser", g_stack[2] + 0.6, g_stack[1] - 0.3)
-box("Metal1", g_stack[2] - 0.5, rser[0].bottom, rser[0].right, rser[0].top)
+draw.box("Metal1", g_stack[2] - 0.5, rser[0].bottom, rser[0].right, rser[0].top)
 rbl = resistor("xrbl", rser[0].right + 0.6, rser[0].center().y - 0.45, rotation=90)
-box("Metal1", rser[0].right - 0.5, rbl[0].bottom, rbl[0].right, rbl[0].top)
-box("Metal1", rbl[1].left, rbl[1].bottom, column[2] - 0.1, rbl[1].top)
+draw.box("Metal1", rser[0].right - 0.5, rbl[0].bottom, rbl[0].right, rbl[0].top)
+draw.box("Metal1", rbl[1].left, rbl[1].bottom, column[2] - 0.1, rbl[1].top)
 rbb = resistor("xrbb", x + 1.0, max(g_stack[3], rser[1].top) + 1.0, rotation=90)
-box("Metal1", rbb[1].left, rbb[1].bottom, column[2] - 0.1, rbb[1].top)
+draw.box("Metal1", rbb[1].left, rbb[1].bottom, column[2] - 0.1, rbb[1].top)
 rbc = resistor("xrbc", x + 1.0, rbb[1].top + 0.8, rotation=90)
 rg1 = resistor("xrg1", x + 1.0, rbc[1].top + 0.8, rotation=90)
 rg2 = resistor("xrg2", rg1[1].right + 1.5, rbc[1].top + 0.8, rotation=90)
@@ -439,7 +395,7 @@ stripe_bars_vertical(s1["stripes"], a_x, b_x, s1["active"].bottom, s1["active"].
 b_stack_x = b_x - 0.3
 for y in tower_positions(s1["active"].bottom, s1["active"].top):
     stack(b_stack_x, y, b_stack_x + 1.3, y + 1.3, "Metal2", "TopMetal1")
-box("TopMetal1", b_stack_x - 0.4, s1["active"].bottom, cblk_tm1.left + 1.0, s1["active"].top)
+draw.box("TopMetal1", b_stack_x - 0.4, s1["active"].bottom, cblk_tm1.left + 1.0, s1["active"].top)
 assert b_stack_x - 0.4 >= cb_tm1.right + TM1_SPACE and b_stack_x + 1.3 + 0.6 <= cblk_m5.left
 assert s1["active"].top <= cblk_m5.top
 
@@ -449,63 +405,63 @@ gs2 = vertical_gate_bar(s2["gates"], s2["active"].left - ENDCAP - BAR)
 c_x, tank_x = s2["active"].left + 0.3, s2["active"].right - 0.3
 stripe_bars_vertical(s2["stripes"], c_x, tank_x, s2["active"].bottom, s2["active"].top)
 well = (gs2[0] - 0.4, s2["active"].bottom - 2.2, s2["active"].right + 0.4, s2["active"].top + 2.0)
-box("NWell", *well)
+draw.box("NWell", *well)
 vdd_tie = (s2["active"].left + 0.4, well[1] + 0.5)
-place("ntap1", {"w": "1u", "l": "1u"}, vdd_tie[0] - 0.24, vdd_tie[1] - 0.24)
-place("ntap1", {"w": "1u", "l": "1u"}, vdd_tie[0] - 0.24, well[3] - 1.5 - 0.24)
+draw.place("ntap1", {"w": "1u", "l": "1u"}, vdd_tie[0] - 0.24, vdd_tie[1] - 0.24, anchor="cell")
+draw.place("ntap1", {"w": "1u", "l": "1u"}, vdd_tie[0] - 0.24, well[3] - 1.5 - 0.24, anchor="cell")
 towers = tower_positions(s2["active"].bottom, s2["active"].top)
 for y in towers[0::2]:
     stack(c_x - 0.2, y, c_x + 0.2, y + 1.3, "Metal2", "Metal5")
-    box("Metal5", cblk_m5.right - 1.0, y, c_x + 0.2, y + 1.3)
+    draw.box("Metal5", cblk_m5.right - 1.0, y, c_x + 0.2, y + 1.3)
     assert y + 1.3 <= cblk_m5.top - 1.0
 for y in towers[1::2] or towers:
     stack(tank_x - 0.5, y, tank_x + 0.5, y + 1.3, "Metal2", "TopMetal1")
-box("TopMetal1", tank_x - 0.92, s2["active"].bottom, riser_x, s2["active"].top)
+draw.box("TopMetal1", tank_x - 0.92, s2["active"].bottom, riser_x, s2["active"].top)
 assert tank_x - 0.92 >= cblk_tm1.right + TM1_SPACE and c_x + 0.2 + 0.21 <= tank_x - 0.5
 assert s2["active"].top + 2.0 <= cdv_m5.top
 
 # g: Rser's lower head; a: its upper head across the ring to S1's a bar, on Metal2
 head = rser[1]
 a_y = g_stack[3] + 0.5
-via1(head.left + 0.3, head.center().y)
-box("Metal2", head.left + 0.1, head.center().y - 0.145, head.left + 0.5, a_y + 0.2)
-box("Metal2", a_x - 0.2, a_y - 0.2, head.left + 0.5, a_y + 0.2)
-box("Metal2", a_x - 0.2, a_y - 0.2, a_x + 0.2, s1["active"].bottom + 0.5)
+draw.via("Via1", head.left + 0.3, head.center().y)
+draw.box("Metal2", head.left + 0.1, head.center().y - 0.145, head.left + 0.5, a_y + 0.2)
+draw.box("Metal2", a_x - 0.2, a_y - 0.2, head.left + 0.5, a_y + 0.2)
+draw.box("Metal2", a_x - 0.2, a_y - 0.2, a_x + 0.2, s1["active"].bottom + 0.5)
 
 # b: Rbb's head across the ring to S1's b bar, on Metal2
 head = rbb[0]
-via1(head.center().x, head.center().y)
-box("Metal2", b_x - 0.2, head.center().y - 0.2, head.center().x + 0.15, head.center().y + 0.2)
-box("Metal2", b_x - 0.2, head.center().y - 0.2, b_x + 0.2, s1["active"].bottom + 0.5)
+draw.via("Via1", head.center().x, head.center().y)
+draw.box("Metal2", b_x - 0.2, head.center().y - 0.2, head.center().x + 0.15, head.center().y + 0.2)
+draw.box("Metal2", b_x - 0.2, head.center().y - 0.2, b_x + 0.2, s1["active"].bottom + 0.5)
 
 # c: Rbc's left head up to Cblk's bottom plate; vdd: its right head to the well's lower tie, on Metal3
 head = rbc[0]
 stack(head.left - 0.3, head.bottom - 0.3, head.right + 0.3, head.top + 0.3, "Metal1", "Metal5")
-box("Metal5", head.left - 0.3, head.bottom - 0.3, head.right + 0.3, cblk_m5.bottom + 1.0)
+draw.box("Metal5", head.left - 0.3, head.bottom - 0.3, head.right + 0.3, cblk_m5.bottom + 1.0)
 head = rbc[1]
 stack(head.left, head.bottom - 0.1, head.right, head.top + 0.1, "Metal1", "Metal3")
-box("Metal3", head.left, head.bottom - 0.1, vdd_tie[0] + 0.6, head.top + 0.1)
+draw.box("Metal3", head.left, head.bottom - 0.1, vdd_tie[0] + 0.6, head.top + 0.1)
 
 # Rg1 and Rg2 from the gap lines to the gate bars, on Metal3 past the strips' bars
 for head, bar, strip in ((rg1[0], gs1, s1), (rg2[1], gs2, s2)):
     stack(head.left, head.bottom - 0.1, head.right, head.top + 0.1, "Metal1", "Metal3")
-    box("Metal3", min(head.left, bar[0]), head.bottom - 0.1, max(head.right, bar[1]), head.top + 0.1)
-    box("Metal3", bar[0], head.bottom - 0.1, bar[1], strip["gates"][0].center().y + 0.3)
+    draw.box("Metal3", min(head.left, bar[0]), head.bottom - 0.1, max(head.right, bar[1]), head.top + 0.1)
+    draw.box("Metal3", bar[0], head.bottom - 0.1, bar[1], strip["gates"][0].center().y + 0.3)
     stack(bar[0], strip["gates"][0].center().y - 0.3, bar[1], strip["gates"][0].center().y + 0.3,
           "Metal1", "Metal3")
 for head, line_y in ((rg1[1], byp_y), (rg2[0], byp_n_y)):
-    via1(head.center().x, head.center().y)
-    box("Metal2", head.center().x - 0.2, line_y - 0.2, head.center().x + 0.2, head.center().y)
-    box("Metal2", head.center().x - 0.2, line_y - 0.2, width, line_y + 0.2)
-label("byp", "Metal2", width - 1.0, byp_y - 0.2, width, byp_y + 0.2)
-label("byp_n", "Metal2", width - 1.0, byp_n_y - 0.2, width, byp_n_y + 0.2)
+    draw.via("Via1", head.center().x, head.center().y)
+    draw.box("Metal2", head.center().x - 0.2, line_y - 0.2, head.center().x + 0.2, head.center().y)
+    draw.box("Metal2", head.center().x - 0.2, line_y - 0.2, width, line_y + 0.2)
+draw.label("byp", "Metal2", width - 1.0, byp_y - 0.2, width, byp_y + 0.2)
+draw.label("byp_n", "Metal2", width - 1.0, byp_n_y - 0.2, width, byp_n_y + 0.2)
 
 # vdd: Cdv's top plate down into the gap, left on Metal3 to the well's lower tie
 vdd_stack = (cdv_tm1.left + 0.5, row_b - 0.8 - STACK, cdv_tm1.left + 0.5 + STACK, row_b - 0.8)
 stack(*vdd_stack, "Metal3", "TopMetal1")
-box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_stack[2], cdv_tm1.bottom + 2.0)
-box("Metal3", vdd_tie[0], vdd_y - 0.3, vdd_stack[0] + 0.6, vdd_y + 0.3)
-box("Metal3", vdd_tie[0], vdd_y - 0.3, vdd_tie[0] + 0.6, max(rbc[1].top + 0.1, vdd_tie[1] + 0.9))
+draw.box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_stack[2], cdv_tm1.bottom + 2.0)
+draw.box("Metal3", vdd_tie[0], vdd_y - 0.3, vdd_stack[0] + 0.6, vdd_y + 0.3)
+draw.box("Metal3", vdd_tie[0], vdd_y - 0.3, vdd_tie[0] + 0.6, max(rbc[1].top + 0.1, vdd_tie[1] + 0.9))
 stack(vdd_tie[0], vdd_tie[1] + 0.1, vdd_tie[0] + 0.6, vdd_tie[1] + 0.9, "Metal1", "Metal3")
 
 # top row: Cc, Rt, Ct, Cdc, right aligned so that the riser lands on Ct
@@ -518,41 +474,41 @@ cc_m5, cc_tm1 = cap("xcc", rt_x - CAP_GAP - side["xcc"], row_c)
 assert ct_tm1.left + TM1_SPACE <= riser_x and riser_x + CHANNEL <= ct_tm1.right - TM1_SPACE
 assert cc_m5.left >= MARGIN
 height = cc_m5.top + MARGIN
-box("Metal5", cc_m5.left + 2.0, cc_m5.top, cc_m5.left + 12.0, height)
-label("rfout", "Metal5", cc_m5.left + 2.0, height - 1.0, cc_m5.left + 12.0, height)
+draw.box("Metal5", cc_m5.left + 2.0, cc_m5.top, cc_m5.left + 12.0, height)
+draw.label("rfout", "Metal5", cc_m5.left + 2.0, height - 1.0, cc_m5.left + 12.0, height)
 
 # tank riser up to Ct's top plate and the top edge
-box("TopMetal1", riser_x, tank_bus[0], riser_x + CHANNEL, height)
-label("tank", "TopMetal1", riser_x, height - 1.0, riser_x + CHANNEL, height)
+draw.box("TopMetal1", riser_x, tank_bus[0], riser_x + CHANNEL, height)
+draw.label("tank", "TopMetal1", riser_x, height - 1.0, riser_x + CHANNEL, height)
 
 # vdd: Cdv's top plate to Ct's bottom plate
 tab_left = max(ct_m5.left, cdv_m5.left) + 1.0
-box("Metal5", tab_left, cdv_m5.top + 0.6, ct_m5.right - 1.0, row_c)
-box("TopMetal1", tab_left, cdv_tm1.top, ct_m5.right - 1.0, cdv_m5.top + 2.3)
+draw.box("Metal5", tab_left, cdv_m5.top + 0.6, ct_m5.right - 1.0, row_c)
+draw.box("TopMetal1", tab_left, cdv_tm1.top, ct_m5.right - 1.0, cdv_m5.top + 2.3)
 via_array("TopVia1", tab_left + 0.42, cdv_m5.top + 0.7, ct_m5.right - 1.42, cdv_m5.top + 1.88)
-box("TopMetal1", cdv_tm1.right, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
-label("vdd", "TopMetal1", width - 1.0, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
+draw.box("TopMetal1", cdv_tm1.right, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
+draw.label("vdd", "TopMetal1", width - 1.0, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
 
 # vss: Cdv's bottom plate to Cdc's
-box("Metal5", width - RIGHT_MARGIN - 3.0, cdv_m5.top, width - RIGHT_MARGIN, cdc_m5.bottom)
+draw.box("Metal5", width - RIGHT_MARGIN - 3.0, cdv_m5.top, width - RIGHT_MARGIN, cdc_m5.bottom)
 
 # vcas up the right side, under Cdv, to Cdc's top plate
 riser_vcas = vcas_x
-box("Metal4", riser_vcas, vcas_metal[0], riser_vcas + 0.8, cdv_m5.top + 2.2)
+draw.box("Metal4", riser_vcas, vcas_metal[0], riser_vcas + 0.8, cdv_m5.top + 2.2)
 tab_x = width - RIGHT_MARGIN - 12.0
-box("Metal4", tab_x, cdv_m5.top + 1.0, riser_vcas + 0.8, cdv_m5.top + 2.2)
+draw.box("Metal4", tab_x, cdv_m5.top + 1.0, riser_vcas + 0.8, cdv_m5.top + 2.2)
 stack(tab_x, cdv_m5.top + 0.6, tab_x + 2.0, cdv_m5.top + 3.2, "Metal4", "Metal5")
-box("TopMetal1", tab_x, cdv_tm1.top + 1.7, tab_x + 2.0, cdc_tm1.bottom)
+draw.box("TopMetal1", tab_x, cdv_tm1.top + 1.7, tab_x + 2.0, cdc_tm1.bottom)
 via_array("TopVia1", tab_x + 0.42, cdv_tm1.top + 2.12, tab_x + 1.58, cdv_m5.top + 3.1)
 
 # Rt between Cc and Ct: vdd below, tank above
 rt = resistor("xrt", rt_x, row_c + 2.0)
 low, high = rt
 stack(low.left, low.bottom - 1.0, low.right, low.top, "Metal1", "Metal5")
-box("Metal5", low.left, low.bottom - 1.0, ct_m5.left + 1.0, low.top)
+draw.box("Metal5", low.left, low.bottom - 1.0, ct_m5.left + 1.0, low.top)
 stack(high.left, high.bottom, high.right, high.top + 1.6, "Metal1", "TopMetal1")
-box("TopMetal1", cc_tm1.right - 1.0, high.bottom, ct_tm1.left + 1.0, high.top + 1.6)
+draw.box("TopMetal1", cc_tm1.right - 1.0, high.bottom, ct_tm1.left + 1.0, high.top + 1.6)
 
-box("prBoundary", 0.0, 0.0, width, height)
+draw.box("prBoundary", 0.0, 0.0, width, height)
 layout.write(out)  # noqa: F821 (set by klayout -rd out=...)
 report(layout, top)

@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from layout.primitives import Drawing  # noqa: E402
 from layout.rules import report  # noqa: E402
 from layout.spice_sizes import devices, um  # noqa: E402
 
@@ -29,34 +30,13 @@ RES_HEAD = 0.28       # an rhigh's contact head sits this far outside its body
 VSS_X = 0.3
 RAIL_Y = 0.45
 TIE_H = 0.5
+VIA2_PAD = 0.3        # Metal2 and Metal3 round a Via2, as wide as the lines
 VSS_TOP_Y = 2.6       # Cg's top plate comes down to the vss column this far above its MIM
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal5": (67, 0),
-    "EXTBlock": (111, 0), "TopMetal1": (126, 0),
-}
-PIN_NUMBER = {"Metal2": 10, "TopMetal1": 126}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("lna_det")
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell, cell.dbbox().moved(x, y)
-
-
-def shapes_of(cell, name, x, y):
-    index = layout.find_layer(*LAYERS[name])
-    return sorted((s.dbbox().moved(x, y) for s in cell.shapes(index).each()), key=lambda b: (b.left, b.bottom))
+draw = Drawing(layout, top)
 
 
 def mos(name, x, y, width=None, fingers=None):
@@ -64,78 +44,46 @@ def mos(name, x, y, width=None, fingers=None):
     params = SIZES[name]["params"]
     fingers = fingers or int(params.get("ng", "1"))
     width = width or um(params["w"])
-    cell, _ = place("nmos", {"w": f"{width:.4g}u", "l": params["l"], "ng": str(fingers)}, x, y)
-    stripes = sorted({round(b.center().x, 3) for b in shapes_of(cell, "Metal1", x, y)})
-    gates = sorted({round(b.center().x, 3) for b in shapes_of(cell, "GatPoly", x, y)})
-    active = max(shapes_of(cell, "Activ", x, y), key=lambda b: b.area())
+    cell, trans = draw.place("nmos", {"w": f"{width:.4g}u", "l": params["l"], "ng": str(fingers)}, x, y)
+    stripes = sorted({round(b.center().x, 3) for b in draw.shapes(cell, trans, "Metal1")})
+    gates = sorted({round(b.center().x, 3) for b in draw.shapes(cell, trans, "GatPoly")})
+    active = max(draw.shapes(cell, trans, "Activ"), key=lambda b: b.area())
     return {"stripes": stripes, "gates": gates, "active": active, "gate_w": um(params["l"])}
 
 
 def resistor(name, x, y):
     params = SIZES[name]["params"]
-    cell, _ = place(SIZES[name]["model"], {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y)
-    ends = sorted(shapes_of(cell, "Metal1", x, y), key=lambda b: b.bottom)
+    cell, trans = draw.place(SIZES[name]["model"], {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y)
+    ends = sorted(draw.shapes(cell, trans, "Metal1"), key=lambda b: b.bottom)
     low, high = ends[0], ends[-1]
     body = db.DBox(x, y, x + um(params["w"]), y + um(params["l"]))
     # the PCell draws these too, but Magic's extraction needs them in the top cell
-    box("EXTBlock", body.left - 0.2, body.bottom, body.right + 0.2, body.top)
+    draw.box("EXTBlock", body.left - 0.2, body.bottom, body.right + 0.2, body.top)
     if SIZES[name]["model"] == "rhigh":
-        box("nSD", body.left - 0.18, body.bottom, body.right + 0.18, body.top)
+        draw.box("nSD", body.left - 0.18, body.bottom, body.right + 0.18, body.top)
     return {"low": low, "high": high, "body": body}
 
 
 def cmim(name, x, y):
     params = SIZES[name]["params"]
-    place("cmim", {"w": params["w"], "l": params["l"]}, x, y)
+    draw.place("cmim", {"w": params["w"], "l": params["l"]}, x, y)
     return db.DBox(x, y, x + um(params["w"]), y + um(params["l"]))
 
 
-def stack(top_layer, x, y):
-    _, frame = place("via_stack", {"b_layer": "Metal1", "t_layer": top_layer, "vn_columns": 2,
-                                      "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1}, x, y)
-    return frame
-
-
-def via1(x, y):
-    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via2(x, y):
-    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box("Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
 def gate_contact(x, y):
-    box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("Metal1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+    draw.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    draw.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    draw.box("Metal1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
 
 
 def gate_strap(device, y_pad):
     """Poly bar over the upper gate ends with a contact on every finger; returns the Metal1 bar's y centre."""
     half = device["gate_w"] / 2
-    box("GatPoly", device["gates"][0] - half, device["active"].top + 0.1, device["gates"][-1] + half, y_pad + 0.22)
+    draw.box("GatPoly", device["gates"][0] - half, device["active"].top + 0.1, device["gates"][-1] + half, y_pad + 0.22)
     for gate in device["gates"]:
         gate_contact(gate, y_pad)
-    box("Metal1", device["gates"][0] - 0.13, y_pad - 0.13, device["gates"][-1] + 0.13, y_pad + 0.13)
+    draw.box("Metal1", device["gates"][0] - 0.13, y_pad - 0.13, device["gates"][-1] + 0.13, y_pad + 0.13)
     return y_pad
-
-
-def hline(name, x1, x2, y, width=0.3):
-    box(name, x1, y - width / 2, x2, y + width / 2)
-
-
-def vline(name, x, y1, y2, width=0.3):
-    box(name, x - width / 2, y1, x + width / 2, y2)
-
-
-def label(name, metal, x1, y1, x2, y2):
-    number = PIN_NUMBER[metal]
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
 # follower Mf and its sink Ms, then Md's source switch
@@ -146,22 +94,22 @@ msw = mos("xmsw", ms["active"].right + MS_GAP, MF_Y)
 vdd_y = MF_Y + 0.47
 vdet_y = MF_Y + 1.15
 for k, x in enumerate(mf["stripes"]):
-    via1(x, vdet_y if k % 2 == 0 else vdd_y)
-via1(ms["stripes"][1], vdet_y)
+    draw.via("Via1", x, vdet_y if k % 2 == 0 else vdd_y)
+draw.via("Via1", ms["stripes"][1], vdet_y)
 for x in (ms["stripes"][0], ms["stripes"][-1]):
-    box("Metal1", x - 0.08, RAIL_Y, x + 0.08, MF_Y)
+    draw.box("Metal1", x - 0.08, RAIL_Y, x + 0.08, MF_Y)
 mf_gate_y = gate_strap(mf, mf["active"].top + 0.4)
 ms_gate_y = gate_strap(ms, ms["active"].top + 0.36)
 msw_gate_y = gate_strap(msw, ms_gate_y)
-box("Metal1", ms["gates"][-1], ms_gate_y - 0.13, msw["gates"][0], ms_gate_y + 0.13)
+draw.box("Metal1", ms["gates"][-1], ms_gate_y - 0.13, msw["gates"][0], ms_gate_y + 0.13)
 for x in (msw["stripes"][0], msw["stripes"][-1]):
-    box("Metal1", x - 0.08, RAIL_Y, x + 0.08, MF_Y)
+    draw.box("Metal1", x - 0.08, RAIL_Y, x + 0.08, MF_Y)
 
 # substrate tie strip under the follower
 tie_left, tie_right = MF_X - 0.2, msw["active"].right + 0.2
-place("ptap1", {"w": f"{tie_right - tie_left:.3f}u", "l": f"{TIE_H:.3f}u"}, tie_left, RAIL_Y - TIE_H / 2)
+draw.place("ptap1", {"w": f"{tie_right - tie_left:.3f}u", "l": f"{TIE_H:.3f}u"}, tie_left, RAIL_Y - TIE_H / 2)
 for x in (tie_left + 0.5, (tie_left + tie_right) / 2, tie_right - 0.5):
-    via1(x, RAIL_Y)
+    draw.via("Via1", x, RAIL_Y)
 
 # matched row: each half holds half of Md's and Mbd's units, mirrored about the centre, a dummy at each end
 md_fingers = int(SIZES["xmd"]["params"].get("ng", "1"))
@@ -187,59 +135,59 @@ for cell in row:
     source, drain = cell["stripes"]
     gate = cell["gates"][0]
     if cell["role"] == "md":
-        via1(source, row_ds_y)
-        box("GatPoly", gate - 0.15, cell["active"].top, gate + 0.15, row_top_pad + 0.15)
+        draw.via("Via1", source, row_ds_y)
+        draw.box("GatPoly", gate - 0.15, cell["active"].top, gate + 0.15, row_top_pad + 0.15)
         gate_contact(gate, row_top_pad)
-        via1(drain, row_dd_y)
+        draw.via("Via1", drain, row_dd_y)
         continue
-    via1(source, row_vss_y)
-    box("GatPoly", gate - 0.15, row_low_pad - 0.15, gate + 0.15, ROW_Y)
+    draw.via("Via1", source, row_vss_y)
+    draw.box("GatPoly", gate - 0.15, row_low_pad - 0.15, gate + 0.15, ROW_Y)
     gate_contact(gate, row_low_pad)
     if cell["role"] == "mbd":
-        box("Metal1", gate - 0.13, row_low_pad - 0.13, drain + 0.08, row_low_pad + 0.13)
-        box("Metal1", drain - 0.08, row_low_pad, drain + 0.08, ROW_Y)
-        via1((gate + drain) / 2 + 0.05, row_low_pad)
+        draw.box("Metal1", gate - 0.13, row_low_pad - 0.13, drain + 0.08, row_low_pad + 0.13)
+        draw.box("Metal1", drain - 0.08, row_low_pad, drain + 0.08, ROW_Y)
+        draw.via("Via1", (gate + drain) / 2 + 0.05, row_low_pad)
     else:
         # dummies: every terminal on vss, their sources reach the tie strip below
-        via1(drain, row_vss_y)
-        box("Metal1", source - 0.08, row_low_pad - 0.13, gate + 0.13, row_low_pad + 0.13)
-        box("Metal1", source - 0.08, ROW_Y - ROW_TIE_GAP, source + 0.08, ROW_Y)
+        draw.via("Via1", drain, row_vss_y)
+        draw.box("Metal1", source - 0.08, row_low_pad - 0.13, gate + 0.13, row_low_pad + 0.13)
+        draw.box("Metal1", source - 0.08, ROW_Y - ROW_TIE_GAP, source + 0.08, ROW_Y)
 md_gates = [c["gates"][0] for c in row if c["role"] == "md"]
 md_drains = [c["stripes"][1] for c in row if c["role"] == "md"]
 md_sources = [c["stripes"][0] for c in row if c["role"] == "md"]
 mbd_gates = [c["gates"][0] for c in row if c["role"] == "mbd"]
-box("Metal1", md_gates[0] - 0.13, row_top_pad - 0.13, md_gates[-1] + 0.13, row_top_pad + 0.13)
+draw.box("Metal1", md_gates[0] - 0.13, row_top_pad - 0.13, md_gates[-1] + 0.13, row_top_pad + 0.13)
 row_right = row[-1]["active"].right
-place("ptap1", {"w": f"{row_right - ROW_X + 0.4:.3f}u", "l": f"{TIE_H:.3f}u"},
-      ROW_X - 0.2, ROW_Y - ROW_TIE_GAP - TIE_H / 2)
-hline("Metal2", VSS_X - 0.15, row_right, row_vss_y)
+draw.place("ptap1", {"w": f"{row_right - ROW_X + 0.4:.3f}u", "l": f"{TIE_H:.3f}u"},
+           ROW_X - 0.2, ROW_Y - ROW_TIE_GAP - TIE_H / 2)
+draw.hline("Metal2", VSS_X - 0.15, row_right, row_vss_y)
 
 # ds: Md's sources down an M3 column to its switch under the row
 ds_x = msw["stripes"][1]
 ds_low_y = MF_Y + 1.8
-hline("Metal2", min(md_sources[0], ds_x) - 0.15, max(md_sources[-1], ds_x) + 0.15, row_ds_y)
-via1(ds_x, ds_low_y)
-via2(ds_x, ds_low_y)
-box("Metal2", ds_x - 0.15, ds_low_y - 0.25, ds_x + 0.15, ds_low_y + 0.25)   # the pad's area over 0.144 um2
-via2(ds_x, row_ds_y)
-vline("Metal3", ds_x, ds_low_y, row_ds_y)
+draw.hline("Metal2", min(md_sources[0], ds_x) - 0.15, max(md_sources[-1], ds_x) + 0.15, row_ds_y)
+draw.via("Via1", ds_x, ds_low_y)
+draw.via("Via2", ds_x, ds_low_y, pad=VIA2_PAD)
+draw.box("Metal2", ds_x - 0.15, ds_low_y - 0.25, ds_x + 0.15, ds_low_y + 0.25)   # the pad's area over 0.144 um2
+draw.via("Via2", ds_x, row_ds_y, pad=VIA2_PAD)
+draw.vline("Metal3", ds_x, ds_low_y, row_ds_y)
 
 # Cd with the tank port on its top plate, Cg beside it; their bottom plates are gd
 cd = cmim("xcd", ROW_X + 0.3, row_top + CD_GAP)
-label("in", "TopMetal1", cd.left + 0.6, cd.bottom + 0.6, cd.right - 0.6, cd.top - 0.6)
+draw.label("in", "TopMetal1", cd.left + 0.6, cd.bottom + 0.6, cd.right - 0.6, cd.top - 0.6)
 cg = cmim("xcg", cd.right + CAP_GAP, cd.bottom)
-box("Metal5", cd.right, cd.bottom, cg.left, cd.top)
+draw.box("Metal5", cd.right, cd.bottom, cg.left, cd.top)
 
 # gd: the bottom plates down to the Md gates
 gd_x = (md_gates[0] + md_gates[-1]) / 2
-gd_stack = stack("Metal5", gd_x, row_top_pad + 0.5)
-box("Metal1", gd_x - 0.35, row_top_pad, gd_x + 0.35, gd_stack.bottom + 0.05)
-box("Metal5", gd_stack.left, gd_stack.bottom, gd_stack.right, cg.bottom)
+gd_stack = draw.via_stack("Metal5", gd_x, row_top_pad + 0.5)
+draw.box("Metal1", gd_x - 0.35, row_top_pad, gd_x + 0.35, gd_stack.bottom + 0.05)
+draw.box("Metal5", gd_stack.left, gd_stack.bottom, gd_stack.right, cg.bottom)
 
 # Cg's top plate to vss: over Cd to the left edge, then down the vss column
 vss_top_y = cg.top - VSS_TOP_Y
-vss_stack = stack("TopMetal1", VSS_X + 1.2, vss_top_y)
-box("TopMetal1", vss_stack.left, vss_top_y - 0.9, cg.left + 1.0, vss_top_y + 0.9)
+vss_stack = draw.via_stack("TopMetal1", VSS_X + 1.2, vss_top_y)
+draw.box("TopMetal1", vss_stack.left, vss_top_y - 0.9, cg.left + 1.0, vss_top_y + 0.9)
 
 # columns right of column a
 column_x = max(msw["active"].right, row_right, cg.right + 0.6) + COLUMN_GAP
@@ -253,25 +201,26 @@ cap_x = column_x + 5.9
 # Rb from gd down to vbdet, its top beside Cg
 rb = resistor("xrb", rb_x, row_top + RB_RISE)
 rb_top = rb["high"].center()
-top_stack = stack("Metal5", vbdet_x, rb_top.y)
-box("Metal1", top_stack.right - 0.1, rb["high"].bottom, rb["high"].right, rb["high"].top)
-box("Metal5", cg.right, rb_top.y - 0.6, top_stack.right, rb_top.y + 0.6)
+top_stack = draw.via_stack("Metal5", vbdet_x, rb_top.y)
+draw.box("Metal1", top_stack.right - 0.1, rb["high"].bottom, rb["high"].right, rb["high"].top)
+draw.box("Metal5", cg.right, rb_top.y - 0.6, top_stack.right, rb_top.y + 0.6)
 
 # vbdet: Rb's low end and the bias units on one M3 column
 rb_low = rb["low"].center()
-low_stack = stack("Metal3", vbdet_x, rb_low.y)
-box("Metal1", low_stack.right - 0.1, rb["low"].bottom, rb["low"].right, rb["low"].top)
-hline("Metal2", mbd_gates[0], vbdet_x + 0.15, row_low_pad)
-via2(vbdet_x, row_low_pad)
-vline("Metal3", vbdet_x, row_low_pad - 0.15, rb_low.y)
-label("vbdet", "Metal2", low_stack.left + 0.05, low_stack.bottom + 0.05, low_stack.right - 0.05, low_stack.top - 0.05)
+low_stack = draw.via_stack("Metal3", vbdet_x, rb_low.y)
+draw.box("Metal1", low_stack.right - 0.1, rb["low"].bottom, rb["low"].right, rb["low"].top)
+draw.hline("Metal2", mbd_gates[0], vbdet_x + 0.15, row_low_pad)
+draw.via("Via2", vbdet_x, row_low_pad, pad=VIA2_PAD)
+draw.vline("Metal3", vbdet_x, row_low_pad - 0.15, rb_low.y)
+draw.label("vbdet", "Metal2", low_stack.left + 0.05, low_stack.bottom + 0.05, low_stack.right - 0.05,
+           low_stack.top - 0.05)
 
 # RL's two bars from vdd up to dd, Rf from dd up to df
 rl1 = resistor("xrl1", res_x, vdd_y + RES_HEAD)
 rl2 = resistor("xrl2", res_x, rl1["body"].top + RES_GAP)
 rf = resistor("xrf", res_x, rl2["body"].top + RES_GAP)
-box("Metal1", rl1["high"].left, rl1["high"].bottom, rl1["high"].right, rl2["low"].top)
-box("Metal1", rl2["high"].left, rl2["high"].bottom, rl2["high"].right, rf["low"].top)
+draw.box("Metal1", rl1["high"].left, rl1["high"].bottom, rl1["high"].right, rl2["low"].top)
+draw.box("Metal1", rl2["high"].left, rl2["high"].bottom, rl2["high"].right, rf["low"].top)
 
 # filter caps beside their nodes, bottom plates on one vss strip
 dd_y = (rl2["high"].top + rf["low"].bottom) / 2
@@ -281,51 +230,51 @@ cf_size = um(SIZES["xcf"]["params"]["l"])
 cf = cmim("xcf", cap_x, df_y - cf_size / 2)
 cdd = cmim("xcdd", cap_x, min(dd_y - cdd_size / 2, cf.bottom - CAP_GAP - cdd_size))
 strip_x = max(cdd.right, cf.right) + 0.6
-box("Metal5", strip_x - 0.1, RAIL_Y - 0.3, strip_x + 1.0, cf.top + 0.6)
-box("Metal5", cdd.right, cdd.bottom, strip_x, cdd.top)
+draw.box("Metal5", strip_x - 0.1, RAIL_Y - 0.3, strip_x + 1.0, cf.top + 0.6)
+draw.box("Metal5", cdd.right, cdd.bottom, strip_x, cdd.top)
 
 # dd: Cdd's top plate, the RL and Rf ends, and the Md drains
-dd_stack = stack("TopMetal1", stack_x, dd_y)
-box("Metal1", rl2["high"].left, dd_y - 0.25, dd_stack.left + 1.0, dd_y + 0.25)
-box("TopMetal1", dd_stack.right - 0.5, dd_y - 0.82, cdd.left + 1.0, dd_y + 0.82)
-box("TopMetal1", cdd.left + 0.2, dd_y - 0.82, cdd.left + 1.0, cdd.center().y + 0.82)
-vline("Metal3", stack_x, row_dd_y - 0.15, dd_y)
-via2(stack_x, row_dd_y)
-hline("Metal2", md_drains[0] - 0.15, stack_x + 0.15, row_dd_y)
+dd_stack = draw.via_stack("TopMetal1", stack_x, dd_y)
+draw.box("Metal1", rl2["high"].left, dd_y - 0.25, dd_stack.left + 1.0, dd_y + 0.25)
+draw.box("TopMetal1", dd_stack.right - 0.5, dd_y - 0.82, cdd.left + 1.0, dd_y + 0.82)
+draw.box("TopMetal1", cdd.left + 0.2, dd_y - 0.82, cdd.left + 1.0, cdd.center().y + 0.82)
+draw.vline("Metal3", stack_x, row_dd_y - 0.15, dd_y)
+draw.via("Via2", stack_x, row_dd_y, pad=VIA2_PAD)
+draw.hline("Metal2", md_drains[0] - 0.15, stack_x + 0.15, row_dd_y)
 
 # df: Rf's top, Cf's top plate and the Mf gates
-df_stack = stack("TopMetal1", stack_x, df_y)
-box("Metal1", rf["high"].left, rf["high"].bottom, df_stack.left + 1.0, rf["high"].top)
-box("TopMetal1", df_stack.right - 0.5, df_y - 0.82, cf.left + 1.0, df_y + 0.82)
-stack("Metal3", df_x, df_y)
-box("Metal1", df_x, rf["high"].bottom, rf["high"].left + 0.1, rf["high"].top)
-vline("Metal3", df_x, mf_gate_y, df_y)
-via2(df_x, mf_gate_y)
+df_stack = draw.via_stack("TopMetal1", stack_x, df_y)
+draw.box("Metal1", rf["high"].left, rf["high"].bottom, df_stack.left + 1.0, rf["high"].top)
+draw.box("TopMetal1", df_stack.right - 0.5, df_y - 0.82, cf.left + 1.0, df_y + 0.82)
+draw.via_stack("Metal3", df_x, df_y)
+draw.box("Metal1", df_x, rf["high"].bottom, rf["high"].left + 0.1, rf["high"].top)
+draw.vline("Metal3", df_x, mf_gate_y, df_y)
+draw.via("Via2", df_x, mf_gate_y, pad=VIA2_PAD)
 mf_via_x = mf["gates"][-1] + 0.1
-via1(mf_via_x, mf_gate_y)
-hline("Metal2", mf_via_x - 0.15, df_x + 0.15, mf_gate_y)
+draw.via("Via1", mf_via_x, mf_gate_y)
+draw.hline("Metal2", mf_via_x - 0.15, df_x + 0.15, mf_gate_y)
 
 # vdd and vdet buses out to the left edge
-hline("Metal2", 0.0, rl1["low"].center().x + 0.15, vdd_y)
-via1(rl1["low"].center().x, vdd_y)
-hline("Metal2", 0.0, ms["stripes"][1] + 0.15, vdet_y)
-label("vdd", "Metal2", 0.0, vdd_y - 0.15, 0.5, vdd_y + 0.15)
-label("vdet", "Metal2", 0.0, vdet_y - 0.15, 0.5, vdet_y + 0.15)
+draw.hline("Metal2", 0.0, rl1["low"].center().x + 0.15, vdd_y)
+draw.via("Via1", rl1["low"].center().x, vdd_y)
+draw.hline("Metal2", 0.0, ms["stripes"][1] + 0.15, vdet_y)
+draw.label("vdd", "Metal2", 0.0, vdd_y - 0.15, 0.5, vdd_y + 0.15)
+draw.label("vdet", "Metal2", 0.0, vdet_y - 0.15, 0.5, vdet_y + 0.15)
 
 # det_en: Ms's gate out to the left edge
 ms_via_x = ms["gates"][0]
-via1(ms_via_x, ms_gate_y)
-hline("Metal2", 0.0, ms_via_x + 0.15, ms_gate_y)
-label("det_en", "Metal2", 0.0, ms_gate_y - 0.15, 0.5, ms_gate_y + 0.15)
+draw.via("Via1", ms_via_x, ms_gate_y)
+draw.hline("Metal2", 0.0, ms_via_x + 0.15, ms_gate_y)
+draw.label("det_en", "Metal2", 0.0, ms_gate_y - 0.15, 0.5, ms_gate_y + 0.15)
 
 # vss: bottom rail, the row's bus, Cg's top plate and the caps' strip
-hline("Metal2", VSS_X - 0.15, strip_x + 0.6, RAIL_Y, width=0.6)
-vline("Metal3", VSS_X, RAIL_Y, vss_top_y)
-hline("Metal3", VSS_X - 0.15, vss_stack.center().x, vss_top_y)
-via2(VSS_X, RAIL_Y)
-via2(VSS_X, row_vss_y)
-stack("Metal5", strip_x + 0.45, RAIL_Y)
-label("vss", "Metal2", VSS_X - 0.15, RAIL_Y - 0.3, VSS_X + 0.5, RAIL_Y + 0.3)
+draw.hline("Metal2", VSS_X - 0.15, strip_x + 0.6, RAIL_Y, width=0.6)
+draw.vline("Metal3", VSS_X, RAIL_Y, vss_top_y)
+draw.hline("Metal3", VSS_X - 0.15, vss_stack.center().x, vss_top_y)
+draw.via("Via2", VSS_X, RAIL_Y, pad=VIA2_PAD)
+draw.via("Via2", VSS_X, row_vss_y, pad=VIA2_PAD)
+draw.via_stack("Metal5", strip_x + 0.45, RAIL_Y)
+draw.label("vss", "Metal2", VSS_X - 0.15, RAIL_Y - 0.3, VSS_X + 0.5, RAIL_Y + 0.3)
 
 layout.write(out)
 report(layout, top)
