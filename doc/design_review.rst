@@ -152,7 +152,7 @@ The schematic first cut, read and run at the five corners and at crossings.
    * - F2
      - The test mux leaks 20.6 nA at ff_85C_1v08 against its 1 nA budget
      - low
-     - none: three attempts (long channels, stacks, an hv gate B with a smaller gate A) failed the Ron rows or the budget; a gate that passes vbmon itself needs about 7 um of lv device at the pin
+     - none: four attempts (long channels, stacks, an hv gate B with a smaller gate A, hv gates behind a follower on vbmon) failed the Ron rows, the budget or the BIAS reading (495 to 678 mV below vbmon against 5 mV); a gate that passes vbmon itself needs about 7 um of lv device at the pin
      - mux at every corner and crossing; the attempts in Design failures
      - unmet, out of reach: 20.6 nA best, prairie_lna:spec:mux_ioff in signoff/pending
    * - F3

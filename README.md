@@ -107,7 +107,7 @@ minimum from 10.5 to 66.8). The redraw keeps rfout 0.16 fF from vg, and K's mini
 | screen law, bypass (dB) | ≤ 0.5 | 0.06 | 0.10 | 0.12 | 0.36 | 0.03 | ext., `screen_law` at 27 °C, 1.2 V |
 | screen: both readings within the limits | 1 | 1 | 1 | 1 | 1 | 1 | ext., `screen_law` at 27 °C, 1.2 V |
 
-The mux's off leakage at ff_85C_1v08 is unmet and out of reach after three recorded attempts (see
+The mux's off leakage at ff_85C_1v08 is unmet and out of reach after four recorded attempts (see
 `doc/failures.md`); it stays in `signoff/pending` with its best figure. The crossings beyond the five
 corners are in `doc/crossings.md`. The gain screen (`make screen`, `doc/screen.md`) predicts the gain from
 the zeroed reading within 0.473 dB at high gain and 0.412 dB in bypass over nine corners at the tester's
@@ -231,7 +231,7 @@ benches at every corner, holds each figure to the specification's limits (locked
 listed in the configurations and compares the lock. Its last line is the verdict: **only SIGNOFF PASS is
 signed off.** SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
 reason; it is not a sign-off. Today `signoff/prairie_lna.toml` ends SIGNOFF OPEN with one row open, the
-mux's off leakage (out of reach after three recorded attempts, best 20.6 nA), and the three block
+mux's off leakage (out of reach after four recorded attempts, best 20.6 nA), and the three block
 configurations end SIGNOFF PASS.
 
 ## Files

@@ -146,7 +146,7 @@ Bypass (en high, bypass high) and power-down (en low):
 | wake-up time | en and iref rising together, −30 dBm tone within 0.5 dB of final, limit 1 | 0.33 | 0.34 | 0.42 | us | extracted | `wake` |
 | power-down in the test mode | supply current with test_en still high, limit 10 | 0.021 | 0.030 | 0.298 | uA | extracted | `chain` |
 
-The mux's off leakage at ff_85C_1v08 misses its 1 nA budget and is out of reach after three recorded
+The mux's off leakage at ff_85C_1v08 misses its 1 nA budget and is out of reach after four recorded
 attempts (Design failures); through the tester's 10 MOhm it moves an undriven pin by 0.2 V at most, and
 it does not touch the RF path. signoff labels every RF row "met on the schematic" because ind_q10 and
 lna_mux have no layout; lna_core, lna_bias and lna_det are the extracted netlists in those runs. The

@@ -94,7 +94,7 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Cause:** the cascode's tank swings about 1 V before it compresses; the 1 dB point lies near -6 dBm.
 - **Fix:** the sweep runs to 0 dBm (-30, -20, -14, -10, -7, -4, -2, 0 dBm): -5.6 dBm at typical.
 
-## lna_mux: off leakage 20.6 nA at the fast hot corner (out of reach)
+## lna_mux: off leakage 20.6 nA at the fast hot corner (out of reach after four attempts)
 - **What:** with both selects low, dcout leaked 20.6 nA at ff_85C_1v08 against the 1 nA budget of the
   architecture (mux bench; 0.33 nA worst at the other four corners). At the crossings it leaked 8.0 nA at
   sf_85C_1v08, 6.4 nA at fs_85C_1v08 and 3.5 nA at tt_85C_1v20 (`make crossings`).
@@ -112,9 +112,19 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   3 um nMOS and a 2 um pMOS. 5.46 nA, but Ron at vbmon's levels rose to 35.8 kOhm at ss_m40C_1v08. The
   hv gate B with the original gate A gave 16.8 nA with both Ron rows met (vdet 1.48 kOhm, vbmon 9.98 kOhm).
   An hv pMOS cannot serve gate A: 2.2 MOhm for 10 um passing 0.72 V at ss_m40C_1v08.
-- **State:** out of reach with a gate that passes vbmon itself. The figure stays 20.6 nA (the original
-  mux is kept), listed in signoff/pending. A buffered BIAS path would meet the budget but reads a shifted
-  copy of the mirror gate rather than the gate itself.
+- **Fourth attempt:** both gates as sg13_hv_nmos driven at vdd (A 40/0.7 um, B 160/0.5 um with a
+  half-size dummy against its channel charge), and vbmon read through an lv source follower (2/0.13 um
+  into a 5 kOhm rppd sink switched by sel_a) that brings it into vdet's window. 0.51 nA at ff_85C_1v08,
+  every mux row met (Ron 2.2 to 3.0 kOhm at vbmon's levels, 0.04 to 1.59 kOhm at vdet's). But the BIAS
+  reading then sits 495 to 678 mV below vbmon over the corners (523 to 647 mV at 27 °C and 1.2 V over the
+  process corners, 5.1 mV sigma from mismatch at typical), against the 5 mV of row chain_bias_read, and
+  the chain bench prints no gain without a valid BIAS reading. No fixed shift, table by corner or
+  replica through the existing pins and states reads vbmon within 5 mV. The dummy also raised the
+  undriven dcout at power-up to 17 to 31 mV (limit 50). Run on the schematic in a scratch copy, mux
+  bench at the five corners and the chain bench.
+- **State:** out of reach with a gate that passes vbmon itself after four attempts. The figure stays
+  20.6 nA (the original mux is kept, since the fourth attempt trades this row for chain_bias_read),
+  listed in signoff/pending. Not yet tried: a bootstrapped hv gate A that passes vbmon with no shift.
 
 ## BIAS reading with a tester: 3.1 us, not the 10 us first estimated
 - **What:** entering BIAS with a 100 pF tester holding dcout at 0 V, the reading reaches 0.1 mV of its
