@@ -56,7 +56,7 @@ clean:
 PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_LIB   := layout/primitives.py layout/spice_sizes.py layout/rules.py layout/floorplan.py
-DRAWN        := lna_core lna_bias lna_det
+DRAWN        := lna_core lna_bias lna_det lna_mux
 layouts: $(DRAWN:%=build/merged/%.spice)
 # The kit's PyCell library writes and removes scratch modules in the temp folder, so two layouts built at
 # once (the faults' builds run side by side) each get a folder of their own.

@@ -20,6 +20,7 @@ Xwbyp  byp   vss cparasitic c=3f
 Xwbypn byp_n vss cparasitic c=3f
 Xwbmon vbmon vss cparasitic c=15f                     ; bias to the mux at the pad
 Xwvdet vdet  vss cparasitic c=15f                     ; detector to the mux
+Xwdc   dcout vss cparasitic c=20f                     ; the mux to the dcout pin
 Xwout  rfout vss cparasitic c=10f                     ; core to the macro pin
 
 .ends lna_afe

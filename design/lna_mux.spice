@@ -16,7 +16,4 @@ XMpb out sel_b_n b vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, halves the char
 XMib_p sel_b_n sel_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMib_n sel_b_n sel_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* estimated wire load
-Xwout out vss cparasitic c=20f                        ; test bus to the pad
-
 .ends lna_mux

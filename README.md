@@ -8,8 +8,8 @@ the gain through one DC pin: a square-law detector on the tank is read through a
 `dcout` in three states (the mirror's gate voltage, the detector with no signal, the detector with a tone).
 Two static pins set the mode: `bypass` switches a passive path from the input to the tank in place of the
 cascode, a gain step of about 19 dB for strong signals, and `en` low powers everything down.
-The core, the bias and the detector are drawn with KLayout scripts; the inductors are lumped models
-outside the drawn core. A test sequencer in SystemVerilog, routed by the kit's OpenROAD flow, steps the
+The core, the bias, the detector and the test mux are drawn with KLayout scripts; the inductors are
+lumped models outside the drawn core. A test sequencer in SystemVerilog, routed by the kit's OpenROAD flow, steps the
 states, and a real-number model of the whole macro is fitted at each corner from block simulations.
 The datasheet, with the test procedure and the screen limits, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -39,8 +39,8 @@ between the blocks; the sequencer `rtl/lna_seq.sv`; the model `model/lna_model.s
 From `signoff run signoff/prairie_lna.toml` on this revision, with the `chain`, `model`, `twotone` and
 `screen_law` benches rerun by `signoff sim` at the five corners (that run shared the machine with `make
 screen`, so the model and two-tone benches overran their time-outs, and the routed sequencer had not been
-built for `chain`); the datasheet names the same runs. lna_core, lna_bias and lna_det are extracted from their layouts
-(Magic, capacitance only, alike fingers merged by `m`); ind_q10 and lna_mux are schematics. Every RF
+built for `chain`); the datasheet names the same runs. lna_core, lna_bias, lna_det and lna_mux are extracted from their
+layouts (Magic, capacitance only, alike fingers merged by `m`); ind_q10 is a schematic. Every RF
 bench drives rfin through the chip's bond pad and ESD pair (`benches/rf_pad.spice`), so gain, S11 and
 NF include them. "ext." marks a figure with the drawn blocks extracted, "sch." one on the committed
 schematics with the wire loads generated from the extraction, "model" one from the real-number model at
@@ -98,10 +98,10 @@ minimum from 10.5 to 66.8). The redraw keeps rfout 0.16 fF from vg, and K's mini
 | zeroed reading over the detector's law | 0.25 to 4 | 0.85 | 0.56 | 1.31 | 1.40 | 0.60 | ext., `chain` |
 | power-down in the test mode: dcout under the tester's 2 uA (mV) | 90 to 150 | 116.7 | 116.8 | 117.1 | 116.6 | 116.7 | ext., `chain` |
 | power-down in the test mode: supply current (uA) | ≤ 10 | 0.030 | 0.038 | 0.022 | 0.021 | 0.298 | ext., `chain` |
-| mux Ron at vbmon's levels (kOhm) | ≤ 20 | 1.17 | 2.98 | 9.98 | 0.53 | 0.80 | sch., `mux` |
-| mux Ron at vdet's levels (kOhm) | ≤ 2 | 0.32 | 0.61 | 0.69 | 0.21 | 0.41 | sch., `mux` |
-| mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.12 | **20.6** | sch., `mux` |
-| BIAS to ZERO settling, 100 pF tester (us) | ≤ 2 | 1.07 | 1.26 | 1.29 | 0.99 | 1.13 | sch., `mux` |
+| mux Ron at vbmon's levels (kOhm) | ≤ 20 | 1.17 | 2.98 | 9.98 | 0.53 | 0.80 | ext., `mux` |
+| mux Ron at vdet's levels (kOhm) | ≤ 2 | 0.32 | 0.61 | 0.69 | 0.21 | 0.41 | ext., `mux` |
+| mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.12 | **20.6** | ext., `mux` |
+| BIAS to ZERO settling, 100 pF tester (us) | ≤ 2 | 1.07 | 1.26 | 1.29 | 0.99 | 1.13 | ext., `mux` |
 | BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.68 | 3.08 | 2.88 | 2.27 | 2.63 | ext., `bias_read` |
 | screen law, high gain (dB) | ≤ 0.5 | 0.03 | 0.03 | 0.45 | 0.10 | 0.42 | ext., `screen_law` at 27 °C, 1.2 V |
 | screen law, bypass (dB) | ≤ 0.5 | 0.06 | 0.10 | 0.12 | 0.36 | 0.03 | ext., `screen_law` at 27 °C, 1.2 V |
@@ -116,13 +116,15 @@ the zeroed reading within 0.473 dB at high gain and 0.412 dB in bypass over nine
 Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: zero DRC errors in
 the kit's deck, an LVS match and one row on the extracted block at typical and the two process extremes.
 Each block's bench instantiates the blocks it needs: the mirror loads the drawn lna_core, and the
-detector takes its bias from the drawn lna_bias.
+detector takes its bias from the drawn lna_bias. The mux's configuration adds the slow cold corner, where
+its on-resistance is worst.
 
 | block | area | row (extracted) | tt / ss_85C_1v08 / ff_m40C_1v32 | wiring | LU.b, farthest N+ from a tie | least space beside a wide line |
 |---|---|---|---|---|---|---|
 | lna_core | 18,476 µm² | core gain with its inductors and the pad, 14 to 20 dB | 17.82 / 16.36 / 18.56 dB | 455 fF | 2.48 µm | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal5 0.600 µm |
 | lna_bias | 2,500 µm² | mirror current into lna_core, 5.0 to 5.5 mA | 5.42 / 5.41 / 5.45 mA | 61 fF | 3.06 µm | Metal1 0.240 µm |
 | lna_det | 2,303 µm² | detector law fit, ≤ 1.5 dB | 0.019 / 0.013 / 0.029 dB | 122 fF | 10.95 µm | Metal1 3.09, Metal2 1.57, Metal5 1.00 µm |
+| lna_mux | 75 µm² | Ron at vdet's levels, ≤ 2 kOhm (0.688 at ss_m40C_1v08, its fourth corner) | 0.320 / 0.613 / 0.208 kOhm | 11 fF | 2.70 µm | no wide lines |
 
 LU.b and the wide-line spaces are printed by each layout script (`layout/rules.py`); the rules are 20 µm
 for LU.b, 0.22 µm beside Metal1 lines wider than 0.3 µm, 0.24 µm beside Metal2 to Metal5 lines wider than
@@ -138,9 +140,9 @@ gates (5.64 and 5.84 Ω in the first drawing). `design/wires/*.spice` is generat
 
 ## Layout
 
-| lna_core | lna_bias | lna_det | lna_seq |
-|---|---|---|---|
-| ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_det](doc/lna_det.png) | ![lna_seq](doc/lna_seq.png) |
+| lna_core | lna_bias | lna_det | lna_mux | lna_seq |
+|---|---|---|---|---|
+| ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_det](doc/lna_det.png) | ![lna_mux](doc/lna_mux.png) | ![lna_seq](doc/lna_seq.png) |
 
 The pictures are made from the built GDS by `make pictures` (`layout/picture.py`). lna_bias is drawn to
 sit at lna_core's right edge, its mirror device M3 in line with M1's finger row and between dummy fingers;
@@ -231,7 +233,7 @@ benches at every corner, holds each figure to the specification's limits (locked
 listed in the configurations and compares the lock. Its last line is the verdict: **only SIGNOFF PASS is
 signed off.** SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
 reason; it is not a sign-off. Today `signoff/prairie_lna.toml` ends SIGNOFF OPEN with one row open, the
-mux's off leakage (out of reach after four recorded attempts, best 20.6 nA), and the three block
+mux's off leakage (out of reach after four recorded attempts, best 20.6 nA), and the four block
 configurations end SIGNOFF PASS.
 
 ## Files

@@ -20,7 +20,7 @@ chip's RF bond pad and its ESD pair at rfin.
 - Power-down to leakage, with the reference pin opened, so an iref left on draws nothing
 - Test mode: mirror gate voltage, detector offset and detector reading at one DC pin, in both gain steps, stepped by a
   four-state sequencer on sg13g2_stdcell with an asynchronous exit
-- Core, bias and detector drawn (0.023 mm² together) and the sequencer routed (0.003 mm²); the three
+- Core, bias, detector and test mux drawn (0.023 mm² together) and the sequencer routed (0.003 mm²); the three
   inductors are placed outside the macro
 - A real-number SystemVerilog model of gain, band, noise, compression, detector and mux, fitted at each
   corner
@@ -92,9 +92,8 @@ Over the five sign-off corners (tt_27C_1v20; ss_85C_1v08 with fast resistors; ss
 with slow resistors; ff_85C_1v08), with the load above, in mission mode (test_en low, en high, bypass low)
 unless stated, and with rfin driven through the chip's bond pad and its ESD pair (the kit's diodevdd_2kv
 and diodevss_2kv and 94.6 fF of pad), so gain, S11 and NF include them. Typ is tt_27C_1v20; min and max
-are the extremes over the corners. "Extracted" means lna_core, lna_bias and lna_det simulated from their
-extracted layouts (capacitance only, alike fingers merged), with the inductors and the test mux as
-schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this revision, with the
+are the extremes over the corners. "Extracted" means lna_core, lna_bias, lna_det and lna_mux simulated
+from their extracted layouts (capacitance only, alike fingers merged), with the inductors as schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this revision, with the
 `chain`, `model`, `twotone` and `screen_law` benches rerun by `signoff sim` at the five corners.
 
 | parameter | conditions | min | typ | max | unit | from | run |
@@ -117,9 +116,9 @@ schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this 
 | BIAS reading against vbmon | limit 5 | 0.038 | 0.054 | 0.055 | mV | extracted | `chain` |
 | ZERO reading (detector offset) | end of the ZERO dwell, chain | 0.190 | 0.235 | 0.244 | V | extracted | `chain` |
 | dcout in mission mode | undriven after power-up, limit 50 | 1.13 | 1.23 | 3.84 | mV | extracted | `chain` |
-| test mux Ron at vbmon's levels | limit 20 | 0.53 | 1.17 | 9.98 | kOhm | schematic | `mux` |
-| test mux Ron at vdet's levels | limit 2 | 0.21 | 0.32 | 0.69 | kOhm | schematic | `mux` |
-| test mux off leakage | both selects low, limit 1 (unmet) | 0.001 | 0.25 | **20.6** | nA | schematic | `mux` |
+| test mux Ron at vbmon's levels | limit 20 | 0.53 | 1.17 | 9.98 | kOhm | extracted | `mux` |
+| test mux Ron at vdet's levels | limit 2 | 0.21 | 0.32 | 0.69 | kOhm | extracted | `mux` |
+| test mux off leakage | both selects low, limit 1 (unmet) | 0.001 | 0.25 | **20.6** | nA | extracted | `mux` |
 | sequencer bench failures | tester's sequence, stopped-clock exits, clockless power-up, en low in every state | | 0 | | | RTL with the model | `seq` |
 | sequencer unknown outputs | reset test, RTL and synthesised netlist | | 0 | | | RTL and gates | `seq` |
 | sequencer setup slack | 10 MHz, slow and fast Liberty, 5 % derate | | 39.4 | | ns | routed | `flow` |
@@ -148,8 +147,8 @@ Bypass (en high, bypass high) and power-down (en low):
 
 The mux's off leakage at ff_85C_1v08 misses its 1 nA budget and is out of reach after four recorded
 attempts (Design failures); through the tester's 10 MOhm it moves an undriven pin by 0.2 V at most, and
-it does not touch the RF path. signoff labels every RF row "met on the schematic" because ind_q10 and
-lna_mux have no layout; lna_core, lna_bias and lna_det are the extracted netlists in those runs. The
+it does not touch the RF path. signoff labels every RF row "met on the schematic" because ind_q10 has
+no layout; lna_core, lna_bias, lna_det and lna_mux are the extracted netlists in those runs. The
 bypass path is passive, so its input P1dB is set by the ESD diodes and the switches' junctions; it is
 held at typical only.
 
@@ -313,15 +312,16 @@ in both steps, and each run's readings lie within the limits (rows `screen_pass`
 
 ## Layout
 
-| lna_core | lna_bias | lna_det |
-|---|---|---|
-| ![lna_core](lna_core.png) | ![lna_bias](lna_bias.png) | ![lna_det](lna_det.png) |
+| lna_core | lna_bias | lna_det | lna_mux |
+|---|---|---|---|
+| ![lna_core](lna_core.png) | ![lna_bias](lna_bias.png) | ![lna_det](lna_det.png) | ![lna_mux](lna_mux.png) |
 
 | block | area | LU.b, farthest N+ from a substrate tie (rule 20 um) | least space beside a wide line |
 |---|---|---|---|
 | lna_core | 18,476 um² | 2.48 um | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal4 1.00, Metal5 0.600 um (0.600 beside Metal5 over 10 um) |
 | lna_bias | 2,500 um² | 3.06 um | Metal1 0.240 um |
 | lna_det | 2,303 um² | 10.95 um | Metal1 3.09, Metal2 1.57, Metal5 1.00 um |
+| lna_mux | 75 um² | 2.70 um | no wide lines |
 
 The figures are printed by the layout scripts (`make layouts`). The wide-line rules are 0.22 um beside
 Metal1 lines wider than 0.3 um, 0.24 um beside Metal2 to Metal5 lines wider than 0.39 um over a run above

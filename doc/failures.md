@@ -331,3 +331,12 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Fix:** Msw, a 10 um nMOS between Md's sources and vss gated by det_en, so the pair is a stack when
   off. 0.13 uA at ff_85C_1v08. Its 46 ohm takes about 1.4 % from Md's law, which the screen's zeroed
   reading carries.
+
+## lna_mux drawn: pSD spacing between the pMOS PCells
+- **What:** the first drawing of the mux failed the kit's pSD.b (pSD space at least 0.31 um) between
+  neighbouring pMOS of the two gates.
+- **Cause:** each pMOS PCell draws its own pSD frame, and the gates' pMOS sit closer than 0.31 um apart
+  so that the block stays 8.8 um wide.
+- **Fix:** one pSD box over the whole pMOS row. The estimated 20 fF on out left the mux's schematic with
+  the drawing (its own wiring is 3.9 fF); the route from the mux to the dcout pin is now an estimate in
+  lna_afe until the macro is assembled.
