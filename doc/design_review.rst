@@ -248,8 +248,8 @@ to 0.127 uA (J3). The macro's own findings come with its assembly.
    * - H1
      - The model's IIP3 reads 1.5 to 3.5 dB above a two-tone run on the transistors
      - high
-     - a two-tone bench on the whole lna_afe (twotone, rfpost/twotone.py with its tests); the model's a3 from two tones on the core alone, its pin at half the EMF times |1 + S11| at the corner
-     - rows iip3_transistors and model_iip3 at every corner (twotone and model benches, signoff sim, on the revision with the redrawn lna_det)
+     - a two-tone deck on the whole lna_afe (benches/twotone.sp, rfpost/twotone.py with its tests), run inside the model bench; the model's a3 from two tones on the core alone, its pin at half the EMF times |1 + S11| at the corner
+     - rows iip3_transistors and model_iip3 at every corner (model bench, which runs the twotone deck; signoff sim on the revision with the redrawn lna_det)
      - transistors 0.55 to 5.31 dBm (IM3 slope 3.00 to 3.07 dB/dB); model within 0.060 to 0.151 dB of them (it read 0.9 to 2.2 dB high before)
    * - H2
      - Md and Mbd in lna_det are not unit-matched

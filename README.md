@@ -36,7 +36,7 @@ between the blocks; the sequencer `rtl/lna_seq.sv`; the model `model/lna_model.s
 
 ## Results
 
-From `signoff run signoff/prairie_lna.toml` on this revision, with the `chain`, `model`, `twotone` and
+From `signoff run signoff/prairie_lna.toml` on this revision, with the `chain`, `model` and
 `screen_law` benches rerun by `signoff sim` at the five corners (that run shared the machine with `make
 screen`, so the model and two-tone benches overran their time-outs, and the routed sequencer had not been
 built for `chain`); the datasheet names the same runs. lna_core, lna_bias, lna_det and lna_mux are extracted from their
@@ -59,7 +59,7 @@ the corner's fitted parameters, "logic" and "routed" the sequencer's RTL, gates 
 | whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.59 | 15.95 | 17.28 | 18.56 | 17.05 | ext., `chain` |
 | input P1dB, stretch (dBm) | ≥ -20 at tt | -7.6 | | | | | ext., `p1db` |
 | IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 3.71 | 1.14 | 0.41 | 5.37 | 2.44 | model, `model` |
-| IIP3 on the transistors, the same tones (dBm) | ≥ -12 | 3.77 | 1.28 | 0.55 | 5.31 | 2.60 | ext., `twotone` |
+| IIP3 on the transistors, the same tones (dBm) | ≥ -12 | 3.77 | 1.28 | 0.55 | 5.31 | 2.60 | ext., `model` (twotone deck) |
 | model IIP3 against the transistors (dB) | ≤ 1 | 0.060 | 0.135 | 0.143 | 0.060 | 0.151 | model and ext., `model` |
 | model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.027 | 0.024 | 0.028 | 0.011 | 0.032 | model and ext., `model` |
 | model against transistors in bypass at 2.44 GHz (dB) | ≤ 1 | 0.051 | 0.129 | 0.129 | 0.021 | 0.130 | model and ext., `model` |

@@ -94,7 +94,7 @@ unless stated, and with rfin driven through the chip's bond pad and its ESD pair
 and diodevss_2kv and 94.6 fF of pad), so gain, S11 and NF include them. Typ is tt_27C_1v20; min and max
 are the extremes over the corners. "Extracted" means lna_core, lna_bias, lna_det and lna_mux simulated
 from their extracted layouts (capacitance only, alike fingers merged), with the inductors as schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this revision, with the
-`chain`, `model`, `twotone` and `screen_law` benches rerun by `signoff sim` at the five corners.
+`chain`, `model` and `screen_law` benches rerun by `signoff sim` at the five corners.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ from their extracted layouts (capacitance only, alike fingers merged), with the 
 | input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −15.1 | −14.5 | −13.3 | dB | extracted | `sp` |
 | Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.9 | 9.6 | 12.0 | | extracted | `sp` |
 | input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 0.41 | 3.71 | 5.37 | dBm | model | `model` |
-| input IIP3 on the transistors | the same tones on lna_afe behind the pad, IM3 slope 3.00 to 3.07 dB/dB | 0.55 | 3.77 | 5.31 | dBm | extracted | `twotone` |
+| input IIP3 on the transistors | the same tones on lna_afe behind the pad, IM3 slope 3.00 to 3.07 dB/dB | 0.55 | 3.77 | 5.31 | dBm | extracted | `model` (twotone deck) |
 | model IIP3 against the transistors | limit 1 | 0.060 | 0.060 | 0.151 | dB | model and extracted | `model` |
 | input P1dB | 2.44 GHz, tt_27C_1v20 | | −7.6 | | dBm | extracted | `p1db` |
 | supply power | test mode off, tt_27C_1v20, limit 10 | | 6.32 | | mW | extracted | `power` |
@@ -382,7 +382,7 @@ gain row's definition (review R7: the two sides come from different networks).
 | DET_K_PER_V2 | −1.09 | −0.71 | −1.66 | −1.80 | −0.76 | 1/V² |
 | VBMON_V | 0.764 | 0.823 | 0.859 | 0.719 | 0.684 | V |
 | IIP3 (model) | 3.71 | 1.14 | 0.41 | 5.37 | 2.44 | dBm |
-| IIP3 (transistors, `twotone`) | 3.77 | 1.28 | 0.55 | 5.31 | 2.60 | dBm |
+| IIP3 (transistors, twotone deck) | 3.77 | 1.28 | 0.55 | 5.31 | 2.60 | dBm |
 | bypass IIP3 (model) | 19.1 | 21.1 | 19.8 | 18.1 | 19.2 | dBm |
 | model gain − lna_afe gain, high gain / bypass | 0.027 / 0.051 | 0.024 / 0.129 | 0.028 / 0.129 | 0.011 / 0.021 | 0.032 / 0.130 | dB |
 

@@ -340,3 +340,11 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Fix:** one pSD box over the whole pMOS row. The estimated 20 fF on out left the mux's schematic with
   the drawing (its own wiring is 3.9 fF); the route from the mux to the dcout pin is now an estimate in
   lna_afe until the macro is assembled.
+
+## CI: 30.0 minutes, the two-tone deck run twice at every corner
+- **What:** with the screen rows added, `bash .ci/run` on a clean clone took 30.0 min on 8 cores, at the
+  30 min budget; the spec check alone took 23.5 min for 174 CPU-minutes of benches.
+- **Cause:** the twotone deck on lna_afe ran as a bench of its own and again inside the model bench,
+  which needs its figure for model_iip3: 22 CPU-minutes twice.
+- **Fix:** the twotone bench is gone from the configuration; row iip3_transistors reads the model
+  bench's run of the same deck (`iip3_transistors_dbm`, with its IM3 slope check).
