@@ -239,7 +239,7 @@ configurations end SIGNOFF PASS.
 ## Files
 
 `design/` circuits, `design/wires/` the drawn blocks' wire loads for schematic runs, generated from their extraction · `layout/`
-the KLayout scripts, the rule figures, the finger merge and the pictures · `benches/` ngspice decks ·
+the KLayout scripts and their shared drawing primitives, the rule figures, the finger merge and the pictures · `benches/` ngspice decks ·
 `rtl/` the sequencer · `tb/` its benches, the model's tone bench and the d_cosim wrapper · `model/` the
 real-number model · `flow/` the OpenROAD flow's script, configuration, SDC and grid · `screen/` the gain
 screen's configuration and recorded law · `rfpost/` post-processing · `sizing/` the FoM sizing · `signoff/` the configurations, the locked limits copy
