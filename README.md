@@ -36,10 +36,8 @@ between the blocks; the sequencer `rtl/lna_seq.sv`; the model `model/lna_model.s
 
 ## Results
 
-From `signoff run signoff/prairie_lna.toml` on this revision, with the `chain`, `model` and
-`screen_law` benches rerun by `signoff sim` at the five corners (that run shared the machine with `make
-screen`, so the model and two-tone benches overran their time-outs, and the routed sequencer had not been
-built for `chain`); the datasheet names the same runs. lna_core, lna_bias, lna_det and lna_mux are extracted from their
+From `signoff run signoff/prairie_lna.toml` in `bash .ci/run` on a clean clone of this revision (25.4 min
+in all on 8 cores, 18.8 min of it the rows' benches); the datasheet names the same run. lna_core, lna_bias, lna_det and lna_mux are extracted from their
 layouts (Magic, capacitance only, alike fingers merged by `m`); ind_q10 is a schematic. Every RF
 bench drives rfin through the chip's bond pad and ESD pair (`benches/rf_pad.spice`), so gain, S11 and
 NF include them. "ext." marks a figure with the drawn blocks extracted, "sch." one on the committed
@@ -93,14 +91,14 @@ minimum from 10.5 to 66.8). The redraw keeps rfout 0.16 fF from vg, and K's mini
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| dcout undriven in mission mode (mV) | ≤ 50 | 1.23 | 1.26 | 1.13 | 1.26 | 3.84 | ext., `chain` |
-| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.043 | ext., `chain` |
+| dcout undriven in mission mode (mV) | ≤ 50 | 1.68 | 1.72 | 1.58 | 1.71 | 4.19 | ext., `chain` |
+| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.042 | ext., `chain` |
 | zeroed reading over the detector's law | 0.25 to 4 | 0.85 | 0.56 | 1.31 | 1.40 | 0.60 | ext., `chain` |
-| power-down in the test mode: dcout under the tester's 2 uA (mV) | 90 to 150 | 116.7 | 116.8 | 117.1 | 116.6 | 116.7 | ext., `chain` |
-| power-down in the test mode: supply current (uA) | ≤ 10 | 0.030 | 0.038 | 0.022 | 0.021 | 0.298 | ext., `chain` |
+| power-down in the test mode: dcout under the tester's 2 uA (mV) | 90 to 150 | 116.5 | 116.5 | 116.8 | 116.5 | 116.6 | ext., `chain` |
+| power-down in the test mode: supply current (uA) | ≤ 10 | 0.030 | 0.038 | 0.022 | 0.021 | 0.297 | ext., `chain` |
 | mux Ron at vbmon's levels (kOhm) | ≤ 20 | 1.17 | 2.98 | 9.98 | 0.53 | 0.80 | ext., `mux` |
 | mux Ron at vdet's levels (kOhm) | ≤ 2 | 0.32 | 0.61 | 0.69 | 0.21 | 0.41 | ext., `mux` |
-| mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.12 | **20.6** | ext., `mux` |
+| mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.11 | **20.6** | ext., `mux` |
 | BIAS to ZERO settling, 100 pF tester (us) | ≤ 2 | 1.07 | 1.26 | 1.29 | 0.99 | 1.13 | ext., `mux` |
 | BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.68 | 3.08 | 2.88 | 2.27 | 2.63 | ext., `bias_read` |
 | screen law, high gain (dB) | ≤ 0.5 | 0.03 | 0.03 | 0.45 | 0.10 | 0.42 | ext., `screen_law` at 27 °C, 1.2 V |

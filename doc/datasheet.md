@@ -93,8 +93,8 @@ with slow resistors; ff_85C_1v08), with the load above, in mission mode (test_en
 unless stated, and with rfin driven through the chip's bond pad and its ESD pair (the kit's diodevdd_2kv
 and diodevss_2kv and 94.6 fF of pad), so gain, S11 and NF include them. Typ is tt_27C_1v20; min and max
 are the extremes over the corners. "Extracted" means lna_core, lna_bias, lna_det and lna_mux simulated
-from their extracted layouts (capacitance only, alike fingers merged), with the inductors as schematics. Every figure is from `signoff run signoff/prairie_lna.toml` on this revision, with the
-`chain`, `model` and `screen_law` benches rerun by `signoff sim` at the five corners.
+from their extracted layouts (capacitance only, alike fingers merged), with the inductors as schematics. Every figure is from `signoff run signoff/prairie_lna.toml` in the CI run (`bash .ci/run`) of this
+revision on a clean clone.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ from their extracted layouts (capacitance only, alike fingers merged), with the 
 | BIAS reading (vbmon) | end of the BIAS dwell, chain | 0.684 | 0.763 | 0.859 | V | extracted | `chain` |
 | BIAS reading against vbmon | limit 5 | 0.038 | 0.054 | 0.055 | mV | extracted | `chain` |
 | ZERO reading (detector offset) | end of the ZERO dwell, chain | 0.190 | 0.235 | 0.244 | V | extracted | `chain` |
-| dcout in mission mode | undriven after power-up, limit 50 | 1.13 | 1.23 | 3.84 | mV | extracted | `chain` |
+| dcout in mission mode | undriven after power-up, limit 50 | 1.58 | 1.68 | 4.19 | mV | extracted | `chain` |
 | test mux Ron at vbmon's levels | limit 20 | 0.53 | 1.17 | 9.98 | kOhm | extracted | `mux` |
 | test mux Ron at vdet's levels | limit 2 | 0.21 | 0.32 | 0.69 | kOhm | extracted | `mux` |
 | test mux off leakage | both selects low, limit 1 (unmet) | 0.001 | 0.25 | **20.6** | nA | extracted | `mux` |
@@ -143,7 +143,7 @@ Bypass (en high, bypass high) and power-down (en low):
 | power-down supply current | iref off, its 1 MOhm on vdd, limit 1 | 0.005 | 0.005 | 0.127 | uA | extracted | `pd` |
 | power-down supply current | a kit pMOS reference of about 100 uA left on, its draw included, limit 1 | 0.005 | 0.005 | 0.130 | uA | extracted | `pd` |
 | wake-up time | en and iref rising together, −30 dBm tone within 0.5 dB of final, limit 1 | 0.33 | 0.34 | 0.42 | us | extracted | `wake` |
-| power-down in the test mode | supply current with test_en still high, limit 10 | 0.021 | 0.030 | 0.298 | uA | extracted | `chain` |
+| power-down in the test mode | supply current with test_en still high, limit 10 | 0.021 | 0.030 | 0.297 | uA | extracted | `chain` |
 
 The mux's off leakage at ff_85C_1v08 misses its 1 nA budget and is out of reach after four recorded
 attempts (Design failures); through the tester's 10 MOhm it moves an undriven pin by 0.2 V at most, and

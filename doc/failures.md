@@ -348,3 +348,12 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   which needs its figure for model_iip3: 22 CPU-minutes twice.
 - **Fix:** the twotone bench is gone from the configuration; row iip3_transistors reads the model
   bench's run of the same deck (`iip3_transistors_dbm`, with its IM3 slope check).
+
+## Planted faults: two patches stopped applying after the layout scripts' refactor
+- **What:** the CI run after the layout scripts moved onto the shared primitives ended with the faults
+  check in error: the patches of layout_ct_vdd_via_missing (lna_core) and m4_gate_on_vcas (lna_bias)
+  no longer applied.
+- **Cause:** each patch names the lines it changes, and those lines now call `draw.box` and `draw.via`
+  in place of the scripts' own helpers.
+- **Fix:** both patches remade against the new lines, with the same planted slip; every patch under
+  `tests/faults/` checked to apply with `patch --dry-run`, and lna_core's layout fault still fails LVS.
