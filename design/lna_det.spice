@@ -12,9 +12,9 @@ XCg vss gd cap_cmim w=14u l=14u                       ; 0.29 pF with Md's 0.1 pF
 XRb gd vbdet vss rhigh w=0.5u l=7u b=0                ; 19 kOhm: 9 ns, so the gate's rectified offset settles in the dwell
 
 * square-law pair, 10 um units
-XMbd vbdet vbdet vss vss sg13_lv_nmos w=160u l=0.3u ng=16 ; 16 units at 0.8 uA each, 24 nA a square
+XMbd vbdet vbdet vss vss sg13_lv_nmos w=160u l=0.3u ng=16 ; 16 units sharing Rbd's 10 uA from lna_bias, about 0.6 uA each
 XMd dd gd ds vss sg13_lv_nmos w=80u l=0.3u ng=8       ; 8 units: 6 uA, and 11 uA with DIBL at 0.6 V drain
-XMsw ds det_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; opens Md's source with det_en low (Md leaked 1.2 uA off); 46 ohm, 1.4 % of Md's law
+XMsw ds det_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; opens Md's source with det_en low (Md leaked 1.2 uA off); about 50 ohm by hand, under 2 % of Md's law
 XRL1 vdd dl vss rhigh w=0.5u l=9u b=0                 ; RL 50 kOhm in two bars: 0.6 V drop
 XRL2 dl dd vss rhigh w=0.5u l=9u b=0
 

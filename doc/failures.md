@@ -329,8 +329,8 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   off at the fast hot corner. Found by shrinking Md, Ms and Mf in turn in a copy of the run's netlist:
   only Md moved the current (1.48 to 0.30 uA).
 - **Fix:** Msw, a 10 um nMOS between Md's sources and vss gated by det_en, so the pair is a stack when
-  off. 0.13 uA at ff_85C_1v08. Its 46 ohm takes about 1.4 % from Md's law, which the screen's zeroed
-  reading carries.
+  off. 0.13 uA at ff_85C_1v08. Its on-resistance, about 50 ohm by hand, takes under 2 % from Md's law,
+  which the screen's zeroed reading carries.
 
 ## lna_mux drawn: pSD spacing between the pMOS PCells
 - **What:** the first drawing of the mux failed the kit's pSD.b (pSD space at least 0.31 um) between
