@@ -19,7 +19,7 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-pytest: venv
+pytest: venv layouts
 	$(PY) -m pytest -q tests
 
 # Every configuration, whole; a failing one stops make with its exit code. The flow's routed lna_seq
@@ -34,7 +34,7 @@ pending:
 # log's last line (review R11). signoff runs the corners side by side, so these are times under load.
 times:
 	@echo "== bench wall times in the last signoff run (corners run side by side)"
-	@for b in chain det step wake p1db p1db_bypass; do for c in tt_27C_1v20 ss_85C_1v08 ss_m40C_1v08 ff_m40C_1v32 ff_85C_1v08; do \
+	@for b in chain det step wake stress p1db p1db_bypass; do for c in tt_27C_1v20 ss_85C_1v08 ss_m40C_1v08 ff_m40C_1v32 ff_85C_1v08; do \
 	  d=build/signoff/prairie_lna/spec/$$b/$$c; \
 	  [ -f $$d/run.sp ] && [ -f $$d/run.log ] || { case $$b in p1db*) [ $$c != tt_27C_1v20 ] && continue;; esac; \
 	    echo "bench $$b at $$c: no run in the last signoff run" >&2; exit 1; }; \

@@ -1,9 +1,13 @@
 prairie-lna model_core: the core with its three inductors alone into lumped loads, for the model's bandpass, a3 and NF (bench model)
 * core and its inductors
 Xdut g src tank rfout vg vcas byp byp_n vdd 0 lna_core
-XLg rfin g ind_q10 l=6.0n
-XLs src 0 ind_q10 l=0.8n
-XLt vdd tank ind_q10 l=3n
+XLg rfin g_pin ind_q10 l=6.0n
+XLs src_pin 0 ind_q10 l=0.762n
+XLt vdd tank_pin ind_q10 l=2.856n
+* the core's own runs to its pins, as in lna_afe
+Lrg g_pin g 0.004n
+Lrs src src_pin 0.038n
+Lrt tank_pin tank 0.144n
 
 * 50 ohm source, noiseless so that inoise_spectrum is the added noise; the second tone is off but in
 * the two-tone run

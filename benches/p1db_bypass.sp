@@ -30,10 +30,11 @@ Vss vss 0 0
 
 .control
 set num_threads=1
-save rfin rfout
+save rfout
 * rfpost.p1db prints
-* ip1db_dbm = the available input power where 20*log10(a_out/a_in) has fallen 1 dB below its value at -30 dBm
-echo "pin_dbm,a_in_v,a_out_v" > p1db.csv
+* ip1db_dbm = the available input power where 20*log10(a_out/a_avail) has fallen 1 dB below its value at -30 dBm;
+* a_avail is the amplitude that the source would put on a matched 50 ohm load, sqrt(2*50*P)
+echo "pin_dbm,a_avail_v,a_out_v" > p1db.csv
 let tw = 40/2.44e9
 let t2 = 60n
 let t1 = t2 - tw
@@ -43,17 +44,13 @@ foreach p -30 -20 -10 -5 0 4 8 10 12 14
   * 60 ns lets M1's gate settle to the tone's rectified level through Riso
   tran 4p 60n 40n 4p
   * fundamental over the last 40 periods
-  let ci = v(rfin)*cos(2*pi*2.44e9*time)
-  let si = v(rfin)*sin(2*pi*2.44e9*time)
   let co = v(rfout)*cos(2*pi*2.44e9*time)
   let so = v(rfout)*sin(2*pi*2.44e9*time)
-  meas tran ici integ ci from=$&t1 to=$&t2
-  meas tran isi integ si from=$&t1 to=$&t2
   meas tran ico integ co from=$&t1 to=$&t2
   meas tran iso integ so from=$&t1 to=$&t2
-  let a_in  = 2/tw*sqrt(ici^2 + isi^2)
+  let a_avail = sqrt(2*50*1e-3*10^($p/10))
   let a_out = 2/tw*sqrt(ico^2 + iso^2)
-  echo "$p,$&a_in,$&a_out" >> p1db.csv
+  echo "$p,$&a_avail,$&a_out" >> p1db.csv
 end
 .endc
 .end

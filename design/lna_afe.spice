@@ -2,9 +2,14 @@
 .subckt lna_afe rfin rfout dcout iref en bypass det_en sel_bias sel_det vdd vss
 
 * inductors, outside the drawn core
-XLg rfin g   ind_q10 l=6.0n                           ; 6.53 nH by the FoM, 6.0 with the pad, ESD and the drawn core
-XLs src  vss ind_q10 l=0.8n                           ; (Rs - R_loss)/wT,eff
-XLt vdd  tank ind_q10 l=3n                            ; 46 ohm at 2.44 GHz, loaded Q 2.5
+XLg rfin g_pin ind_q10 l=6.0n                         ; 6.53 nH by the FoM, 6.0 with the pad, ESD and the drawn core
+XLs src_pin vss ind_q10 l=0.762n                      ; (Rs - R_loss)/wT,eff = 0.8 nH with the source run
+XLt vdd tank_pin ind_q10 l=2.856n                     ; 46 ohm at 2.44 GHz, loaded Q 2.5: 3 nH with the tank run
+
+* the core's runs from its pins to Cb, M1's sources and M2's drains, as its layout script prints them
+Lrg g_pin g 0.004n
+Lrs src src_pin 0.038n
+Lrt tank_pin tank 0.144n
 
 * blocks
 Xcore g src tank rfout vg vcas byp byp_n vdd vss lna_core

@@ -7,3 +7,14 @@
 M1_ROW_Y0_UM = 10.0
 FINGER_W_UM = 0.8
 FINGER_L_UM = 0.13
+
+# The shared nets on the abutting edge (the core's right edge, the bias's left edge), in the core's own
+# y (um): each a shape on this layer across the edge between y1 and y2, drawn by both cells.
+EDGE_PINS = {
+    "vg": ("TopMetal1", 9.0, 11.1),
+    "vcas": ("Metal3", 11.84, 12.6),
+    "byp": ("Metal2", 21.6, 22.0),
+    "byp_n": ("Metal2", 22.4, 22.8),
+    "vss": ("Metal5", 26.4, 36.4),
+    "vdd": ("TopMetal1", 26.97, 36.97),
+}

@@ -4,9 +4,10 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout.floorplan import FINGER_L_UM, FINGER_W_UM, M1_ROW_Y0_UM  # noqa: E402
+from layout.floorplan import EDGE_PINS, FINGER_L_UM, FINGER_W_UM, M1_ROW_Y0_UM  # noqa: E402
 from layout.primitives import Drawing  # noqa: E402
 from layout.rules import report  # noqa: E402
+from layout.run_inductance import runs_nh  # noqa: E402
 from layout.spice_sizes import devices, um  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,8 +24,10 @@ X_LINE = 0.65        # x's Metal2 line across the row, 0.21 clear of the src and
 VG_METAL_BOTTOM = -1.0   # vg's Metal1 below the bar
 VCAS_METAL_TOP = 1.0     # vcas's Metal1 above M2
 RING_BOTTOM, RING_TOP = -2.5, 2.1   # the row's guard ring, from M1's active edge and M2's
-SRC_BUS = (-6.0, -3.0)   # below the ring: Metal2 to Metal4
-TANK_BUS = (2.6, 5.0)    # above the ring: Metal2 and Metal3, so that Metal4 straps pass over it
+SRC_BUS = (-9.0, -3.0)   # below the ring: Metal2 to Metal4, 6 um for the whole of M1's current on each layer
+TANK_BUS = (2.6, 8.6)    # above the ring: Metal2 and Metal3, so that Metal4 straps pass over it
+SRC_TAP = 6.0        # src's drop from the bus to the bottom edge, under the middle of the row
+STRIPE_METAL = 0.30  # Metal1 on the src and tank stripes
 STACK_GAP = 0.5      # row end to a vg feed stack
 RING_CLEAR = 0.4     # feed stack to the ring
 EDGE_GAP = 0.4       # the ring to the right edge; lna_bias abuts there
@@ -39,11 +42,19 @@ RING = 0.6           # ptap guard ring
 RING_GAP = 0.3       # plate to ring
 CHANNEL = 2.2        # TopMetal1 riser that takes tank up beside Cdv
 TM1_SPACE = 1.64
+TM1_WIDTH = 1.64
 VSS_STRAPS = 3       # Metal4 straps from the row's ring to Cdv's bottom plate
 PLATE_MARGIN = 0.6   # the cmim PCell's Metal5 beyond its MIM
 TM1_OVER_MIM = 0.04  # its TopMetal1 plate beyond the MIM
 STACK = 2.1          # a via stack that holds 2 x 2 TopVia1
 GRID = 0.005
+BAND_GAP = 1.3       # the resistors' top row to the Cg1 and Cnw plates: room for gs1's TopVia1 below Cg1
+
+# DC current limits at 105 C per cut and per um of width, from the kit's current density rules; every DC
+# path is drawn for at most half of them
+DC_MA = 5.5
+CUT_LIMIT_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+WIDTH_LIMIT_MA = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
@@ -55,13 +66,14 @@ draw = Drawing(layout, top, grid=GRID)
 
 
 def via_array(name, x1, y1, x2, y2):
-    """Vias of one layer filling a box, the box already shrunk by the enclosures.
+    """Vias of one layer filling a box, the box already shrunk by the enclosures; returns the number of cuts.
 
     Arrays of Via1 to Via4 larger than 3 x 3 need 0.29 of space, not 0.22, so every array takes 0.29.
     """
     size, space = (0.42, 0.42) if name == "TopVia1" else (0.19, 0.29)
-    columns = max(1, int((x2 - x1 + space) // (size + space)))
-    rows = max(1, int((y2 - y1 + space) // (size + space)))
+    # a box sized for n cuts can come out a hair short in floating point, so the count is rounded with a margin
+    columns = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
+    rows = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
     left = (x1 + x2 - columns * size - (columns - 1) * space) / 2
     bottom = (y1 + y2 - rows * size - (rows - 1) * space) / 2
     for i in range(columns):
@@ -69,16 +81,19 @@ def via_array(name, x1, y1, x2, y2):
             x = left + i * (size + space)
             y = bottom + j * (size + space)
             draw.box(name, x, y, x + size, y + size)
+    return columns * rows
 
 
 def stack(x1, y1, x2, y2, lower, upper):
-    """Metal pads from LOWER to UPPER over one box, with via arrays between them."""
+    """Metal pads from LOWER to UPPER over one box, with via arrays between them; returns the cuts by via layer."""
     names = METALS[METALS.index(lower):METALS.index(upper) + 1]
     for name in names:
         draw.box(name, x1, y1, x2, y2)
+    cuts = {}
     for name in names[:-1]:
         margin = 0.42 if VIAS[name] == "TopVia1" else 0.1
-        via_array(VIAS[name], x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+        cuts[VIAS[name]] = via_array(VIAS[name], x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+    return cuts
 
 
 def cap(name, x, y):
@@ -122,6 +137,14 @@ def resistor(name, x, y, rotation=0):
 
 def contact(x, y):
     draw.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def edge_pin(net, x, reach):
+    """A net shared with lna_bias, from x across the right edge over its EDGE_PINS span, which must meet REACH."""
+    layer, y1, y2 = EDGE_PINS[net]
+    assert reach[0] < y2 and y1 < reach[1], f"{net}: the edge span {y1} to {y2} misses its wire"
+    draw.box(layer, x, y1, width, y2)
+    draw.label(net, layer, width - 1.0, y1, width, y2)
 
 
 def vertical_gate_bar(gates, x):
@@ -188,7 +211,7 @@ def plate_ring(plate):
 
 # cell width from the middle row: Cb, S1's strip, Cblk, S2's strip, the tank riser, Cdv
 side = {name: um(SIZES[name]["params"]["w"]) + 2 * PLATE_MARGIN
-        for name in ("xcb", "xcex", "xct", "xcc", "xcdv", "xcdc", "xcblk")}
+        for name in ("xcb", "xcex", "xct", "xcc", "xcdv", "xcdc", "xcblk", "xcg1", "xcnw")}
 s1_finger = um(SIZES["xs1"]["params"]["w"]) / int(SIZES["xs1"]["params"]["ng"])
 s2_finger = um(SIZES["xs2"]["params"]["w"]) / int(SIZES["xs2"]["params"]["ng"])
 cblk_x = MARGIN + side["xcb"] + STRIP_S1_X + s1_finger + STRIP_S1_RIGHT
@@ -249,6 +272,8 @@ draw.box("GatPoly", row_left, vcas_bar[0], row_right, vcas_bar[1])
 # src and tank stripes, each with one Via1 to its Metal2 column; x with one contact to the x line
 src_bus = (y0 + SRC_BUS[0], y0 + SRC_BUS[1])
 tank_bus = (y0 + w2 + TANK_BUS[0], y0 + w2 + TANK_BUS[1])
+contacts = {}
+columns_m2 = {}
 for kind, height, via_y, column in (("src", w1, y0 + 0.175, (src_bus[1], y0 + 0.32)),
                                     ("tank", w2, y0 + w2 - 0.175, (y0 + w2 - 0.32, tank_bus[0]))):
     for left, right in x_of[kind]:
@@ -257,9 +282,11 @@ for kind, height, via_y, column in (("src", w1, y0 + 0.175, (src_bus[1], y0 + 0.
         pitch = (height - 2 * CONTACT_ENCLOSURE - CONTACT) / max(1, count - 1)
         for k in range(count):
             contact(middle, y0 + CONTACT_ENCLOSURE + CONTACT / 2 + k * pitch)
-        draw.box("Metal1", middle - 0.105, y0 + 0.02, middle + 0.105, y0 + height - 0.02)
+        contacts[kind] = contacts.get(kind, 0) + count
+        draw.box("Metal1", middle - STRIPE_METAL / 2, y0 + 0.02, middle + STRIPE_METAL / 2, y0 + height - 0.02)
         draw.box("Via1", middle - 0.095, via_y - 0.095, middle + 0.095, via_y + 0.095)
         draw.box("Metal2", middle - 0.105, column[0], middle + 0.105, column[1])
+        columns_m2.setdefault(kind, ("Metal2", middle - 0.105, column[0], middle + 0.105, column[1]))
 x_line = y0 + X_LINE
 for left, right in x_of["x"]:
     middle = (left + right) / 2
@@ -295,17 +322,22 @@ for left, right in x_of["src"]:
     stack(middle - 0.145, vcas_metal[0] + 0.15, middle + 0.145, vcas_metal[1] - 0.1, "Metal1", "Metal3")
 vcas_x = feed_right[0]
 stack(vcas_x, vcas_metal[0], vcas_x + 0.8, vcas_metal[1], "Metal3", "Metal4")
-draw.box("Metal3", vcas_x, vcas_metal[0], width, vcas_metal[1])
-draw.label("vcas", "Metal3", width - 1.0, vcas_metal[0], width, vcas_metal[1])
+edge_pin("vcas", vcas_x, vcas_metal)
 
 # src and tank buses
-for y1, y2, layers, start in ((*src_bus, ("Metal2", "Metal3", "Metal4"), feed_left[0]),
-                              (*tank_bus, ("Metal2", "Metal3"), min(row_left, riser_x))):
+bus_cuts = {}
+for kind, y1, y2, layers, start in (("src", *src_bus, ("Metal2", "Metal3", "Metal4"), feed_left[0]),
+                                    ("tank", *tank_bus, ("Metal2", "Metal3"), min(row_left, riser_x))):
     for name in layers:
         draw.box(name, start, y1, row_right, y2)
     for name in layers[:-1]:
-        via_array(VIAS[name], start + 0.1, y1 + 0.1, row_right - 0.1, y2 - 0.1)
+        bus_cuts[kind, VIAS[name]] = via_array(VIAS[name], start + 0.1, y1 + 0.1, row_right - 0.1, y2 - 0.1)
 band_top = tank_bus[1]
+
+# src: a short wide drop from the bus to the bottom edge under the middle of the row
+tap_x = ((row_left + row_right - SRC_TAP) / 2, (row_left + row_right + SRC_TAP) / 2)
+tap_cuts = stack(tap_x[0], 0.0, tap_x[1], src_bus[1], "Metal4", "Metal5")
+draw.label("src", "Metal5", tap_x[0], 0.0, tap_x[1], 1.0)
 
 # Cex left of the row, sharing its ring; its bottom plate on src, its top plate on vg
 cex_m5, cex_tm1 = cap("xcex", band[0] + RING - RING - RING_GAP - side["xcex"], MARGIN)
@@ -313,26 +345,23 @@ cex_ring = plate_ring(cex_m5)
 for name in ("Metal2", "Metal3", "Metal4"):
     draw.box(name, cex_m5.right - 8.0, src_bus[0], feed_left[0], src_bus[1])
 stack(cex_m5.right - 8.0, src_bus[0], cex_m5.right - 1.0, src_bus[1], "Metal4", "Metal5")
-draw.box("Metal5", cex_m5.left + 2.0, 0.0, cex_m5.right - 2.0, cex_m5.bottom)
-draw.label("src", "Metal5", cex_m5.left + 2.0, 0.0, cex_m5.right - 2.0, 1.0)
 draw.box("TopMetal1", cex_tm1.right - 2.0, vg_strap[0], feed_right[1], vg_strap[1])
-draw.box("TopMetal1", feed_right[0], feed_y[0], width, feed_y[1])
-draw.label("vg", "TopMetal1", width - 1.0, feed_y[0], width, feed_y[1])
+edge_pin("vg", feed_right[0], feed_y)
 assert abs(cex_ring[2] - RING - band[0]) < 1e-6 and cex_ring[0] >= 0.0
 
-# middle row: Cb, S1's strip, Cblk over the bypass resistors, S2's strip, the tank riser, Cdv
+# middle row: Cb, S1's strip, the column (bypass resistors, Cg1 and Cnw, Cblk), S2's strip, the tank riser, Cdv
 row_b = max(cex_m5.top, band_top) + ROW_GAP
 cb_m5, cb_tm1 = cap("xcb", MARGIN, row_b)
-cblk_m5, cblk_tm1 = cap("xcblk", cblk_x, row_b + side["xcb"] - side["xcblk"])
 cdv_m5, cdv_tm1 = cap("xcdv", cdv_x, row_b)
-assert cblk_tm1.right + TM1_SPACE <= riser_x + 1e-6 and riser_x + CHANNEL + TM1_SPACE <= cdv_tm1.left + 1e-6
+inside_left, inside_right = cblk_x, cblk_x + side["xcblk"]
 
 # vg from Cex's top plate up to Cb's bottom plate
 draw.box("Metal5", cex_m5.left + 1.0, cex_m5.top + 0.6, cex_m5.right - 3.0, row_b)
 draw.box("TopMetal1", cex_m5.left + 1.0, cex_tm1.top, cex_m5.right - 3.0, cex_m5.top + 1.8)
 via_array("TopVia1", cex_m5.left + 1.42, cex_m5.top + 0.7, cex_m5.right - 3.42, cex_m5.top + 1.38)
 assert cb_m5.left < cex_m5.left + 1.0 and cex_m5.right - 3.0 < cb_m5.right
-draw.box("TopMetal1", 0.0, cb_tm1.top - 12.0, cb_tm1.left, cb_tm1.top - 2.0)
+g_tab = ("TopMetal1", 0.0, cb_tm1.top - 12.0, cb_tm1.left, cb_tm1.top - 2.0)
+draw.box(*g_tab)
 draw.label("g", "TopMetal1", 0.0, cb_tm1.top - 12.0, 1.0, cb_tm1.top - 2.0)
 
 # vss: the row's ring up to Cdv's bottom plate, between the tank columns
@@ -343,33 +372,16 @@ for k in range(VSS_STRAPS):
     stack(x, ring_box[3] - RING + 0.05, x + 1.2, ring_box[3] - 0.05, "Metal1", "Metal4")
     draw.box("Metal4", x, ring_box[3] - RING + 0.05, x + 1.2, row_b + 2.0)
     stack(x, row_b + 0.8, x + 1.2, row_b + 2.0, "Metal4", "Metal5")
-draw.label("vss", "Metal5", width - 1.0, row_b + 2.0, width, row_b + 12.0)
-draw.box("Metal5", cdv_m5.right, row_b + 2.0, width, row_b + 12.0)
+edge_pin("vss", cdv_m5.right, (cdv_m5.bottom, cdv_m5.top))
 
 # tank riser beside S2, from the tank bus up to Ct
-stack(riser_x, tank_bus[0], riser_x + CHANNEL, tank_bus[1], "Metal3", "TopMetal1")
-
-# guard ring round Cblk and the resistors below it; resistors' vss ends land on it
-column = (cblk_m5.left - RING_GAP - RING, row_b - RING_GAP - RING, cblk_m5.right + RING_GAP + RING,
-          cblk_m5.top + RING_GAP + RING)
-ring(*column)
-
-# Cb's and Cex's rings, joined to it and to each other
-cb_ring = plate_ring(cb_m5)
-tie_bar(cb_ring[2] - RING, column[1], column[0] + RING, column[1] + RING, skip=RING)
-tie_bar(cex_ring[0], cex_ring[3] - RING, cex_ring[0] + RING, cb_ring[1] + RING, skip=RING)
-inside_left, inside_right = column[0] + RING + 0.3, column[2] - RING - 0.3
+riser_cuts = stack(riser_x, tank_bus[0], riser_x + CHANNEL, tank_bus[1], "Metal3", "TopMetal1")
 
 # gap lines under the middle row: byp and byp_n on Metal2, vdd on Metal3
-byp_n_y, byp_y, vdd_y = row_b - 1.8, row_b - 2.6, row_b - 2.6
+vdd_y = row_b - 2.6
 
-# the ring to Cdv's bottom plate, on Metal4 under S2's strip
-tie = (column[2] - RING + 0.05, row_b + 0.3, column[2] - 0.05, row_b + 1.5)
-stack(*tie, "Metal1", "Metal4")
-draw.box("Metal4", tie[0], tie[1], cdv_m5.left + 2.0, tie[3])
-stack(cdv_m5.left + 0.8, tie[1], cdv_m5.left + 2.0, tie[3], "Metal4", "Metal5")
-
-# resistors under Cblk, from the bottom: the g stack, Rser and Rbl; Rbb; Rbc; Rg1 and Rg2
+# resistors at the foot of the column, from the bottom: the g stack, Rser and Rbl; Rbb; Rbc; Rnw at the
+# right; Rg1 and Rg2
 x = inside_left
 g_stack = (x, row_b + 0.9, x + STACK, row_b + 0.9 + STACK)
 stack(*g_stack, "Metal1", "TopMetal1")
@@ -378,16 +390,40 @@ rser = resistor("xrser", g_stack[2] + 0.6, g_stack[1] - 0.3)
 draw.box("Metal1", g_stack[2] - 0.5, rser[0].bottom, rser[0].right, rser[0].top)
 rbl = resistor("xrbl", rser[0].right + 0.6, rser[0].center().y - 0.45, rotation=90)
 draw.box("Metal1", rser[0].right - 0.5, rbl[0].bottom, rbl[0].right, rbl[0].top)
-draw.box("Metal1", rbl[1].left, rbl[1].bottom, column[2] - 0.1, rbl[1].top)
 rbb = resistor("xrbb", x + 1.0, max(g_stack[3], rser[1].top) + 1.0, rotation=90)
-draw.box("Metal1", rbb[1].left, rbb[1].bottom, column[2] - 0.1, rbb[1].top)
 rbc = resistor("xrbc", x + 1.0, rbb[1].top + 0.8, rotation=90)
-rg1 = resistor("xrg1", x + 1.0, rbc[1].top + 0.8, rotation=90)
-rg2 = resistor("xrg2", rg1[1].right + 1.5, rbc[1].top + 0.8, rotation=90)
-assert max(rbl[1].right, rbb[1].right, rbc[1].right, rg2[1].right) < inside_right
+rnw = resistor("xrnw", inside_right - 0.6 - (rbc[1].right - x - 1.0), rbc[1].top + 0.8, rotation=90)
+rg1 = resistor("xrg1", x + 1.0, rnw[1].top + 0.8, rotation=90)
+rg2 = resistor("xrg2", rg1[1].right + 1.5, rnw[1].top + 0.8, rotation=90)
+assert max(rbl[1].right, rbb[1].right, rbc[1].right, rg2[1].right, rnw[1].right) < inside_right - 0.3
 strip_y = max(rg1[1].top, rg2[1].top) + 1.2
 
-# S1 up the strip left of Cblk: gate bar toward Cb, b toward Cblk's top plate
+# Cg1 and Cnw side by side above the resistors, Cblk over them
+band_y = strip_y + BAND_GAP
+cblk_m5, cblk_tm1 = cap("xcblk", cblk_x, band_y + max(side["xcg1"], side["xcnw"]) + CAP_GAP)
+assert cblk_tm1.right + TM1_SPACE <= riser_x + 1e-6 and riser_x + CHANNEL + TM1_SPACE <= cdv_tm1.left + 1e-6
+column = (cblk_m5.left - RING_GAP - RING, row_b - RING_GAP - RING, cblk_m5.right + RING_GAP + RING,
+          cblk_m5.top + RING_GAP + RING)
+ring(*column)
+for head in (rbl[1], rbb[1]):
+    draw.box("Metal1", head.left, head.bottom, column[2] - 0.1, head.top)
+c_strip = (rbc[0].left - 0.3, rbc[0].right + 0.3)
+cg1_m5, cg1_tm1 = cap("xcg1", c_strip[1] + CAP_GAP, band_y)
+cnw_m5, cnw_tm1 = cap("xcnw", inside_right - side["xcnw"], band_y)
+assert cg1_m5.right + 0.6 <= rnw[0].left - 0.3 and rnw[0].right + 0.3 + 1.0 < cnw_m5.left + 1.0
+
+# Cb's and Cex's rings, joined to the column's and to each other
+cb_ring = plate_ring(cb_m5)
+tie_bar(cb_ring[2] - RING, column[1], column[0] + RING, column[1] + RING, skip=RING)
+tie_bar(cex_ring[0], cex_ring[3] - RING, cex_ring[0] + RING, cb_ring[1] + RING, skip=RING)
+
+# the ring to Cdv's bottom plate, on Metal4 under S2's strip
+tie = (column[2] - RING + 0.05, row_b + 0.3, column[2] - 0.05, row_b + 1.5)
+stack(*tie, "Metal1", "Metal4")
+draw.box("Metal4", tie[0], tie[1], cdv_m5.left + 2.0, tie[3])
+stack(cdv_m5.left + 0.8, tie[1], cdv_m5.left + 2.0, tie[3], "Metal4", "Metal5")
+
+# S1 up the strip left of the column: gate bar toward Cb, b toward Cblk's top plate
 s1 = mos("xs1", cb_m5.right + STRIP_S1_X, strip_y, rotation=90)
 gs1 = vertical_gate_bar(s1["gates"], s1["active"].left - ENDCAP - BAR)
 a_x, b_x = s1["active"].left + 0.3, s1["active"].right - 0.3
@@ -395,25 +431,30 @@ stripe_bars_vertical(s1["stripes"], a_x, b_x, s1["active"].bottom, s1["active"].
 b_stack_x = b_x - 0.3
 for y in tower_positions(s1["active"].bottom, s1["active"].top):
     stack(b_stack_x, y, b_stack_x + 1.3, y + 1.3, "Metal2", "TopMetal1")
-draw.box("TopMetal1", b_stack_x - 0.4, s1["active"].bottom, cblk_tm1.left + 1.0, s1["active"].top)
-assert b_stack_x - 0.4 >= cb_tm1.right + TM1_SPACE and b_stack_x + 1.3 + 0.6 <= cblk_m5.left
-assert s1["active"].top <= cblk_m5.top
+draw.box("TopMetal1", b_stack_x - 0.4, s1["active"].bottom, cblk_tm1.left + 1.0,
+         max(s1["active"].top, cblk_tm1.bottom + 2.0))
+assert b_stack_x - 0.4 >= cb_tm1.right + TM1_SPACE and b_stack_x + 1.3 + 0.6 <= c_strip[0]
+assert cblk_tm1.left + 1.0 + TM1_SPACE <= cg1_tm1.left and s1["active"].top <= cblk_m5.top
 
-# S2 up the strip right of Cblk, in its well: c toward Cblk's bottom plate, tank toward the riser
+# S2 up the strip right of the column, in its own well (nw): c toward Cblk's bottom plate, tank toward
+# the riser
 s2 = mos("xs2", cblk_m5.right + STRIP_S2_X, strip_y, rotation=90)
 gs2 = vertical_gate_bar(s2["gates"], s2["active"].left - ENDCAP - BAR)
 c_x, tank_x = s2["active"].left + 0.3, s2["active"].right - 0.3
 stripe_bars_vertical(s2["stripes"], c_x, tank_x, s2["active"].bottom, s2["active"].top)
 well = (gs2[0] - 0.4, s2["active"].bottom - 2.2, s2["active"].right + 0.4, s2["active"].top + 2.0)
 draw.box("NWell", *well)
-vdd_tie = (s2["active"].left + 0.4, well[1] + 0.5)
-draw.place("ntap1", {"w": "1u", "l": "1u"}, vdd_tie[0] - 0.24, vdd_tie[1] - 0.24, anchor="cell")
-draw.place("ntap1", {"w": "1u", "l": "1u"}, vdd_tie[0] - 0.24, well[3] - 1.5 - 0.24, anchor="cell")
+well_tie = (s2["active"].left + 0.4, well[1] + 0.5)
+draw.place("ntap1", {"w": "1u", "l": "1u"}, well_tie[0] - 0.24, well_tie[1] - 0.24, anchor="cell")
+draw.place("ntap1", {"w": "1u", "l": "1u"}, well_tie[0] - 0.24, well[3] - 1.5 - 0.24, anchor="cell")
 towers = tower_positions(s2["active"].bottom, s2["active"].top)
+c_tabs = 0
 for y in towers[0::2]:
     stack(c_x - 0.2, y, c_x + 0.2, y + 1.3, "Metal2", "Metal5")
-    draw.box("Metal5", cblk_m5.right - 1.0, y, c_x + 0.2, y + 1.3)
-    assert y + 1.3 <= cblk_m5.top - 1.0
+    if cblk_m5.bottom + 1.0 <= y and y + 1.3 <= cblk_m5.top - 1.0:
+        draw.box("Metal5", cblk_m5.right - 1.0, y, c_x + 0.2, y + 1.3)
+        c_tabs += 1
+assert c_tabs >= 2
 for y in towers[1::2] or towers:
     stack(tank_x - 0.5, y, tank_x + 0.5, y + 1.3, "Metal2", "TopMetal1")
 draw.box("TopMetal1", tank_x - 0.92, s2["active"].bottom, riser_x, s2["active"].top)
@@ -434,13 +475,29 @@ draw.via("Via1", head.center().x, head.center().y)
 draw.box("Metal2", b_x - 0.2, head.center().y - 0.2, head.center().x + 0.15, head.center().y + 0.2)
 draw.box("Metal2", b_x - 0.2, head.center().y - 0.2, b_x + 0.2, s1["active"].bottom + 0.5)
 
-# c: Rbc's left head up to Cblk's bottom plate; vdd: its right head to the well's lower tie, on Metal3
+# c: Rbc's left head up to Cblk's bottom plate; vdd: its right head and Rnw's to the vdd line, on Metal3
 head = rbc[0]
+stack(c_strip[0], head.bottom - 0.3, c_strip[1], head.top + 0.3, "Metal1", "Metal5")
+draw.box("Metal5", c_strip[0], head.bottom - 0.3, c_strip[1], cblk_m5.bottom + 1.0)
+for head in (rbc[1], rnw[1]):
+    stack(head.left, head.bottom - 0.1, head.right, head.top + 0.1, "Metal1", "Metal3")
+    draw.box("Metal3", head.left, head.bottom - 0.1, well_tie[0] + 0.6, head.top + 0.1)
+
+# nw: Rnw's left head, Cnw's bottom plate and the well's lower tie, on Metal5
+head = rnw[0]
 stack(head.left - 0.3, head.bottom - 0.3, head.right + 0.3, head.top + 0.3, "Metal1", "Metal5")
-draw.box("Metal5", head.left - 0.3, head.bottom - 0.3, head.right + 0.3, cblk_m5.bottom + 1.0)
-head = rbc[1]
-stack(head.left, head.bottom - 0.1, head.right, head.top + 0.1, "Metal1", "Metal3")
-draw.box("Metal3", head.left, head.bottom - 0.1, vdd_tie[0] + 0.6, head.top + 0.1)
+draw.box("Metal5", head.left - 0.3, head.bottom - 0.3, head.right + 0.3, band_y + 1.0)
+draw.box("Metal5", head.left - 0.3, band_y, cnw_m5.left + 1.0, band_y + 1.0)
+nw_tie = (well_tie[0], well_tie[1] + 0.1, well_tie[0] + 0.6, well_tie[1] + 0.9)
+stack(*nw_tie, "Metal1", "Metal5")
+draw.box("Metal5", cnw_m5.right - 1.0, nw_tie[1], nw_tie[2], nw_tie[3])
+draw.box("Metal5", cnw_m5.right - 1.0, nw_tie[1], cnw_m5.right, cnw_m5.bottom + 1.0)
+assert nw_tie[3] + 0.6 <= towers[0] and nw_tie[1] >= rnw[1].top + 0.1 + 0.6
+
+# tank: Cnw's top plate across to S2's tank bar
+draw.box("TopMetal1", cnw_tm1.right - 1.0, cnw_tm1.bottom + 1.0, tank_x - 0.92 + 1.0, cnw_tm1.top - 1.0)
+assert cnw_tm1.top + TM1_SPACE <= cblk_tm1.bottom and s2["active"].bottom <= cnw_tm1.bottom + 1.0
+assert cnw_tm1.top - 1.0 <= s2["active"].top
 
 # Rg1 and Rg2 from the gap lines to the gate bars, on Metal3 past the strips' bars
 for head, bar, strip in ((rg1[0], gs1, s1), (rg2[1], gs2, s2)):
@@ -449,23 +506,39 @@ for head, bar, strip in ((rg1[0], gs1, s1), (rg2[1], gs2, s2)):
     draw.box("Metal3", bar[0], head.bottom - 0.1, bar[1], strip["gates"][0].center().y + 0.3)
     stack(bar[0], strip["gates"][0].center().y - 0.3, bar[1], strip["gates"][0].center().y + 0.3,
           "Metal1", "Metal3")
-for head, line_y in ((rg1[1], byp_y), (rg2[0], byp_n_y)):
+for head, net in ((rg1[1], "byp"), (rg2[0], "byp_n")):
+    line_y = EDGE_PINS[net][1:]
     draw.via("Via1", head.center().x, head.center().y)
-    draw.box("Metal2", head.center().x - 0.2, line_y - 0.2, head.center().x + 0.2, head.center().y)
-    draw.box("Metal2", head.center().x - 0.2, line_y - 0.2, width, line_y + 0.2)
-draw.label("byp", "Metal2", width - 1.0, byp_y - 0.2, width, byp_y + 0.2)
-draw.label("byp_n", "Metal2", width - 1.0, byp_n_y - 0.2, width, byp_n_y + 0.2)
+    draw.box("Metal2", head.center().x - 0.2, line_y[0], head.center().x + 0.2, head.center().y)
+    edge_pin(net, head.center().x - 0.2, line_y)
+assert EDGE_PINS["byp_n"][2] + 0.3 <= column[1] and EDGE_PINS["byp"][1] >= tank_bus[1] + 0.3
 
-# vdd: Cdv's top plate down into the gap, left on Metal3 to the well's lower tie
+# gs1: Cg1's top plate down through a TopVia1 below its corner, on Metal3 to Rg1's head
+gs1_pad = (cg1_tm1.left, band_y - 1.86, cg1_tm1.left + TM1_WIDTH, band_y - 0.6)
+draw.box("TopMetal1", gs1_pad[0], gs1_pad[1], gs1_pad[2], cg1_tm1.bottom + 1.0)
+draw.box("Metal5", *gs1_pad)
+via_array("TopVia1", gs1_pad[0] + 0.42, gs1_pad[1] + 0.42, gs1_pad[2] - 0.42, gs1_pad[3] - 0.42)
+stack(*gs1_pad, "Metal3", "Metal5")
+head = rg1[0]
+draw.box("Metal3", head.left, gs1_pad[1], gs1_pad[2], gs1_pad[3])
+draw.box("Metal3", head.left, head.bottom - 0.1, head.right + 0.1, gs1_pad[3])
+assert gs1_pad[1] >= max(rg1[1].top, rg2[1].top) + 0.1 + 0.3
+
+# vss: Cg1's bottom plate down to the column's ring
+vss_drop = (gs1_pad[2] + 0.6, column[1] + 0.05, gs1_pad[2] + 1.6, column[1] + RING - 0.05)
+stack(*vss_drop, "Metal1", "Metal5")
+draw.box("Metal5", vss_drop[0], vss_drop[1], vss_drop[2], band_y + 1.0)
+assert vss_drop[2] + 0.6 <= rg1[1].left - 0.2
+
+# vdd: Cdv's top plate down into the gap, left on Metal3 and up beside the well to Rbc and Rnw
 vdd_stack = (cdv_tm1.left + 0.5, row_b - 0.8 - STACK, cdv_tm1.left + 0.5 + STACK, row_b - 0.8)
 stack(*vdd_stack, "Metal3", "TopMetal1")
 draw.box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_stack[2], cdv_tm1.bottom + 2.0)
-draw.box("Metal3", vdd_tie[0], vdd_y - 0.3, vdd_stack[0] + 0.6, vdd_y + 0.3)
-draw.box("Metal3", vdd_tie[0], vdd_y - 0.3, vdd_tie[0] + 0.6, max(rbc[1].top + 0.1, vdd_tie[1] + 0.9))
-stack(vdd_tie[0], vdd_tie[1] + 0.1, vdd_tie[0] + 0.6, vdd_tie[1] + 0.9, "Metal1", "Metal3")
+draw.box("Metal3", well_tie[0], vdd_y - 0.3, vdd_stack[0] + 0.6, vdd_y + 0.3)
+draw.box("Metal3", well_tie[0], vdd_y - 0.3, well_tie[0] + 0.6, rnw[1].top + 0.1)
 
 # top row: Cc, Rt, Ct, Cdc, right aligned so that the riser lands on Ct
-row_c = row_b + side["xcb"] + ROW_GAP
+row_c = max(cb_m5.top, cblk_m5.top) + ROW_GAP
 resistor_w = um(SIZES["xrt"]["params"]["w"]) + 0.4
 cdc_m5, cdc_tm1 = cap("xcdc", width - RIGHT_MARGIN - side["xcdc"], row_c)
 ct_m5, ct_tm1 = cap("xct", cdc_m5.left - CAP_GAP - side["xct"], row_c)
@@ -478,7 +551,8 @@ draw.box("Metal5", cc_m5.left + 2.0, cc_m5.top, cc_m5.left + 12.0, height)
 draw.label("rfout", "Metal5", cc_m5.left + 2.0, height - 1.0, cc_m5.left + 12.0, height)
 
 # tank riser up to Ct's top plate and the top edge
-draw.box("TopMetal1", riser_x, tank_bus[0], riser_x + CHANNEL, height)
+riser = ("TopMetal1", riser_x, tank_bus[0], riser_x + CHANNEL, height)
+draw.box(*riser)
 draw.label("tank", "TopMetal1", riser_x, height - 1.0, riser_x + CHANNEL, height)
 
 # vdd: Cdv's top plate to Ct's bottom plate
@@ -486,8 +560,7 @@ tab_left = max(ct_m5.left, cdv_m5.left) + 1.0
 draw.box("Metal5", tab_left, cdv_m5.top + 0.6, ct_m5.right - 1.0, row_c)
 draw.box("TopMetal1", tab_left, cdv_tm1.top, ct_m5.right - 1.0, cdv_m5.top + 2.3)
 via_array("TopVia1", tab_left + 0.42, cdv_m5.top + 0.7, ct_m5.right - 1.42, cdv_m5.top + 1.88)
-draw.box("TopMetal1", cdv_tm1.right, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
-draw.label("vdd", "TopMetal1", width - 1.0, cdv_tm1.bottom + 2.0, width, cdv_tm1.bottom + 12.0)
+edge_pin("vdd", cdv_tm1.right, (cdv_tm1.bottom, cdv_tm1.top))
 
 # vss: Cdv's bottom plate to Cdc's
 draw.box("Metal5", width - RIGHT_MARGIN - 3.0, cdv_m5.top, width - RIGHT_MARGIN, cdc_m5.bottom)
@@ -512,3 +585,60 @@ draw.box("TopMetal1", cc_tm1.right - 1.0, high.bottom, ct_tm1.left + 1.0, high.t
 draw.box("prBoundary", 0.0, 0.0, width, height)
 layout.write(out)  # noqa: F821 (set by klayout -rd out=...)
 report(layout, top)
+
+
+def dc_line(path, layer, amount, current_ma, limit_ma, each="", suffix=""):
+    assert current_ma <= limit_ma / 2 + 1e-9, f"{path} {layer}: {current_ma:.3f} mA over half of {limit_ma:.3f} mA"
+    print(f"lna_core dc_{path}_{layer.lower()}{suffix} = {amount}, {current_ma:.3g} mA{each}, limit {limit_ma:.4g} mA")
+
+
+def dc_row(path, stripes):
+    """The row's share of a DC path: contacts, a Metal1 stripe, one Via1 and a Metal2 column a stripe."""
+    stripe_ma = DC_MA * 2 / fingers
+    count = contacts[path]
+    print(f"lna_core dc_{path}_cont = {count} contacts, {stripe_ma * stripes / count:.3f} mA each, "
+          f"limit not in the kit's LEF")
+    dc_line(path, "Metal1", f"{stripes} x {STRIPE_METAL:.2f} um", stripe_ma, WIDTH_LIMIT_MA["Metal1"] * STRIPE_METAL,
+            " each")
+    dc_line(path, "Via1", f"{stripes} cuts", stripe_ma, CUT_LIMIT_MA["Via1"], " each")
+    dc_line(path, "Metal2", f"{stripes} x 0.21 um", stripe_ma, WIDTH_LIMIT_MA["Metal2"] * 0.21, " each", "_columns")
+
+
+def dc_width(path, layer, width_um):
+    dc_line(path, layer, f"{width_um:.2f} um", DC_MA, WIDTH_LIMIT_MA[layer] * width_um)
+
+
+def dc_cuts(path, via, cuts):
+    dc_line(path, via, f"{cuts} cuts", DC_MA, CUT_LIMIT_MA[via] * cuts)
+
+
+# DC paths: M2's current from the tank pin down to its drains, M1's from its sources to the src pin
+tank_height = tank_bus[1] - tank_bus[0]
+src_height = src_bus[1] - src_bus[0]
+dc_width("tank", "TopMetal1", CHANNEL)
+for via in ("TopVia1", "Via4", "Via3"):
+    dc_cuts("tank", via, riser_cuts[via])
+dc_width("tank", "Metal3", tank_height)
+dc_cuts("tank", "Via2", bus_cuts["tank", "Via2"])
+dc_width("tank", "Metal2", tank_height)
+dc_row("tank", len(x_of["tank"]))
+dc_row("src", len(x_of["src"]))
+for layer, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
+    dc_width("src", layer, src_height)
+    dc_cuts("src", via, bus_cuts["src", via])
+dc_width("src", "Metal4", src_height)
+dc_cuts("src", "Via4", tap_cuts["Via4"])
+dc_width("src", "Metal5", SRC_TAP)
+
+# series runs: the g pin to Cb; the farthest source and drain stripes to the src and tank pins
+runs = {
+    "g": [g_tab],
+    "src": [columns_m2["src"],
+            ("Metal2", row_left, src_bus[0], tap_x[0], src_bus[1]),
+            ("Metal5", tap_x[0], 0.0, tap_x[1], src_bus[1])],
+    "tank": [riser,
+             ("Metal2", row_left, tank_bus[0], riser_x, tank_bus[1]),
+             ("Metal2", *columns_m2["tank"][1:])],
+}
+for name, boxes in runs.items():
+    print(f"lna_core run_{name}_nh = {runs_nh(boxes):.3f}")

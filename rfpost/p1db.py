@@ -1,9 +1,10 @@
 """p1db bench: input 1 dB compression point at 2.44 GHz from a power sweep.
 
-    python -m rfpost.p1db [RUN_DIR]     reads RUN_DIR/p1db.csv: pin_dbm,a_in_v,a_out_v (any row order)
+    python -m rfpost.p1db [RUN_DIR]     reads RUN_DIR/p1db.csv: pin_dbm,a_avail_v,a_out_v (any row order)
 
-pin_dbm is the available input power; a_in_v and a_out_v the fundamental's amplitude at the RF pin and at
-rfout. gain_db = 20*log10(a_out/a_in); g0_db is the gain at the lowest power; ip1db_dbm is the input power
+pin_dbm is the source's available power; a_avail_v the amplitude it would put on a matched load,
+sqrt(2*R*P), and a_out_v the fundamental's amplitude at rfout. Compression is referred to the available
+power, as the datasheet's input power is, so gain_db = 20*log10(a_out/a_avail); g0_db is the gain at the lowest power; ip1db_dbm is the input power
 where the gain first falls to g0_db - 1, linear between the two rows that bracket it. No crossing in the
 sweep is an error, and ip1db_dbm is then not printed. Prints ip1db_dbm and g0_db.
 """
@@ -18,13 +19,13 @@ from rfpost.errors import InputError
 from rfpost.tables import parse_number, read_csv_rows
 
 FILE_NAME = "p1db.csv"
-HEADER = ("pin_dbm", "a_in_v", "a_out_v")
+HEADER = ("pin_dbm", "a_avail_v", "a_out_v")
 COMPRESSION_DB = 1.0
 
 
-def tone_gain_db(a_in_v, a_out_v):
-    """Voltage gain of the fundamental: 20*log10(a_out/a_in)."""
-    return 20 * np.log10(np.asarray(a_out_v) / np.asarray(a_in_v))
+def tone_gain_db(a_avail_v, a_out_v):
+    """Gain of the fundamental over the available amplitude: 20*log10(a_out/a_avail)."""
+    return 20 * np.log10(np.asarray(a_out_v) / np.asarray(a_avail_v))
 
 
 def input_1db_point_dbm(pin_dbm, gain_db, compression_db=COMPRESSION_DB):
@@ -50,7 +51,7 @@ def input_1db_point_dbm(pin_dbm, gain_db, compression_db=COMPRESSION_DB):
 
 
 def read_p1db_csv(path):
-    """pin_dbm, a_in_v, a_out_v arrays; distinct powers, positive amplitudes, at least 2 rows."""
+    """pin_dbm, a_avail_v, a_out_v arrays; distinct powers, positive amplitudes, at least 2 rows."""
     rows = []
     for line_no, row in read_csv_rows(path, HEADER):
         values = [parse_number(path, row[name], f"line {line_no} {name}") for name in HEADER]
@@ -67,8 +68,8 @@ def read_p1db_csv(path):
 
 def main(argv):
     path = os.path.join(run_dir_from(argv[0] if argv else None), FILE_NAME)
-    pin_dbm, a_in_v, a_out_v = read_p1db_csv(path)
-    gain_db = tone_gain_db(a_in_v, a_out_v)
+    pin_dbm, a_avail_v, a_out_v = read_p1db_csv(path)
+    gain_db = tone_gain_db(a_avail_v, a_out_v)
     try:
         ip1db_dbm, g0_db = input_1db_point_dbm(pin_dbm, gain_db)
     except ValueError as err:

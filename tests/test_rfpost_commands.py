@@ -192,9 +192,9 @@ def test_det_command_missing_empty_garbled(tmp_path, capsys, content):
 # p1db
 
 def _p1db_text(pin_dbm, gain_db):
-    a_in = np.sqrt(2 * 50.0 * 1e-3 * 10 ** (np.asarray(pin_dbm) / 10))
-    a_out = a_in * 10 ** (np.asarray(gain_db) / 20)
-    return "pin_dbm,a_in_v,a_out_v\n" + "".join(f"{p:g},{i:.12e},{o:.12e}\n" for p, i, o in zip(pin_dbm, a_in, a_out))
+    a_avail = np.sqrt(2 * 50.0 * 1e-3 * 10 ** (np.asarray(pin_dbm) / 10))
+    a_out = a_avail * 10 ** (np.asarray(gain_db) / 20)
+    return "pin_dbm,a_avail_v,a_out_v\n" + "".join(f"{p:g},{i:.12e},{o:.12e}\n" for p, i, o in zip(pin_dbm, a_avail, a_out))
 
 
 def test_p1db_command_prints_its_figures(tmp_path, capsys):
@@ -214,9 +214,10 @@ def test_p1db_command_no_crossing_prints_no_ip1db(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("content", [
-    None, "", "pin,ain,aout\n-30,0.01,0.07\n-10,0.1,0.5\n", "pin_dbm,a_in_v,a_out_v\n-30,0.01,0.07\n",
-    "pin_dbm,a_in_v,a_out_v\n-30,0.01,0.07\n-10,0.1,x\n", "pin_dbm,a_in_v,a_out_v\n-30,0.01,0.07\n-10,0.1,-0.5\n",
-    "pin_dbm,a_in_v,a_out_v\n-30,0.01,0.07\n-30,0.01,0.06\n", "pin_dbm,a_in_v,a_out_v\n-30,0.01\n-10,0.1,0.5\n",
+    None, "", "pin,ain,aout\n-30,0.01,0.07\n-10,0.1,0.5\n",
+    "pin_dbm,a_in_v,a_out_v\n-30,0.01,0.07\n-10,0.1,0.5\n", "pin_dbm,a_avail_v,a_out_v\n-30,0.01,0.07\n",
+    "pin_dbm,a_avail_v,a_out_v\n-30,0.01,0.07\n-10,0.1,x\n", "pin_dbm,a_avail_v,a_out_v\n-30,0.01,0.07\n-10,0.1,-0.5\n",
+    "pin_dbm,a_avail_v,a_out_v\n-30,0.01,0.07\n-30,0.01,0.06\n", "pin_dbm,a_avail_v,a_out_v\n-30,0.01\n-10,0.1,0.5\n",
 ])
 def test_p1db_command_missing_empty_garbled(tmp_path, capsys, content):
     if content is not None:

@@ -357,3 +357,82 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   in place of the scripts' own helpers.
 - **Fix:** both patches remade against the new lines, with the same planted slip; every patch under
   `tests/faults/` checked to apply with `patch --dry-run`, and lna_core's layout fault still fails LVS.
+
+## Ratings: the core left the kit's safe operating area in every mode
+- **What:** tone transients on the extracted core behind the pad read M1's VGS 2.47 V in power-down at
+  +10 dBm, 1.34 V in bypass at 0 dBm (2.54 V at +10 dBm) and S2's p+ on the tank 0.62 V forward over its
+  n-well in high gain at −10 dBm, against the kit's 1.6 V on every pair of sg13_lv and a junction that
+  must not conduct.
+- **Cause:** with about 250 ohm at g, M1's gate follows the pin through Cb whenever M1 is off, and in
+  power-down nothing loads g; S2's body was vdd while the tank swings above vdd.
+- **Fix:** the stress rows at every corner, and five changes: a power-down shunt on vg (Msh, gate on enb),
+  M2's gate held near 0.2 V in bypass, S2's n-well on a node of its own (Rnw to vdd, Cnw to the tank),
+  0.1 pF (Cg1) from S1's gate to vss, and Ct retuned for Cnw.
+
+## Ratings: a power-down shunt at g forward-biased its drain in bypass
+- **What:** the first shunt sat at g; in bypass at 0 dBm its n+ drain went 0.56 V below vss.
+- **Cause:** g has no DC bias (50 kOhm to vss) and swings about ±0.6 V in bypass.
+- **Fix:** the shunt moved to vg, which stays biased near 0.5 V in bypass; through Cb it holds g as well.
+
+## Ratings: S1's gate-to-body 1.63 V in bypass at ff_m40C_1v32
+- **What:** with the other changes in place, S1's VGB peaked at 1.626 V at 0 dBm at ff_m40C_1v32.
+- **Cause:** S1's gate is fed through 20 kOhm so that it follows the channel at RF, which puts the whole
+  swing on top of its DC level of vdd against the substrate.
+- **Fix:** Cg1, 0.1 pF from gs1 to vss, about S1's own gate capacitance, so the swing splits between VGS
+  and VGB: 1.48 V at that corner on the schematic. It costs about 0.3 dB of bypass S11 at ss_85C_1v08.
+
+## Ratings: S2's well tied to the tank by 1.5 pF forward-biased the other p+
+- **What:** with Cnw at 1.5 pF the well followed the tank almost fully, and c's p+ (S2's other side)
+  forward-biased the well by 0.36 V in high gain at ff_m40C_1v32.
+- **Cause:** in high gain c does not follow the tank (S2 is off), so a well that tracks the tank leaves c
+  behind.
+- **Fix:** Cnw 0.35 pF, so the well follows the tank by about 0.8 and the two p+ junctions share the
+  swing.
+
+## Ratings: a 100 um power-down shunt cost 1.6 dB of S11
+- **What:** with Msh at 100 um (8 ohm) high-gain S11 at ss_85C_1v08 on the schematic fell from −12.95 to
+  −11.37 dB and bypass S11 from −10.42 to −9.58 dB.
+- **Cause:** the off shunt's drain junction and overlap add about 0.1 pF on vg, which loads g through Cb
+  in both modes.
+- **Fix:** 64 um (12 ohm). In power-down the worst junction then reads 0.27 V at ss_85C_1v08 against 0.37 V
+  at 50 um; high-gain S11 −11.79 dB and bypass S11 −9.86 dB at that corner on the schematic.
+
+## Ratings: M2's gate at 0.2 V through the pull-down slowed the gain step fourfold
+- **What:** with M2's gate held near 0.2 V by a divider in casf's pull-down (Mn4's source on 20 kOhm),
+  the step into bypass settled in 0.197 us at tt_27C_1v20 against 0.049 us before.
+- **Cause:** vcas then discharged through Rcas and the 20 kOhm in series, 60 ns against 20 ns.
+- **Fix:** Mn4's source back on vss, and a pull-up from vdd onto vcas in bypass (Mch, gate on byp_n,
+  and 50 kOhm of Rch), which sets vcas near vdd/6 over Rcas and discharges through Rcas alone: 0.049 us.
+
+## Ratings: Cnw detuned the tank by 80 MHz
+- **What:** the high-gain S21 peak moved from 2.39 to 2.36 GHz at tt_27C_1v20, and the gain at 2.44 GHz
+  fell 0.1 dB.
+- **Cause:** Cnw in series with the well's capacitance adds about 50 fF on the tank.
+- **Fix:** Ct retuned from 24.9 to 24.3 um square (0.93 to 0.89 pF); the peak is back at 2.39 GHz.
+
+## Mirror: 2 % high, with 0.9 % left to its row at ff_m40C_1v32
+- **What:** the drawn mirror set 5.43 mA at ff_m40C_1v32 against its 5.0 to 5.5 mA row.
+- **Cause:** M4 works at a VDS about 0.55 V below M2's, which leaves M3's drain about 47 mV below M1's.
+- **Fix:** a long diode-connected bleed on vbmon (Mbl, 0.15/3 um) takes about 2.5 uA of the reference.
+
+## Stress bench: the figures did not print
+- **What:** the first stress run printed no `name = value` line for its figures.
+- **Cause:** ngspice's echo keeps the quotes of `"$mode"_gate_v`, so the names read `"hg"_gate_v`.
+- **Fix:** the suffix is a variable of its own, `echo $mode$sfx = ...`.
+
+## lna_core redrawn for assembly: slips met while drawing
+- **What:** LVS counted 19 nets against 17; DRC flagged TM1.a at gs1's tab; two placement asserts fired.
+- **Cause:** Rbl's and Rbb's links to the ring were dropped when the ring moved after the resistor rows;
+  gs1's TopMetal1 tab was 1.26 um wide against 1.64; an assert checked Cg1 to Rnw against 1.5 um where
+  Metal5 needs 0.6, and gs1's pad overlapped the Rg row by 0.06 um.
+- **Fix:** the links drawn after the ring, a TopMetal1 minimum width constant for the tab, the gap checked
+  against 0.6 um and a band gap of 1.3 um.
+
+## lna_bias redrawn for assembly: slips met while drawing
+- **What:** LVS could not draw M4 as two 1.6 um fingers; DRC flagged Cnt.g, Cnt.h, M1.c, an off-grid
+  contact and M1.b; LVS found vdd open.
+- **Cause:** Xm4 had ng=4 (0.8 um fingers); the poly and Metal1 bars stopped at the end gates while the
+  0.16 um contacts overhang 0.13 um gates; the tank column's contact pitch was 1.3/3; two Via1 pads sat
+  0.13 um apart at Xmen's drain; the right edge's vdd Via1 pad sat beside the well tap's Metal1.
+- **Fix:** Xm4 w=3.2u ng=2; the bars run 0.1 um past the end gates; contact centres on the 5 nm grid; one
+  Metal1 pad over both vias; a Metal1 strip from the via over the tap.
