@@ -323,3 +323,118 @@ to 0.127 uA (J3). The macro's own findings come with its assembly.
      - Md in weak inversion behind a 0.145 capacitive divider (Cd 65 fF over Cg 0.29 pF), a near 0.9 at ff_m40C_1v32 and -25 dBm; Mbd biased by (vdd - vbdet)/Rbd so that the law is a ratio of rhigh resistors
      - row detector at every corner (the det bench at ss_85C_1v08 and ff_m40C_1v32 among them); make screen over nine corners
      - fit error 0.042 dB at ss_85C_1v08 and 0.032 dB at ff_m40C_1v32, where the zeroed reading steps 3.14, 3.12 and 3.07 times for each 5 dB (a square law gives 3.16); screen worst error 0.473 dB (was 1.12)
+
+Review of the modes, the model and the screen, and of the plan to the macro (K1 to K11, L1 to L5)
+-------------------------------------------------------------------------------------------------
+
+The modes read and run again with tone transients at every mode (K), and the plan to the macro read by
+hand calculation and one run at typical (L). Results are from the sign-off run of the revision that added
+the ratings and redrew lna_core and lna_bias for assembly, on the extracted blocks at the five corners.
+K9, K10 and L3 to L5 belong to the mux's fifth attempt and the macro's assembly and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - K1
+     - Bypass overstresses M1 and M2 well below its quoted P1dB
+     - high
+     - vg stays biased in bypass; M2's gate near 0.2 V in bypass (Mch and Rch pull vcas up against Rcas); Cg1 from S1's gate to vss; the bypass rated at 0 dBm in the datasheet
+     - row stress_bypass and stress_bypass_junction at every corner (bench stress)
+     - largest gate pair 1.265 to 1.486 V (S1's gate to a at ff_m40C_1v32), largest forward bias 0.325 to 0.340 V (S1's a)
+   * - K2
+     - In high gain a blocker forward-biases S2's source into its n-well
+     - high
+     - S2's well on a node of its own, nw, held at vdd by Rnw (50 kOhm) and tied to the tank by Cnw (0.35 pF); Ct retuned from 0.93 to 0.89 pF
+     - rows stress_hg and stress_hg_junction at every corner
+     - largest gate pair 1.101 to 1.362 V, largest forward bias 0.244 to 0.351 V (c's p+ over the well at ff_m40C_1v32)
+   * - K3
+     - In power-down a strong signal overstresses M1's gate and injects into the substrate
+     - high
+     - Msh, 64 um of sg13_lv nMOS from vg to vss with its gate on enb; a power-down rating at +10 dBm
+     - rows stress_pd and stress_pd_junction at every corner; planted fault msh_gate_on_en (the shunt's gate on en, schematic and drawing)
+     - largest gate pair 1.203 to 1.411 V, largest forward bias 0.222 to 0.285 V; with the fault stress_pd reads 2.60 to 3.08 V and 0.86 to 0.99 V, and the faults check holds it by bypass_s11 (−2.4 dB at ss_85C_1v08), a shorter bench
+   * - K4
+     - The datasheet said rfin is DC-blocked inside
+     - medium
+     - the pin tables and the ratings state that rfin takes a grounded or AC-coupled antenna side and no DC
+     - the datasheet's pins and Absolute maximum ratings
+     - stated
+   * - K5
+     - All of M2's current climbed to TopMetal1 through four TopVia1 at 97 % of the kit's limit
+     - high
+     - the tank riser's foot 2.2 by 6 um with 12 TopVia1 and 48 cuts each of Via4 and Via3; 6 um buses; the via-array helper rounds up, so each 2 × 2 stack holds four cuts; the layout scripts print every DC path's cuts or width, current and limit (the kit's technology LEF) and assert at most half the limit
+     - ``make layouts`` (lna_core.py and lna_bias.py print dc_* lines)
+     - tank TopVia1 12 cuts for 5.5 mA against 16.8 mA; the heaviest line is Metal3 and Metal2 at 6 um, 5.5 mA against 12 mA; the vg feed, g and Cdv stacks now hold four TopVia1 each (1, 2, 1 and 1 before)
+   * - K6
+     - M1's source run added inductance that no row saw
+     - medium
+     - the source bus tapped down to the src pin under the middle of the row; ``layout/run_inductance.py`` (Grover's straight bar) sums each run's boxes, and lna_afe carries the g, src and tank runs in series with the inductors, whose outside parts are retuned to keep 0.8 and 3 nH
+     - tests/test_run_inductance.py; rows gain, nf, s11 with the runs in place
+     - runs 0.004 nH (g), 0.038 nH (src, 0.124 nH for the old drawing by the same function) and 0.144 nH (tank); Ls outside 0.762 nH, Lt outside 2.856 nH
+   * - K7
+     - Abutted, lna_core and lna_bias connected none of their shared nets
+     - high
+     - the edge's nets, layers and heights in layout/floorplan.py (EDGE_PINS), drawn by both scripts
+     - tests/test_abutment.py places the two GDS as the floorplan says; the macro's LVS comes with its assembly
+     - every shared net (vg, vcas, byp, byp_n, vdd, vss) touches across the edge and no other net does
+   * - K8
+     - M3 and M4 matched M1's fingers but not their surroundings, and the mirror row had 0.9 % headroom
+     - medium
+     - M3 and M4 drawn as one period of the core's row (M4 with M2's 1.6 um fingers) between ten dummies a side, M3's gates 5.44 um from its active's edges; a 0.15/3 um bleed on vbmon takes 2.5 uA of the reference
+     - row mirror_current in signoff/lna_bias.toml; the lna_bias bench at five corners in the sign-off run
+     - 5.243 to 5.247 mA at its three corners, 5.18 to 5.25 mA at the five (row 5.0 to 5.5)
+   * - K9
+     - The sequencer would share the tank's supply with clock harmonics in the band
+     - high
+     - the clock gated at its root by test_en and en in the kit's clock-gate cell
+     - comes with the mux's fifth attempt
+     - not built yet
+   * - K10
+     - No fill, so the foundry's fill would load RF nets unseen
+     - medium
+     - fill on lna_top outside nofill halos, extracted with the RF rows
+     - comes with the macro's assembly
+     - not built yet
+   * - K11
+     - The P1dB benches referred compression to the pin's voltage
+     - low
+     - p1db and p1db_bypass write the source's available amplitude, sqrt(2·50·P), and rfpost.p1db refers the gain to it
+     - rows p1db and bypass_p1db; tests/test_rfpost_commands.py (a file with the old column is refused)
+     - −7.25 dBm in high gain, +9.21 dBm in bypass at typical
+   * - L1
+     - stress_bypass with all six pairs judged cannot be met with the tank's DC at vdd
+     - high
+     - the rows judge the gate pairs of every lv device and the junctions; VDS and VDB are printed and stated in the datasheet; vg stays biased; M2's gate 0.15 to 0.27 V in bypass
+     - stress_bypass at ff_m40C_1v32; bypass_power at typical
+     - M2's gate to drain 1.417 V at ff_m40C_1v32; largest VDS 1.67 V and VDB 1.60 V in bypass, 2.04 V VDB (the tank's junction) in high gain, both stated; bypass power 0.142 mW
+   * - L2
+     - A 0.3 V forward-bias limit fails where no current flows, and an extracted body is the substrate
+     - medium
+     - 0.4 V of forward bias read from node voltages; Cnw ties the well to the tank; S1's diffusions stay within the limit, so no isolbox
+     - the three junction rows
+     - 0.351 V at most (c over the well in high gain at ff_m40C_1v32); S1's a 0.340 V in bypass. The extraction carries no well-to-substrate junction (4.8 fF of wiring on nw); with 60 fF assumed for it on the schematic the figure was 0.30 V
+   * - L3
+     - A charge pump on hv devices breaks the hv area at its own boosted node
+     - high
+     - comes with the mux's fifth attempt
+     - the mux's rows
+     - not built yet
+   * - L4
+     - Fill as planned places nothing, and a macro cannot meet the kit's density alone
+     - medium
+     - comes with the macro's assembly
+     - the RF rows on the filled lna_top
+     - not built yet
+   * - L5
+     - A separate digital supply leaves the selects undriven
+     - high
+     - one supply; comes with the mux's fifth attempt and the macro
+     - the sequencer bench's count of clock edges; the chain
+     - not built yet

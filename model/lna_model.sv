@@ -3,22 +3,22 @@
 module lna_model #(
     // defaults: the model bench at tt_27C_1v20
     // gain and band, high gain
-    parameter real GAIN_DB         = 17.88,   // peak voltage gain, rfout over the rfin pin
-    parameter real F0_HZ           = 2.381e9, // centre of the band
-    parameter real Q_LOADED        = 4.05,    // f0 over the -3 dB bandwidth
+    parameter real GAIN_DB         = 18.04,   // peak voltage gain, rfout over the rfin pin
+    parameter real F0_HZ           = 2.356e9, // centre of the band
+    parameter real Q_LOADED        = 4.13,    // f0 over the -3 dB bandwidth
     parameter real TANK_OVER_OUT   = 1.082,   // tank amplitude over rfout amplitude at 2.44 GHz
-    parameter real PIN_OVER_MATCHED = 0.834,  // |1 + S11| at 2.44 GHz, the pin over half the source's EMF
+    parameter real PIN_OVER_MATCHED = 0.803,  // |1 + S11| at 2.44 GHz, the pin over half the source's EMF
     // compression: i = a1*(v + a3*v^3) ahead of the bandpass, v at the pin
-    parameter real A3_PER_V2       = -8.06,   // from IM3, which sees the AM-PM
-    parameter real NF_DB           = 2.16,
+    parameter real A3_PER_V2       = -8.19,   // from IM3, which sees the AM-PM
+    parameter real NF_DB           = 2.32,
     // bypass, the same equations
-    parameter real GAIN_BYPASS_DB  = -1.09,
-    parameter real F0_BYPASS_HZ    = 2.408e9,
-    parameter real Q_BYPASS        = 3.71,
+    parameter real GAIN_BYPASS_DB  = -1.32,
+    parameter real F0_BYPASS_HZ    = 2.4e9,
+    parameter real Q_BYPASS        = 3.65,
     parameter real TANK_OVER_OUT_BYPASS = 1.082,
-    parameter real PIN_OVER_MATCHED_BYPASS = 0.901,
-    parameter real A3_BYPASS_PER_V2 = -0.200,
-    parameter real NF_BYPASS_DB    = 9.91,
+    parameter real PIN_OVER_MATCHED_BYPASS = 0.912,
+    parameter real A3_BYPASS_PER_V2 = -0.214,
+    parameter real NF_BYPASS_DB    = 10.21,
     // mode changes: first-order, from the step and wake benches at typical (0.049 us to within 0.5 dB
     // after bypass falls, about 5 time constants, and 0.35 us after en rises, about 2.9)
     parameter real TAU_STEP_S      = 10e-9,
@@ -32,7 +32,7 @@ module lna_model #(
     parameter real DET_K_PER_V2    = -1.09,
     parameter real DET_TAU_S       = 20e-9,
     // mirror gate and test mux into the pad
-    parameter real VBMON_V         = 0.764,
+    parameter real VBMON_V         = 0.758,
     parameter real R_BIAS_OHM      = 10e3,    // Ron of the vbmon gate plus 1/gm of the mirror diode
     parameter real R_DET_OHM       = 1.5e3,   // follower output plus Ron of the vdet gate
     parameter real C_PAD_F         = 5e-12,

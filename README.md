@@ -20,11 +20,12 @@ The datasheet, with the test procedure and the screen limits, is [doc/datasheet.
  rfin ───/\/\/\─── g ──||Cb──┬── M1 gate                   tank ──┬──/\/\/\── vdd
  (pad and ESD               │    │ Cex (g–s)             │       ├─ Rt rppd, Ct cmim ─ vdd
   on the chip)              │  vg ─ Riso ─┐   M1 ─ M2(vcas)       ├──||Cc── rfout ─► mixer 150 fF || 2 kΩ
+                            │             │  vg ─ Msh(enb) ─ vss  ├──||Cnw── nw, S2's well ─ Rnw ─ vdd
                             │             │  src ─/\/\/\─ vss     ├─ Cd ─ lna_det ─ vdet ─────────┐
                             │             │       ind_q10 Ls      │                               │
                             └─ Rser ─ S1(byp) ─||Cblk─ S2(byp_n) ─┘  bypass path                  │
                                           │                                                       │
- iref ─► lna_bias: iref switch(en), M3 diode ─ vbmon; vcas, vbdet; mode logic ─ byp, byp_n         │
+ iref ─► lna_bias: iref switch(en), M3 diode ─ vbmon; vcas (0.2 V in bypass), vbdet; mode logic ─ byp, byp_n
  en, bypass ─┘                                  └───────────────────────── lna_mux (a: vbmon, b: vdet) ─► dcout
  clk rst_n test_en en step ─► lna_seq (sg13g2_stdcell) ─► det_en sel_bias sel_det ─┘
                                    └─► state[1:0]
@@ -46,22 +47,22 @@ the corner's fitted parameters, "logic" and "routed" the sequencer's RTL, gates 
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | 14 to 20 | 17.67 | 16.08 | 17.43 | 18.59 | 17.20 | ext., `sp` |
+| gain at 2.44 GHz (dB) | 14 to 20 | 17.68 | 15.89 | 17.34 | 18.75 | 17.06 | ext., `sp` |
 | gain, 20 mismatch samples (dB) | 14 to 20 | 17.55 to 17.89 | | | | | ext., `sp` |
-| noise figure, 2.40 to 2.48 GHz (dB) | ≤ 4.0 (stretch 3.2 at tt) | 2.20 | 3.04 | 1.91 | 1.58 | 2.73 | ext., `noise` |
-| S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -14.5 | -13.3 | -15.1 | -13.5 | -14.5 | ext., `sp` |
-| Rollett K, 0.1 to 10 GHz | > 1 | 9.6 | 12.1 | 10.4 | 7.9 | 9.8 | ext., `sp` |
-| Rollett K, 0.1 to 10 GHz | > 1 | 10.4 | 12.6 | 10.8 | 8.8 | 10.2 | sch., `sp_schematic` |
-| detector fit error, -40 to -25 dBm (dB) | ≤ 1.5 | 0.029 | 0.042 | 0.045 | 0.032 | 0.028 | ext., `det` |
-| supply power, test mode off (mW) | ≤ 10 at tt | 6.32 | | | | | ext., `power` |
-| whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.59 | 15.95 | 17.28 | 18.56 | 17.05 | ext., `chain` |
-| input P1dB, stretch (dBm) | ≥ -20 at tt | -7.6 | | | | | ext., `p1db` |
-| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 3.71 | 1.14 | 0.41 | 5.37 | 2.44 | model, `model` |
-| IIP3 on the transistors, the same tones (dBm) | ≥ -12 | 3.77 | 1.28 | 0.55 | 5.31 | 2.60 | ext., `model` (twotone deck) |
-| model IIP3 against the transistors (dB) | ≤ 1 | 0.060 | 0.135 | 0.143 | 0.060 | 0.151 | model and ext., `model` |
-| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.027 | 0.024 | 0.028 | 0.011 | 0.032 | model and ext., `model` |
-| model against transistors in bypass at 2.44 GHz (dB) | ≤ 1 | 0.051 | 0.129 | 0.129 | 0.021 | 0.130 | model and ext., `model` |
-| model IIP3 in bypass (dBm) | ≥ 5 | 19.1 | 21.1 | 19.8 | 18.1 | 19.2 | model, `model` |
+| noise figure, 2.40 to 2.48 GHz (dB) | ≤ 4.0 (stretch 3.2 at tt) | 2.35 | 3.24 | 2.06 | 1.70 | 2.93 | ext., `noise` |
+| S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -13.3 | -11.5 | -12.6 | -13.2 | -12.2 | ext., `sp` |
+| Rollett K, 0.1 to 10 GHz | > 1 | 9.1 | 11.2 | 9.9 | 7.6 | 9.5 | ext., `sp` |
+| Rollett K, 0.1 to 10 GHz | > 1 | 9.5 | 11.3 | 9.9 | 8.3 | 9.5 | sch., `sp_schematic` |
+| detector fit error, -40 to -25 dBm (dB) | ≤ 1.5 | 0.017 | 0.035 | 0.045 | 0.030 | 0.048 | ext., `det` |
+| supply power, test mode off (mW) | ≤ 10 at tt | 6.14 | | | | | ext., `power` |
+| whole chain from power-up, sequencer in the loop, tone gain (dB) | 14 to 20 | 17.58 | 15.75 | 17.19 | 18.70 | 16.90 | ext., `chain` |
+| input P1dB, stretch (dBm) | ≥ -20 at tt | -7.2 | | | | | ext., `p1db` |
+| IIP3, tones at 2.44 and 2.46 GHz (dBm) | ≥ -12 | 3.95 | 1.41 | 0.65 | 5.50 | 2.88 | model, `model` |
+| IIP3 on the transistors, the same tones (dBm) | ≥ -12 | 4.02 | 1.57 | 0.81 | 5.45 | 3.03 | ext., `model` (twotone deck) |
+| model IIP3 against the transistors (dB) | ≤ 1 | 0.075 | 0.152 | 0.160 | 0.050 | 0.151 | model and ext., `model` |
+| model against transistors at 2.44 GHz (dB) | ≤ 1 | 0.003 | 0.070 | 0.072 | 0.012 | 0.078 | model and ext., `model` |
+| model against transistors in bypass at 2.44 GHz (dB) | ≤ 1 | 0.047 | 0.125 | 0.126 | 0.014 | 0.125 | model and ext., `model` |
+| model IIP3 in bypass (dBm) | ≥ 5 | 18.7 | 18.9 | 19.1 | 18.0 | 16.2 | model, `model` |
 | sequencer bench: failed checks | 0 | 0 | | | | | logic, `seq` |
 | sequencer reset test: unknown outputs | 0 | 0 | | | | | logic (RTL and gates), `seq` |
 | sequencer routed: violations | 0 | 0 | | | | | routed, `flow` |
@@ -71,17 +72,17 @@ The modes, the project's own rows (architecture budgets):
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| bypass gain at 2.44 GHz (dB) | -6 to 4 | -1.19 | -2.23 | -1.38 | -0.89 | -1.33 | ext., `sp_bypass` |
-| bypass S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -14.0 | -11.0 | -10.7 | -19.5 | -10.8 | ext., `sp_bypass` |
-| bypass Rollett K, 0.1 to 10 GHz | > 1 | 4.49 | 4.88 | 4.78 | 4.25 | 4.68 | ext., `sp_bypass` |
-| bypass noise figure, 2.40 to 2.48 GHz (dB) | ≤ 12 | 9.88 | 11.13 | 9.31 | 8.55 | 10.87 | ext., `noise_bypass` |
-| bypass input P1dB (dBm) | ≥ -5 at tt (aim 0) | 10.3 | | | | | ext., `p1db_bypass` |
-| bypass supply power (mW) | ≤ 0.3 at tt | 0.120 | | | | | ext., `power_bypass` |
-| bypass: vbmon's move from high gain (mV) | ≤ 10 | 0.34 | 0.59 | 0.56 | 0.20 | 0.41 | ext., `lna_bias` |
-| gain step settling, worse direction, -30 dBm (us) | ≤ 0.5 | 0.049 | 0.085 | 0.095 | 0.036 | 0.062 | ext., `step` |
-| power-down supply current, iref off (uA) | ≤ 1 | 0.005 | 0.011 | 0.013 | 0.006 | 0.127 | ext., `pd` |
-| power-down supply current, a pMOS reference left on (uA) | ≤ 1 | 0.005 | 0.011 | 0.013 | 0.006 | 0.130 | ext., `pd` |
-| wake-up, en and iref together, to 0.5 dB of final (us) | ≤ 1 | 0.34 | 0.34 | 0.42 | 0.33 | 0.40 | ext., `wake` |
+| bypass gain at 2.44 GHz (dB) | -6 to 4 | -1.43 | -2.48 | -1.60 | -1.09 | -1.77 | ext., `sp_bypass` |
+| bypass S11, 2.40 to 2.48 GHz (dB) | ≤ -9 | -12.9 | -10.2 | -10.0 | -17.5 | -10.2 | ext., `sp_bypass` |
+| bypass Rollett K, 0.1 to 10 GHz | > 1 | 4.70 | 5.08 | 4.98 | 4.47 | 4.97 | ext., `sp_bypass` |
+| bypass noise figure, 2.40 to 2.48 GHz (dB) | ≤ 12 | 10.17 | 11.45 | 9.58 | 8.82 | 11.45 | ext., `noise_bypass` |
+| bypass input P1dB (dBm) | ≥ -5 at tt (aim 0) | 9.2 | | | | | ext., `p1db_bypass` |
+| bypass supply power (mW) | ≤ 0.3 at tt | 0.142 | | | | | ext., `power_bypass` |
+| bypass: vbmon's move from high gain (mV) | ≤ 10 | 0.31 | 0.51 | 0.46 | 0.18 | 0.36 | ext., `lna_bias` |
+| gain step settling, worse direction, -30 dBm (us) | ≤ 0.5 | 0.049 | 0.075 | 0.089 | 0.046 | 0.082 | ext., `step` |
+| power-down supply current, iref off (uA) | ≤ 1 | 0.007 | 0.011 | 0.013 | 0.016 | 0.136 | ext., `pd` |
+| power-down supply current, a pMOS reference left on (uA) | ≤ 1 | 0.007 | 0.011 | 0.013 | 0.016 | 0.139 | ext., `pd` |
+| wake-up, en and iref together, to 0.5 dB of final (us) | ≤ 1 | 0.37 | 0.36 | 0.45 | 0.36 | 0.44 | ext., `wake` |
 
 The bypass step is 18.3 to 19.6 dB over the corners. K on the extracted core stays above 7.8; in the first
 drawing its minimum sat at 0.1 GHz, where 0.5 fF between rfout's run and M1's gate net vg set a
@@ -91,18 +92,18 @@ minimum from 10.5 to 66.8). The redraw keeps rfout 0.16 fF from vg, and K's mini
 
 | row | limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | from |
 |---|---|---|---|---|---|---|---|
-| dcout undriven in mission mode (mV) | ≤ 50 | 1.68 | 1.72 | 1.58 | 1.71 | 4.19 | ext., `chain` |
-| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.055 | 0.050 | 0.038 | 0.042 | ext., `chain` |
-| zeroed reading over the detector's law | 0.25 to 4 | 0.85 | 0.56 | 1.31 | 1.40 | 0.60 | ext., `chain` |
-| power-down in the test mode: dcout under the tester's 2 uA (mV) | 90 to 150 | 116.5 | 116.5 | 116.8 | 116.5 | 116.6 | ext., `chain` |
-| power-down in the test mode: supply current (uA) | ≤ 10 | 0.030 | 0.038 | 0.022 | 0.021 | 0.297 | ext., `chain` |
+| dcout undriven in mission mode (mV) | ≤ 50 | 1.68 | 1.69 | 1.57 | 1.70 | 4.10 | ext., `chain` |
+| BIAS reading against vbmon (mV) | ≤ 5 | 0.054 | 0.056 | 0.051 | 0.038 | 0.043 | ext., `chain` |
+| zeroed reading over the detector's law | 0.25 to 4 | 0.85 | 0.56 | 1.31 | 1.41 | 0.60 | ext., `chain` |
+| power-down in the test mode: dcout under the tester's 2 uA (mV) | 90 to 150 | 116.5 | 116.5 | 116.8 | 116.5 | 116.5 | ext., `chain` |
+| power-down in the test mode: supply current (uA) | ≤ 10 | 0.017 | 0.021 | 0.016 | 0.022 | 0.110 | ext., `chain` |
 | mux Ron at vbmon's levels (kOhm) | ≤ 20 | 1.17 | 2.98 | 9.98 | 0.53 | 0.80 | ext., `mux` |
 | mux Ron at vdet's levels (kOhm) | ≤ 2 | 0.32 | 0.61 | 0.69 | 0.21 | 0.41 | ext., `mux` |
 | mux off leakage (nA) | ≤ 1 | 0.25 | 0.33 | 0.001 | 0.11 | **20.6** | ext., `mux` |
 | BIAS to ZERO settling, 100 pF tester (us) | ≤ 2 | 1.07 | 1.26 | 1.29 | 0.99 | 1.13 | ext., `mux` |
-| BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.68 | 3.08 | 2.88 | 2.27 | 2.63 | ext., `bias_read` |
-| screen law, high gain (dB) | ≤ 0.5 | 0.03 | 0.03 | 0.45 | 0.10 | 0.42 | ext., `screen_law` at 27 °C, 1.2 V |
-| screen law, bypass (dB) | ≤ 0.5 | 0.06 | 0.10 | 0.12 | 0.36 | 0.03 | ext., `screen_law` at 27 °C, 1.2 V |
+| BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.68 | 3.06 | 2.86 | 2.26 | 2.62 | ext., `bias_read` |
+| screen law, high gain (dB) | ≤ 0.5 | 0.34 | 0.08 | 0.37 | 0.45 | 0.32 | ext., `screen_law` at 27 °C, 1.2 V |
+| screen law, bypass (dB) | ≤ 0.5 | 0.06 | 0.08 | 0.29 | 0.37 | 0.21 | ext., `screen_law` at 27 °C, 1.2 V |
 | screen: both readings within the limits | 1 | 1 | 1 | 1 | 1 | 1 | ext., `screen_law` at 27 °C, 1.2 V |
 
 The mux's off leakage at ff_85C_1v08 is unmet and out of reach after four recorded attempts (see
@@ -110,6 +111,10 @@ The mux's off leakage at ff_85C_1v08 is unmet and out of reach after four record
 corners are in `doc/crossings.md`. The gain screen (`make screen`, `doc/screen.md`) predicts the gain from
 the zeroed reading within 0.473 dB at high gain and 0.412 dB in bypass over nine corners at the tester's
 27 °C and 1.2 V, 20 mismatch samples each; its recorded law is held in CI by the screen rows in the table above.
+That law was recorded before the ratings' devices (Msh, Cnw, Cg1) and the redrawn core and bias, and it is
+not refitted here: on this revision the screen rows read 0.08 to 0.45 dB at high gain and 0.06 to 0.37 dB in
+bypass, inside their 0.5 dB but with less margin than the record's nine corners showed (`make screen`, 180
+runs, was not rerun).
 
 Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: zero DRC errors in
 the kit's deck, an LVS match and one row on the extracted block at typical and the two process extremes.
@@ -119,8 +124,8 @@ its on-resistance is worst.
 
 | block | area | row (extracted) | tt / ss_85C_1v08 / ff_m40C_1v32 | wiring | LU.b, farthest N+ from a tie | least space beside a wide line |
 |---|---|---|---|---|---|---|
-| lna_core | 18,476 µm² | core gain with its inductors and the pad, 14 to 20 dB | 17.82 / 16.36 / 18.56 dB | 455 fF | 2.48 µm | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal5 0.600 µm |
-| lna_bias | 2,500 µm² | mirror current into lna_core, 5.0 to 5.5 mA | 5.42 / 5.41 / 5.45 mA | 61 fF | 3.06 µm | Metal1 0.240 µm |
+| lna_core | 19,975 µm² | core gain with its inductors and the pad, 14 to 20 dB | 17.66 / 16.09 / 18.51 dB | 482 fF | 2.48 µm | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal4 1.00, Metal5 0.600 µm |
+| lna_bias | 2,812 µm² | mirror current into lna_core, 5.0 to 5.5 mA | 5.247 / 5.247 / 5.243 mA | 86 fF | 2.70 µm | Metal1 0.240 µm |
 | lna_det | 2,303 µm² | detector law fit, ≤ 1.5 dB | 0.019 / 0.013 / 0.029 dB | 122 fF | 10.95 µm | Metal1 3.09, Metal2 1.57, Metal5 1.00 µm |
 | lna_mux | 75 µm² | Ron at vdet's levels, ≤ 2 kOhm (0.688 at ss_m40C_1v08, its fourth corner) | 0.320 / 0.613 / 0.208 kOhm | 11 fF | 2.70 µm | no wide lines |
 
@@ -128,13 +133,16 @@ LU.b and the wide-line spaces are printed by each layout script (`layout/rules.p
 for LU.b, 0.22 µm beside Metal1 lines wider than 0.3 µm, 0.24 µm beside Metal2 to Metal5 lines wider than
 0.39 µm (0.6 µm past 10 µm) and 5 µm on TopMetal2. A space wider than 20 µm is not reported.
 
-In the redrawn core M1 and M2 share the x diffusion in one row (x carries 30.9 fF of wiring, 112.6 fF
-before), M1's gate bars are fed from both ends through 2 × 2 TopVia1 stacks, and contacted ptap rings
-surround the transistor row, Cb, Cex and Cblk. The gate net's resistance, from one extraction with
-resistance outside CI, is 1.18 Ω from Cex's top plate and 1.38 Ω from Cb's bottom plate to the lumped
-gates (5.64 and 5.84 Ω in the first drawing). `design/wires/*.spice` is generated from the extractions
-(`make wires`), so `sp_schematic` reads 17.68 dB and -14.38 dB S11 at typical against `sp`'s 17.67 dB and
--14.50 dB.
+In the core M1 and M2 share the x diffusion in one row, M1's gate bars are fed from both ends through
+stacks of 2 × 2 TopVia1, and contacted ptap rings surround the transistor row, Cb, Cex and Cblk. M2's
+current comes down from the tank pin through 12 TopVia1 and 48 cuts each of Via4 and Via3 onto 6 µm
+buses, and M1's leaves by a 6 µm source bus tapped down to the src pin under the middle of the row; the
+layout script prints every DC path's cuts or width beside its current and the kit's limit (its technology
+LEF), and asserts that none passes half of it. The runs from the g, src and tank pins into the core add
+0.004, 0.038 and 0.144 nH (`layout/run_inductance.py`, printed by the script), which `lna_afe` carries in
+series with the inductors; Ls and Lt outside the macro are 0.762 and 2.856 nH, so the totals stay at 0.8
+and 3 nH. `design/wires/*.spice` is generated from the extractions (`make wires`), so `sp_schematic`
+reads 17.71 dB and −13.28 dB S11 at typical against `sp`'s 17.68 dB and −13.25 dB.
 
 ## Layout
 
@@ -143,9 +151,11 @@ gates (5.64 and 5.84 Ω in the first drawing). `design/wires/*.spice` is generat
 | ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_det](doc/lna_det.png) | ![lna_mux](doc/lna_mux.png) | ![lna_seq](doc/lna_seq.png) |
 
 The pictures are made from the built GDS by `make pictures` (`layout/picture.py`). lna_bias is drawn to
-sit at lna_core's right edge, its mirror device M3 in line with M1's finger row and between dummy fingers;
-the two blocks' pins on that edge (vg, vcas, byp, byp_n) are not yet at the same heights, which the
-macro's assembly will join by short runs. GDS
+sit at lna_core's right edge, its M3 and M4 drawn as one period of M1's and M2's row between ten dummy
+fingers a side (M3's gates 5.44 µm from its active's edges). The shared nets meet on that edge at the
+heights and layers of `layout/floorplan.py` (vg and vdd on TopMetal1, vss on Metal5, vcas on Metal3, byp
+and byp_n on Metal2), and `tests/test_abutment.py` places the two GDS side by side and finds each net's
+shapes touching across the edge and no other net's. GDS
 and extracted netlists are built, never committed. lna_seq is 37 cells of sg13g2_stdcell on a 56 by 56 µm
 block, placed and routed by the kit's OpenROAD flow (`make flow`: `flow/run.sh`, `flow/config.mk`, the SDC
 with its 5 % derate, and the block's own supply grid `flow/pdn.tcl`).
@@ -156,7 +166,7 @@ The macro's analog top, `lna_afe`:
 
 | pin | direction | function |
 |---|---|---|
-| rfin | in | RF input from the 50 ohm antenna side, DC-blocked inside |
+| rfin | in | RF input from the 50 ohm antenna side, grounded or AC-coupled: the pin takes no DC |
 | rfout | out | RF output to the mixer (150 fF \|\| 2 kOhm), AC-coupled |
 | dcout | out | test pin; high impedance with the test mode off |
 | iref | in | 100 uA bias reference current |
@@ -179,9 +189,9 @@ The blocks:
 | | vcas | cascode gate bias, decoupled here |
 | | byp, byp_n | bypass switch gates, each through 20 kOhm |
 | lna_bias | iref | reference current into the mirror |
-| | vg | M1's gate bias through Riso (0.76 V at typical) |
+| | vg | M1's gate bias through Riso (0.76 V at typical), held at vss by Msh in power-down |
 | | vbmon | the mirror's gate, read in BIAS (0.68 to 0.86 V over the corners) |
-| | vcas | cascode gate through Rcas: vdd in high gain, vss in bypass and power-down |
+| | vcas | cascode gate through Rcas: vdd in high gain, about 0.2 V in bypass (Rch from vdd), vss in power-down |
 | | en, bypass | mode pins |
 | | byp, byp_n | bypass switch drives: en and bypass, and its complement |
 | | vbdet | detector bias, a diode fed from vdd through rhigh; vss with det_en low |
@@ -202,9 +212,9 @@ in the test mode, so that the tester can read the detector with the bypass path 
 
 | mode | en | bypass | core | bias | supply |
 |---|---|---|---|---|---|
-| high gain | 1 | 0 | M1 and M2 on, bypass switches open | mirror on | 6.3 mW |
-| bypass | 1 | 1 | M2's gate at vss (no core current), g to the tank through Rser, S1, Cblk and S2 | mirror on, M4 on its own gate node, so vg stays biased | 0.12 mW |
-| power-down | 0 | any | off | iref's pin opened by a series pMOS, vbmon, vcas pulled to vss | leakage |
+| high gain | 1 | 0 | M1 and M2 on, bypass switches open | mirror on | 6.1 mW |
+| bypass | 1 | 1 | M2's gate at about 0.2 V (no core current), g to the tank through Rser, S1, Cblk and S2 | mirror on, M4 on its own gate node, so vg stays biased | 0.14 mW |
+| power-down | 0 | any | off, M1's gate held at vss by Msh | iref's pin opened by a series pMOS, vbmon, vcas pulled to vss | leakage |
 
 ## Two commands
 

@@ -1,8 +1,8 @@
 # prairie-lna datasheet
 
 prairie-lna is a 2.40 to 2.48 GHz low-noise amplifier hard macro for the receiver of a wireless
-microcontroller, on IHP SG13G2 at 1.2 V. It drives the mixer input (150 fF || 2 kOhm) with about 17.5 dB
-of voltage gain and a 2.1 dB noise figure at typical. A production test mode screens the gain through
+microcontroller, on IHP SG13G2 at 1.2 V. It drives the mixer input (150 fF || 2 kOhm) with about 17.7 dB
+of voltage gain and a 2.3 dB noise figure at typical. A production test mode screens the gain through
 one DC pin: a square-law detector on the tank is read at `dcout` through a test mux, stepped by an
 on-chip sequencer, so a tester needs only an RF tone source and a DC voltmeter. A bypass gain step for
 strong signals and a power-down mode are set by two static pins. Gain, S11 and noise figure include the
@@ -14,13 +14,13 @@ chip's RF bond pad and its ESD pair at rfin.
   saturation (Papadimitriou, "Tool for Optimized Design of Integrated RF CMOS Low Noise Amplifiers",
   sections 4 and 5.1)
 - 50 ohm input match over the band, unconditionally stable from 0.1 to 10 GHz
-- 6.3 mW from 1.2 V with the test mode off, biased from a 100 uA reference
+- 6.1 mW from 1.2 V with the test mode off, biased from a 100 uA reference
 - Bypass gain step of about 19 dB for strong signals: a passive path from the input to the tank, matched
   to 50 ohm, with the core's current off
 - Power-down to leakage, with the reference pin opened, so an iref left on draws nothing
 - Test mode: mirror gate voltage, detector offset and detector reading at one DC pin, in both gain steps, stepped by a
   four-state sequencer on sg13g2_stdcell with an asynchronous exit
-- Core, bias, detector and test mux drawn (0.023 mm² together) and the sequencer routed (0.003 mm²); the three
+- Core, bias, detector and test mux drawn (0.025 mm² together) and the sequencer routed (0.003 mm²); the three
   inductors are placed outside the macro
 - A real-number SystemVerilog model of gain, band, noise, compression, detector and mux, fitted at each
   corner
@@ -32,21 +32,26 @@ chip's RF bond pad and its ESD pair at rfin.
  rfin ───/\/\/\─── g ──||Cb──┬── M1 gate                   tank ──┬──/\/\/\── vdd
  (pad and ESD               │    │ Cex (g–s)             │       ├─ Rt rppd, Ct cmim ─ vdd
   on the chip)              │  vg ─ Riso ─┐   M1 ─ M2(vcas)       ├──||Cc── rfout ─► mixer 150 fF || 2 kΩ
+                            │             │  vg ─ Msh(enb) ─ vss  ├──||Cnw── nw, S2's well ─ Rnw ─ vdd
                             │             │  src ─/\/\/\─ vss     ├─ Cd ─ lna_det ─ vdet ─────────┐
                             │             │       Ls              │                               │
                             └─ Rser ─ S1(byp) ─||Cblk─ S2(byp_n) ─┘  bypass path                  │
                                           │                                                       │
- iref ─► lna_bias: iref switch(en), M3 diode ─ vbmon; vcas, vbdet; mode logic ─ byp, byp_n         │
+ iref ─► lna_bias: iref switch(en), M3 diode ─ vbmon; vcas (0.2 V in bypass), vbdet; mode logic ─ byp, byp_n
  en, bypass ─┘                                  └───────────────────────── lna_mux (a: vbmon, b: vdet) ─► dcout
  clk rst_n test_en en step ─► lna_seq ─► det_en sel_bias sel_det ─┘
                                    └─► state[1:0]
 ```
 
+Msh holds M1's gate at vss in power-down only, Cnw and Rnw let S2's well follow the tank, and Cg1 (0.1 pF
+from S1's gate to vss) splits S1's swing between its VGS and VGB, so the core stays inside the kit's
+safe operating area under strong signals (Absolute maximum ratings).
+
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| rfin | in | RF input from the 50 ohm antenna side, DC-blocked inside |
+| rfin | in | RF input from the 50 ohm antenna side, which must be grounded or AC-coupled: the pin takes no DC (g has 50 kOhm to vss and S1's source on it) |
 | rfout | out | RF output to the mixer, AC-coupled |
 | dcout | out | test reading; high impedance with the test mode off |
 | iref | in | 100 uA reference current from a source tied to vdd |
@@ -63,9 +68,9 @@ chip's RF bond pad and its ESD pair at rfin.
 
 | mode | en | bypass | core | bias | supply at typical |
 |---|---|---|---|---|---|
-| high gain | 1 | 0 | M1 and M2 on, bypass switches open | mirror on | 6.3 mW |
-| bypass | 1 | 1 | M2's gate at vss (no core current); g to the tank through Rser, S1, Cblk and S2 | mirror on, M4 on a gate node of its own | 0.12 mW |
-| power-down | 0 | any | off | iref's pin opened, vbmon and vcas pulled to vss | leakage |
+| high gain | 1 | 0 | M1 and M2 on, bypass switches open | mirror on | 6.1 mW |
+| bypass | 1 | 1 | M2's gate at about 0.2 V (no core current); g to the tank through Rser, S1, Cblk and S2 | mirror on, M4 on a gate node of its own, vg biased | 0.14 mW |
+| power-down | 0 | any | off, M1's gate held at vss by Msh | iref's pin opened, vbmon and vcas pulled to vss | leakage |
 
 en and bypass are static levels from the radio's controller; they need no clock and act at once. In
 bypass the mirror stays biased, so high gain returns as soon as M2's gate recharges (within tens of ns).
@@ -86,6 +91,30 @@ reads the tank with the bypass path in place.
 | clk frequency | | 10 | | MHz |
 | en, bypass levels | 0 | | vdd | V |
 
+## Absolute maximum ratings
+
+The core is held inside the kit's safe operating area for sg13_lv, 1.6 V on every gate pair (VGS, VGD,
+VGB), and no junction of the core is forward-biased beyond 0.4 V, at the RF levels below. The figures
+are the peaks over whole periods of a 2.44 GHz tone from 50 ohm behind the pad, once the bias has settled
+(`stress` bench, extracted blocks, worst of the five corners, from the sign-off run named under
+Electrical characteristics).
+
+| parameter | rating | largest gate pair | largest forward bias | VDS, VDB (not judged) |
+|---|---|---|---|---|
+| supply vdd | 1.32 V, the highest corner simulated | | | |
+| en, bypass and the test pins | vss to vdd | | | |
+| rfin, DC | none: a grounded or AC-coupled antenna side | | | |
+| rfin, high gain | −10 dBm available (a blocker before the gain control acts) | 1.36 V | 0.35 V | 1.21 V, 2.04 V |
+| rfin, bypass | 0 dBm available (the receiver's largest wanted signal) | 1.49 V | 0.34 V | 1.67 V, 1.60 V |
+| rfin, power-down | +10 dBm available (a transmitter on the shared antenna pin) | 1.41 V | 0.28 V | 1.29 V, 1.33 V |
+
+VDS and VDB carry no gate oxide and are stated, not judged: the tank's DC is vdd, so M2's drain junction
+sees vdd plus the tank's swing, 2.04 V at −10 dBm in high gain at ff_m40C_1v32 and 1.60 V in bypass,
+beyond the kit's 1.6 V for those pairs. The largest gate pair is M2's gate to vss in high gain, S1's
+gate to its source a in bypass and the shunt Msh's gate to its drain vg in power-down; the largest forward
+bias is S2's drain c over its well in high gain and S1's source a below vss in bypass and in power-down. Above these levels the core is not rated. The bypass path stays
+linear well past 0 dBm (bypass P1dB +9.2 dBm at typical), but the core's devices leave the area there.
+
 ## Electrical characteristics
 
 Over the five sign-off corners (tt_27C_1v20; ss_85C_1v08 with fast resistors; ss_m40C_1v08; ff_m40C_1v32
@@ -98,24 +127,24 @@ revision on a clean clone.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| voltage gain | 2.44 GHz, V(rfout) over V(rfin) at the matched pin, limit 14 to 20 | 16.08 | 17.67 | 18.59 | dB | extracted | `sp` |
-| voltage gain, mismatch | 2.44 GHz, tt_27C_1v20, 20 fixed-seed samples | 17.55 | | 17.89 | dB | extracted | `sp` |
-| noise figure | worst over 2.40 to 2.48 GHz, limit 4.0 | 1.58 | 2.20 | 3.04 | dB | extracted | `noise` |
-| input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −15.1 | −14.5 | −13.3 | dB | extracted | `sp` |
-| Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.9 | 9.6 | 12.0 | | extracted | `sp` |
-| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 0.41 | 3.71 | 5.37 | dBm | model | `model` |
-| input IIP3 on the transistors | the same tones on lna_afe behind the pad, IM3 slope 3.00 to 3.07 dB/dB | 0.55 | 3.77 | 5.31 | dBm | extracted | `model` (twotone deck) |
-| model IIP3 against the transistors | limit 1 | 0.060 | 0.060 | 0.151 | dB | model and extracted | `model` |
-| input P1dB | 2.44 GHz, tt_27C_1v20 | | −7.6 | | dBm | extracted | `p1db` |
-| supply power | test mode off, tt_27C_1v20, limit 10 | | 6.32 | | mW | extracted | `power` |
-| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.011 | 0.027 | 0.032 | dB | model and extracted | `model` |
-| whole chain tone gain | transient from power-up, −30 dBm, sequencer in the loop | 15.95 | 17.59 | 18.56 | dB | extracted | `chain` |
-| detector fit error | zeroed reading, −40 to −25 dBm, limit 1.5 | 0.028 | 0.029 | 0.045 | dB | extracted | `det` |
-| zeroed reading | −30 dBm at 2.44 GHz, chain | 2.1 | 5.2 | 11.5 | mV | extracted | `chain` |
-| BIAS reading (vbmon) | end of the BIAS dwell, chain | 0.684 | 0.763 | 0.859 | V | extracted | `chain` |
-| BIAS reading against vbmon | limit 5 | 0.038 | 0.054 | 0.055 | mV | extracted | `chain` |
+| voltage gain | 2.44 GHz, V(rfout) over V(rfin) at the matched pin, limit 14 to 20 | 15.89 | 17.68 | 18.75 | dB | extracted | `sp` |
+| voltage gain, mismatch | 2.44 GHz, tt_27C_1v20, 20 fixed-seed samples | 17.49 | | 17.83 | dB | extracted | `sp` |
+| noise figure | worst over 2.40 to 2.48 GHz, limit 4.0 | 1.70 | 2.35 | 3.24 | dB | extracted | `noise` |
+| input reflection S11 | worst over 2.40 to 2.48 GHz, limit −9 | −13.3 | −13.3 | −11.5 | dB | extracted | `sp` |
+| Rollett K | least over 0.1 to 10 GHz, limit > 1 | 7.6 | 9.1 | 11.2 | | extracted | `sp` |
+| input IIP3 | tones at 2.44 and 2.46 GHz, −30 dBm each, limit ≥ −12 | 0.65 | 3.95 | 5.50 | dBm | model | `model` |
+| input IIP3 on the transistors | the same tones on lna_afe behind the pad, IM3 slope 3.00 to 3.04 dB/dB | 0.81 | 4.02 | 5.45 | dBm | extracted | `model` (twotone deck) |
+| model IIP3 against the transistors | limit 1 | 0.050 | 0.075 | 0.160 | dB | model and extracted | `model` |
+| input P1dB | 2.44 GHz, tt_27C_1v20 | | −7.2 | | dBm | extracted | `p1db` |
+| supply power | test mode off, tt_27C_1v20, limit 10 | | 6.14 | | mW | extracted | `power` |
+| model against transistors | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.003 | 0.003 | 0.078 | dB | model and extracted | `model` |
+| whole chain tone gain | transient from power-up, −30 dBm, sequencer in the loop | 15.75 | 17.58 | 18.70 | dB | extracted | `chain` |
+| detector fit error | zeroed reading, −40 to −25 dBm, limit 1.5 | 0.017 | 0.017 | 0.048 | dB | extracted | `det` |
+| zeroed reading | −30 dBm at 2.44 GHz, chain | 2.0 | 4.8 | 10.5 | mV | extracted | `chain` |
+| BIAS reading (vbmon) | end of the BIAS dwell, chain | 0.679 | 0.758 | 0.852 | V | extracted | `chain` |
+| BIAS reading against vbmon | limit 5 | 0.038 | 0.054 | 0.056 | mV | extracted | `chain` |
 | ZERO reading (detector offset) | end of the ZERO dwell, chain | 0.190 | 0.235 | 0.244 | V | extracted | `chain` |
-| dcout in mission mode | undriven after power-up, limit 50 | 1.58 | 1.68 | 4.19 | mV | extracted | `chain` |
+| dcout in mission mode | undriven after power-up, limit 50 | 1.57 | 1.68 | 4.10 | mV | extracted | `chain` |
 | test mux Ron at vbmon's levels | limit 20 | 0.53 | 1.17 | 9.98 | kOhm | extracted | `mux` |
 | test mux Ron at vdet's levels | limit 2 | 0.21 | 0.32 | 0.69 | kOhm | extracted | `mux` |
 | test mux off leakage | both selects low, limit 1 (unmet) | 0.001 | 0.25 | **20.6** | nA | extracted | `mux` |
@@ -129,21 +158,21 @@ Bypass (en high, bypass high) and power-down (en low):
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| bypass voltage gain | 2.44 GHz, the gain row's definition, limit −6 to 4 | −2.23 | −1.19 | −0.89 | dB | extracted | `sp_bypass` |
-| gain step | high gain less bypass at 2.44 GHz | 18.3 | 18.9 | 19.5 | dB | extracted | `sp`, `sp_bypass` |
-| bypass S11 | worst over 2.40 to 2.48 GHz, limit −9 | −19.5 | −14.0 | −10.7 | dB | extracted | `sp_bypass` |
-| bypass Rollett K | least over 0.1 to 10 GHz, limit > 1 | 4.25 | 4.49 | 4.88 | | extracted | `sp_bypass` |
-| bypass noise figure | worst over 2.40 to 2.48 GHz, limit 12 | 8.55 | 9.88 | 11.13 | dB | extracted | `noise_bypass` |
-| bypass input P1dB | 2.44 GHz, tt_27C_1v20, limit −5 (aim 0) | | 10.3 | | dBm | extracted | `p1db_bypass` |
-| bypass IIP3, model | tones at 2.44 and 2.46 GHz, −20 dBm each, limit ≥ 5 | 18.1 | 19.1 | 21.1 | dBm | model | `model` |
-| model against transistors in bypass | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.021 | 0.051 | 0.130 | dB | model and extracted | `model` |
-| bypass supply power | tt_27C_1v20, iref's 0.12 mW included, limit 0.3 | | 0.120 | | mW | extracted | `power_bypass` |
-| vbmon's move into bypass | the mirror stays biased, limit 10 | 0.20 | 0.34 | 0.59 | mV | extracted | `lna_bias` |
-| gain step settling | −30 dBm tone within 0.5 dB of final after bypass's edge, worse direction, limit 0.5 | 0.036 | 0.049 | 0.095 | us | extracted | `step` |
-| power-down supply current | iref off, its 1 MOhm on vdd, limit 1 | 0.005 | 0.005 | 0.127 | uA | extracted | `pd` |
-| power-down supply current | a kit pMOS reference of about 100 uA left on, its draw included, limit 1 | 0.005 | 0.005 | 0.130 | uA | extracted | `pd` |
-| wake-up time | en and iref rising together, −30 dBm tone within 0.5 dB of final, limit 1 | 0.33 | 0.34 | 0.42 | us | extracted | `wake` |
-| power-down in the test mode | supply current with test_en still high, limit 10 | 0.021 | 0.030 | 0.297 | uA | extracted | `chain` |
+| bypass voltage gain | 2.44 GHz, the gain row's definition, limit −6 to 4 | −2.48 | −1.43 | −1.09 | dB | extracted | `sp_bypass` |
+| gain step | high gain less bypass at 2.44 GHz | 18.4 | 19.1 | 19.8 | dB | extracted | `sp`, `sp_bypass` |
+| bypass S11 | worst over 2.40 to 2.48 GHz, limit −9 | −17.5 | −12.9 | −10.0 | dB | extracted | `sp_bypass` |
+| bypass Rollett K | least over 0.1 to 10 GHz, limit > 1 | 4.47 | 4.70 | 5.08 | | extracted | `sp_bypass` |
+| bypass noise figure | worst over 2.40 to 2.48 GHz, limit 12 | 8.82 | 10.17 | 11.45 | dB | extracted | `noise_bypass` |
+| bypass input P1dB | 2.44 GHz, tt_27C_1v20, limit −5 (aim 0) | | 9.2 | | dBm | extracted | `p1db_bypass` |
+| bypass IIP3, model | tones at 2.44 and 2.46 GHz, −20 dBm each, limit ≥ 5 | 16.2 | 18.7 | 19.1 | dBm | model | `model` |
+| model against transistors in bypass | \|model gain − lna_afe gain\| at 2.44 GHz, limit 1 | 0.014 | 0.047 | 0.126 | dB | model and extracted | `model` |
+| bypass supply power | tt_27C_1v20, iref's 0.12 mW included, limit 0.3 | | 0.142 | | mW | extracted | `power_bypass` |
+| vbmon's move into bypass | the mirror stays biased, limit 10 | 0.18 | 0.31 | 0.51 | mV | extracted | `lna_bias` |
+| gain step settling | −30 dBm tone within 0.5 dB of final after bypass's edge, worse direction, limit 0.5 | 0.046 | 0.049 | 0.089 | us | extracted | `step` |
+| power-down supply current | iref off, its 1 MOhm on vdd, limit 1 | 0.007 | 0.007 | 0.136 | uA | extracted | `pd` |
+| power-down supply current | a kit pMOS reference of about 100 uA left on, its draw included, limit 1 | 0.007 | 0.007 | 0.139 | uA | extracted | `pd` |
+| wake-up time | en and iref rising together, −30 dBm tone within 0.5 dB of final, limit 1 | 0.36 | 0.37 | 0.45 | us | extracted | `wake` |
+| power-down in the test mode | supply current with test_en still high, limit 10 | 0.016 | 0.017 | 0.110 | uA | extracted | `chain` |
 
 The mux's off leakage at ff_85C_1v08 misses its 1 nA budget and is out of reach after four recorded
 attempts (Design failures); through the tester's 10 MOhm it moves an undriven pin by 0.2 V at most, and
@@ -308,7 +337,10 @@ moves with temperature and supply.
 Row `screen_law` of the sign-off holds the recorded law (`screen/law.toml`) in CI: the `screen` bench at
 the five corners' processes and passives, at 27 °C and 1.2 V, predicts each run's own gain within 0.5 dB
 in both steps, and each run's readings lie within the limits (rows `screen_pass` and
-`screen_pass_bypass`).
+`screen_pass_bypass`). The record above was made before the core gained its ratings' devices and was
+redrawn for assembly, and it has not been rerun. On this revision the rows read a worst error of 0.45 dB
+at high gain and 0.37 dB in bypass over the five corners, inside 0.5 dB, with every reading within the
+recorded limits.
 
 ## Layout
 
@@ -318,23 +350,27 @@ in both steps, and each run's readings lie within the limits (rows `screen_pass`
 
 | block | area | LU.b, farthest N+ from a substrate tie (rule 20 um) | least space beside a wide line |
 |---|---|---|---|
-| lna_core | 18,476 um² | 2.48 um | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal4 1.00, Metal5 0.600 um (0.600 beside Metal5 over 10 um) |
-| lna_bias | 2,500 um² | 3.06 um | Metal1 0.240 um |
+| lna_core | 19,975 um² | 2.48 um | Metal1 0.420, Metal2 0.300, Metal3 0.550, Metal4 1.00, Metal5 0.600 um (0.600 beside Metal5 over 10 um) |
+| lna_bias | 2,812 um² | 2.70 um | Metal1 0.240 um |
 | lna_det | 2,303 um² | 10.95 um | Metal1 3.09, Metal2 1.57, Metal5 1.00 um |
 | lna_mux | 75 um² | 2.70 um | no wide lines |
 
 The figures are printed by the layout scripts (`make layouts`). The wide-line rules are 0.22 um beside
 Metal1 lines wider than 0.3 um, 0.24 um beside Metal2 to Metal5 lines wider than 0.39 um over a run above
 1 um (0.6 um where width and run pass 10 um) and 5 um on TopMetal2; a space wider than 20 um is not
-reported. lna_bias is drawn to sit at lna_core's right edge, its mirror device in line with M1's fingers;
-the pins on that edge are joined by the macro's assembly. Each block passes the kit's DRC deck and LVS in
+reported. lna_bias is drawn to sit at lna_core's right edge, M3 and M4 as one period of M1's and M2's row
+between ten dummy fingers a side. vg, vcas, byp, byp_n, vdd and vss meet on that edge at the same heights
+and layers, which `tests/test_abutment.py` checks on the two GDS placed side by side. Each block passes the kit's DRC deck and LVS in
 its own configuration.
 
-In lna_core, M1 and M2 share the x diffusion in one row (30.9 fF of wiring on x), M1's gate bars are fed
-from both ends through 2 × 2 TopVia1 stacks (1.18 Ω from Cex's top plate to the lumped gates, from one
-extraction with resistance), and contacted ptap rings surround the transistor row, Cb, Cex and Cblk. The
-bypass switches S1 and S2 stand on either side of Cblk, with Rser, the bleed and the gate resistors below
-it.
+In lna_core, M1 and M2 share the x diffusion in one row, M1's gate bars are fed from both ends through
+2 × 2 TopVia1 stacks, and contacted ptap rings surround the transistor row, Cb, Cex and Cblk. The bypass
+switches S1 and S2 stand on either side of Cblk, with Rser, the bleeds and the gate resistors below it,
+Cg1 and Cnw beside them and S2 in a well of its own (net nw). The DC paths carry at most half the kit's
+current limit (TopVia1 12 cuts for 5.5 mA against 16.8 mA); the src pin sits under the middle of the row.
+The runs from the g, src and tank pins into the core add 0.004, 0.038 and 0.144 nH, which `lna_afe`
+carries in series with the inductors outside the macro (Ls 0.762 nH and Lt 2.856 nH, so 0.8 and 3 nH in
+all).
 
 ![lna_seq](lna_seq.png)
 
@@ -365,26 +401,26 @@ gain row's definition (review R7: the two sides come from different networks).
 
 | parameter | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | ff_85C_1v08 | unit |
 |---|---|---|---|---|---|---|
-| GAIN_DB | 17.88 | 16.87 | 18.28 | 18.61 | 18.14 | dB |
-| F0_HZ | 2.381 | 2.314 | 2.310 | 2.455 | 2.305 | GHz |
-| Q_LOADED | 4.05 | 4.19 | 4.22 | 4.00 | 4.29 |  |
-| TANK_OVER_OUT | 1.082 | 1.075 | 1.075 | 1.091 | 1.075 |  |
-| PIN_OVER_MATCHED (\|1 + S11\|) | 0.834 | 0.804 | 0.843 | 0.861 | 0.835 |  |
-| A3_PER_V2 | −8.06 | −15.44 | −16.58 | −5.24 | −10.59 | 1/V² |
-| NF_DB | 2.16 | 3.01 | 1.88 | 1.55 | 2.69 | dB |
-| GAIN_BYPASS_DB | −1.09 | −1.56 | −0.71 | −0.75 | −0.67 | dB |
-| F0_BYPASS_HZ | 2.408 | 2.322 | 2.334 | 2.502 | 2.335 | GHz |
-| Q_BYPASS | 3.71 | 3.60 | 4.02 | 3.82 | 3.99 |  |
-| PIN_OVER_MATCHED_BYPASS | 0.901 | 0.912 | 0.876 | 0.930 | 0.881 |  |
-| A3_BYPASS_PER_V2 | −0.200 | −0.122 | −0.179 | −0.238 | −0.201 | 1/V² |
-| NF_BYPASS_DB | 9.91 | 11.16 | 9.33 | 8.58 | 10.90 | dB |
+| GAIN_DB | 18.04 | 17.03 | 18.44 | 18.77 | 18.26 | dB |
+| F0_HZ | 2.356 | 2.287 | 2.290 | 2.430 | 2.286 | GHz |
+| Q_LOADED | 4.13 | 4.27 | 4.28 | 4.07 | 4.36 |  |
+| TANK_OVER_OUT | 1.082 | 1.074 | 1.075 | 1.091 | 1.074 |  |
+| PIN_OVER_MATCHED (\|1 + S11\|) | 0.803 | 0.799 | 0.832 | 0.805 | 0.825 |  |
+| A3_PER_V2 | −8.19 | −14.62 | −16.04 | −5.79 | −9.77 | 1/V² |
+| NF_DB | 2.32 | 3.21 | 2.03 | 1.67 | 2.91 | dB |
+| GAIN_BYPASS_DB | −1.32 | −1.77 | −0.88 | −1.00 | −1.06 | dB |
+| F0_BYPASS_HZ | 2.400 | 2.316 | 2.328 | 2.491 | 2.327 | GHz |
+| Q_BYPASS | 3.65 | 3.54 | 3.97 | 3.75 | 3.88 |  |
+| PIN_OVER_MATCHED_BYPASS | 0.912 | 0.927 | 0.891 | 0.930 | 0.901 |  |
+| A3_BYPASS_PER_V2 | −0.214 | −0.197 | −0.200 | −0.240 | −0.387 | 1/V² |
+| NF_BYPASS_DB | 10.21 | 11.50 | 9.61 | 8.86 | 11.48 | dB |
 | DET_OFFSET_V | 0.236 | 0.234 | 0.191 | 0.245 | 0.214 | V |
 | DET_K_PER_V2 | −1.09 | −0.71 | −1.66 | −1.80 | −0.76 | 1/V² |
-| VBMON_V | 0.764 | 0.823 | 0.859 | 0.719 | 0.684 | V |
-| IIP3 (model) | 3.71 | 1.14 | 0.41 | 5.37 | 2.44 | dBm |
-| IIP3 (transistors, twotone deck) | 3.77 | 1.28 | 0.55 | 5.31 | 2.60 | dBm |
-| bypass IIP3 (model) | 19.1 | 21.1 | 19.8 | 18.1 | 19.2 | dBm |
-| model gain − lna_afe gain, high gain / bypass | 0.027 / 0.051 | 0.024 / 0.129 | 0.028 / 0.129 | 0.011 / 0.021 | 0.032 / 0.130 | dB |
+| VBMON_V | 0.758 | 0.817 | 0.852 | 0.714 | 0.679 | V |
+| IIP3 (model) | 3.95 | 1.41 | 0.65 | 5.50 | 2.88 | dBm |
+| IIP3 (transistors, twotone deck) | 4.02 | 1.57 | 0.81 | 5.45 | 3.03 | dBm |
+| bypass IIP3 (model) | 18.7 | 18.9 | 19.1 | 18.0 | 16.2 | dBm |
+| model gain − lna_afe gain, high gain / bypass | 0.003 / 0.047 | 0.070 / 0.125 | 0.072 / 0.126 | 0.012 / 0.014 | 0.078 / 0.125 | dB |
 
 The model's a3 comes from a two-tone run of the core alone at the corner (−30 dBm a tone, the geometric
 mean of the two IM3 products over their nearer tones), since a cubic fitted to the magnitude of
@@ -394,12 +430,12 @@ model has en and bypass inputs: bypass switches to the bypass parameters, fitted
 with bypass high (a3 from two tones at −20 dBm, assumed compressive); en low gives no output and turns
 the detector and the mux off. The mode changes settle with first-order time constants of 10 ns (bypass)
 and 122 ns (wake-up), set at typical from the `step` and `wake` benches, not fitted per corner. The
-core-alone fit does not include the pad, and its bandpass centre sits at 2.31 to 2.46 GHz: the redrawn
+core-alone fit does not include the pad, and its bandpass centre sits at 2.29 to 2.43 GHz: the redrawn
 core's tank carries the bypass switch S2's drain and 109 fF of wiring. The gain at 2.44 GHz, which the
 rows read, holds within 0.13 dB of the whole lna_afe in both modes at every corner.
 
 The model's defaults are the tt_27C_1v20 column. `make model-records` runs it over a power sweep of
 one and two tones and writes `doc/model_records.md` with the plot below; the transistors compress at
-−7.6 dBm (`p1db`, with the pad).
+−7.2 dBm of available power (`p1db`, with the pad).
 
 ![model tones](model_tones.png)

@@ -436,3 +436,12 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
   0.13 um apart at Xmen's drain; the right edge's vdd Via1 pad sat beside the well tap's Metal1.
 - **Fix:** Xm4 w=3.2u ng=2; the bars run 0.1 um past the end gates; contact centres on the 5 nm grid; one
   Metal1 pad over both vias; a Metal1 strip from the via over the tap.
+
+## Faults check: the power-down shunt's fault took 13 minutes
+- **What:** with msh_gate_on_en held by stress_pd, the faults check took 802 s and the whole sign-off run
+  33 min on 8 cores, over CI's 30 min.
+- **Cause:** the faults check runs a fault's bench one corner after another, and the stress bench is three
+  tone transients of about 150 s at each corner.
+- **Fix:** the fault is held by bypass_s11, an AC bench, which it fails as plainly (the shunt is on in
+  bypass, −2.4 dB at ss_85C_1v08); stress_pd's figures with the fault (2.60 to 3.08 V) are recorded in the
+  patch's header. The stress bench now starts early in the spec check.
