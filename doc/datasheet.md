@@ -218,23 +218,25 @@ added output noise power, so the shares add up to the noise figure.
 
 | contributor | tt_27C_1v20 (dB) | ss_85C_1v08 (dB) |
 |---|---|---|
-| M1 | 0.788 | 1.216 |
-| Lg's loss (ind_q10, Q = 10) | 0.645 | 0.694 |
-| tank resistor Rt | 0.436 | 0.670 |
-| Lt's loss | 0.152 | 0.220 |
-| Ls's loss | 0.062 | 0.066 |
-| M2, the cascode | 0.033 | 0.055 |
-| Riso, M1's gate feed | 0.025 | 0.030 |
-| other core devices (the bypass path's off switches and resistors, the bleed) | 0.021 | 0.034 |
-| supply, reference, pad and ESD | 0.007 | 0.010 |
-| MIM capacitors' loss | 0.007 | 0.008 |
-| detector | 0.0006 | 0.0013 |
+| M1 | 0.883 | 1.348 |
+| Lg's loss (ind_q10, Q = 10) | 0.634 | 0.678 |
+| tank resistor Rt | 0.478 | 0.725 |
+| Lt's loss | 0.154 | 0.221 |
+| Ls's loss | 0.053 | 0.055 |
+| M2, the cascode | 0.035 | 0.057 |
+| other bias devices (the mirror's bleed, the power-down shunt, the mode logic) | 0.027 | 0.021 |
+| Riso, M1's gate feed | 0.024 | 0.029 |
+| other core devices (the bypass path's off switches and resistors, the bleeds, Rnw) | 0.017 | 0.028 |
+| supply, reference, pad and ESD | 0.009 | 0.012 |
+| MIM capacitors' loss | 0.006 | 0.008 |
+| detector | 0.0001 | 0.0002 |
 | the rest | < 0.001 | < 0.001 |
-| noise figure at 2.44 GHz | 2.177 | 3.004 |
+| noise figure at 2.44 GHz | 2.319 | 3.183 |
 
 M1 and the input inductor's loss dominate. The tank (Rt with Lt's loss) is the third line, which is why
 Ls is kept at 0.8 nH and the core current at 5.3 mA. Riso (20 kOhm or more) costs about 0.03 dB, and the
-bypass path's parts, off in high gain, about 0.02 dB.
+bypass path's parts, off in high gain, about 0.02 dB. The figures are from `make noise-split` on this
+revision.
 
 In bypass the path is passive and its noise figure is its loss: the tank's own resistance, the path's
 load, is the largest share, then Rser and the on switches. The switch gates are fed through 20 kOhm, so

@@ -6,35 +6,35 @@ The model runs at its default parameters, which are those of the `model` bench a
 
 | parameter | value |
 |---|---|
-| GAIN_DB | 17.88 |
-| F0_HZ | 2.381e+09 |
-| Q_LOADED | 4.05 |
+| GAIN_DB | 18.04 |
+| F0_HZ | 2.356e+09 |
+| Q_LOADED | 4.13 |
 | TANK_OVER_OUT | 1.082 |
-| PIN_OVER_MATCHED | 0.834 |
-| A3_PER_V2 | -8.06 |
-| NF_DB | 2.16 |
-| GAIN_BYPASS_DB | -1.09 |
-| F0_BYPASS_HZ | 2.408e+09 |
-| Q_BYPASS | 3.71 |
+| PIN_OVER_MATCHED | 0.803 |
+| A3_PER_V2 | -8.19 |
+| NF_DB | 2.32 |
+| GAIN_BYPASS_DB | -1.32 |
+| F0_BYPASS_HZ | 2.4e+09 |
+| Q_BYPASS | 3.65 |
 | TANK_OVER_OUT_BYPASS | 1.082 |
-| PIN_OVER_MATCHED_BYPASS | 0.901 |
-| A3_BYPASS_PER_V2 | -0.2 |
-| NF_BYPASS_DB | 9.91 |
+| PIN_OVER_MATCHED_BYPASS | 0.912 |
+| A3_BYPASS_PER_V2 | -0.214 |
+| NF_BYPASS_DB | 10.21 |
 | DET_OFFSET_V | 0.236 |
 | DET_K_PER_V2 | -1.09 |
-| VBMON_V | 0.764 |
+| VBMON_V | 0.758 |
 
-The cubic's closed form gives an IIP3 of 3.76 dBm (the grey line in the plot).
+The cubic's closed form gives an IIP3 of 4.02 dBm (the grey line in the plot).
 
 ![tones and IM3](model_tones.png)
 
 | input per tone (dBm) | tone at rfout (dBV) | IM3 at rfout (dBV) | IIP3 from this level (dBm) | one-tone gain (dB) | compression (dB) |
 |---|---|---|---|---|---|
-| -40.0 | -33.87 | -121.30 | 3.71 | 17.704 | 0.000 |
-| -35.0 | -28.88 | -106.30 | 3.71 | 17.703 | 0.001 |
-| -30.0 | -23.88 | -91.30 | 3.71 | 17.701 | 0.003 |
-| -25.0 | -18.91 | -76.30 | 3.70 | 17.693 | 0.011 |
-| -20.0 | -13.98 | -61.30 | 3.66 | 17.668 | 0.036 |
-| -15.0 | -9.23 | -46.30 | 3.54 | 17.588 | 0.116 |
-| -10.0 | -5.04 | -31.30 | 3.13 | 17.331 | 0.373 |
-| -5.0 | -3.29 | -16.30 | 1.50 | 16.465 | 1.239 |
+| -40.0 | -34.23 | -122.13 | 3.95 | 17.674 | 0.000 |
+| -35.0 | -29.23 | -107.13 | 3.95 | 17.673 | 0.001 |
+| -30.0 | -24.24 | -92.13 | 3.94 | 17.671 | 0.003 |
+| -25.0 | -19.26 | -77.13 | 3.93 | 17.663 | 0.011 |
+| -20.0 | -14.34 | -62.13 | 3.90 | 17.640 | 0.034 |
+| -15.0 | -9.56 | -47.13 | 3.78 | 17.565 | 0.109 |
+| -10.0 | -5.33 | -32.13 | 3.40 | 17.323 | 0.351 |
+| -5.0 | -3.32 | -17.13 | 1.90 | 16.512 | 1.162 |
