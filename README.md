@@ -38,7 +38,7 @@ between the blocks; the sequencer `rtl/lna_seq.sv`; the model `model/lna_model.s
 ## Results
 
 From `signoff run signoff/prairie_lna.toml` in `bash .ci/run` on a clean clone of this revision (25.4 min
-in all on 8 cores, 18.8 min of it the rows' benches); the datasheet names the same run. lna_core, lna_bias, lna_det and lna_mux are extracted from their
+in all on 8 cores, 18.3 min of it the rows' benches, the stress bench 130 to 148 s a corner); the datasheet names the same run. lna_core, lna_bias, lna_det and lna_mux are extracted from their
 layouts (Magic, capacitance only, alike fingers merged by `m`); ind_q10 is a schematic. Every RF
 bench drives rfin through the chip's bond pad and ESD pair (`benches/rf_pad.spice`), so gain, S11 and
 NF include them. "ext." marks a figure with the drawn blocks extracted, "sch." one on the committed
