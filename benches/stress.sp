@@ -33,7 +33,7 @@ Vss vss 0 0
 
 .control
 set num_threads=1
-save xdut.g xdut.vg xdut.src xdut.tank xdut.vcas xdut.xbias.enb xdut.xcore.x xdut.xcore.a xdut.xcore.b xdut.xcore.c
+save xdut.vg xdut.src xdut.tank xdut.vcas xdut.xbias.enb xdut.xcore.x xdut.xcore.a xdut.xcore.b xdut.xcore.c
 + xdut.xcore.gs1 xdut.xcore.gs2 xdut.xcore.nw
 * Each mode: 120 ns for vg, vcas and the well to settle under the tone, then 96 whole periods. Printed
 * for each mode (MODE_...): gate_v, the largest |VGS|, |VGD| or |VGB| of any device of lna_core;
@@ -64,7 +64,6 @@ foreach k 1 2 3
 
   * terminals: M1 (vg; src, x), M2 (vcas; x, tank), S1 (gs1; a, b), S2 (gs2; c, tank; well nw),
   * the power-down shunt in lna_bias (enb; vg, vss); nMOS bodies are the substrate
-  let g = xdut.g
   let vg = xdut.vg
   let src = xdut.src
   let x = xdut.xcore.x

@@ -14,7 +14,7 @@ Xriso vbmon vg vss rppd w=0.5u l=48u b=0              ; 24.5 kOhm, 0.05 dB of NF
 
 * power-down only: M1's gate held at vss under a transmitter's tone on the pin. Never in bypass, where Cb
 * to vss would short the bypass path's input.
-Xmsh vg enb vss vss sg13_lv_nmos w=64u l=0.13u ng=32 ; 12 ohm at 1.08 V: vg within 0.3 V of vss at +10 dBm; its drain costs 0.4 dB of S11
+Xmsh vg enb vss vss sg13_lv_nmos w=64u l=0.13u ng=32 ; 12 ohm at 1.08 V: vg within 0.35 V of vss at +10 dBm; its drain costs 0.9 dB of S11 at ss_85C_1v08
 
 * cascode gate, vdd in high gain and vss otherwise
 Xrcas casf vcas vss rppd w=0.5u l=20u b=0             ; 10 kOhm, with lna_core's 2 pF a 20 ns filter

@@ -419,7 +419,7 @@ K9, K10 and L3 to L5 belong to the mux's fifth attempt and the macro's assembly 
      - medium
      - 0.4 V of forward bias read from node voltages; Cnw ties the well to the tank; S1's diffusions stay within the limit, so no isolbox
      - the three junction rows
-     - 0.351 V at most (c over the well in high gain at ff_m40C_1v32); S1's a 0.340 V in bypass. The extraction carries no well-to-substrate junction (4.8 fF of wiring on nw); with 60 fF assumed for it on the schematic the figure was 0.30 V
+     - 0.351 V at most (c over the well in high gain at ff_m40C_1v32); S1's a 0.340 V in bypass. The extraction carries no well-to-substrate junction (4.8 fF of wiring on nw); on the schematic with 60 fF assumed for it, ff_m40C_1v32 reads 0.294 V in high gain (S1's b; c over the well 0.278 V)
    * - L3
      - A charge pump on hv devices breaks the hv area at its own boosted node
      - high

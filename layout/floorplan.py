@@ -8,6 +8,11 @@ M1_ROW_Y0_UM = 10.0
 FINGER_W_UM = 0.8
 FINGER_L_UM = 0.13
 
+# One period of that row between two source columns: G1 are M1's (M3's) gates, G2 M2's (M4's), and x the
+# diffusion they share, contacted along a Metal2 line this far above the active's lower edge (um)
+ROW_PERIOD = ("g1", "x", "g2", "tank", "g2", "x", "g1")
+X_LINE_UM = 0.65
+
 # The shared nets on the abutting edge (the core's right edge, the bias's left edge), in the core's own
 # y (um): each a shape on this layer across the edge between y1 and y2, drawn by both cells.
 EDGE_PINS = {

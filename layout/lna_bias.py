@@ -5,7 +5,8 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from layout.floorplan import EDGE_PINS, FINGER_L_UM, FINGER_W_UM, M1_ROW_Y0_UM  # noqa: E402
+from layout.floorplan import (EDGE_PINS, FINGER_L_UM, FINGER_W_UM, M1_ROW_Y0_UM, ROW_PERIOD,  # noqa: E402
+                              X_LINE_UM)
 from layout.primitives import LAYERS, Drawing  # noqa: E402
 from layout.rules import report  # noqa: E402
 from layout.spice_sizes import devices, um  # noqa: E402
@@ -24,7 +25,6 @@ CONTACT = 0.16
 CONTACT_ENCLOSURE = 0.07
 GATE_TO_CONTACT = 0.11
 SD_EXTENSION = 0.23
-X_LINE = 0.65        # m3d's Metal2 line across the period
 VBMON_BAR_BOTTOM = -0.86  # Metal1 on M3's gate bar, 0.24 clear of the ring
 BUS_Y = 2.55         # vbmon's Metal2 bus over the row, 0.22 clear of the vcr via's pad
 RAIL_Y = 8.45        # vss rail on the ring's lower side, under M3's row
@@ -180,7 +180,7 @@ w3, w4 = finger_um("xm3"), finger_um("xm4")
 assert abs(w3 - FINGER_W_UM) < 1e-6 and abs(um(m3["l"]) - FINGER_L_UM) < 1e-6
 assert abs(w4 - 2 * FINGER_W_UM) < 1e-6 and m4["l"] == m3["l"]
 gate_l = um(m3["l"])
-kinds = ["vss"] + ["dummy", "vss"] * DUMMIES + ["g1", "x", "g2", "tank", "g2", "x", "g1", "vss"] + \
+kinds = ["vss"] + ["dummy", "vss"] * DUMMIES + [*ROW_PERIOD, "vss"] + \
     ["dummy", "vss"] * DUMMIES
 x_of = {}
 cursor = ROW_X0 + CONTACT_ENCLOSURE
@@ -228,13 +228,7 @@ draw.box("Via1", tank_x - 0.095, y0 + w4 - 0.27, tank_x + 0.095, y0 + w4 - 0.08)
 draw.box("Metal2", tank_x - 0.105, y0 + w4 - 0.32, tank_x + 0.105, bus_y + 0.15)
 
 # m3d: one contact on each x column, joined on Metal2
-x_line = y0 + X_LINE
-for left, right in x_of["x"]:
-    middle = (left + right) / 2
-    contact(middle, x_line)
-    draw.box("Metal1", middle - 0.11, x_line - 0.23, middle + 0.11, x_line + 0.21)
-    draw.box("Via1", middle - 0.095, x_line - 0.095, middle + 0.095, x_line + 0.095)
-draw.box("Metal2", x_of["x"][0][0] - 0.15, x_line - 0.11, x_of["x"][-1][1] + 0.15, x_line + 0.11)
+draw.x_line(x_of["x"], y0 + X_LINE_UM)
 
 # dummies' bars to the ring on Metal1, each side reaching its src column
 draw.box("Metal1", RING_X, high_bar[0], vss_columns[DUMMIES][1] + 0.035, high_bar[1])

@@ -4,7 +4,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout.floorplan import EDGE_PINS, FINGER_L_UM, FINGER_W_UM, M1_ROW_Y0_UM  # noqa: E402
+from layout.floorplan import (EDGE_PINS, FINGER_L_UM, FINGER_W_UM, M1_ROW_Y0_UM, ROW_PERIOD,  # noqa: E402
+                              X_LINE_UM)
 from layout.primitives import Drawing  # noqa: E402
 from layout.rules import report  # noqa: E402
 from layout.run_inductance import runs_nh  # noqa: E402
@@ -20,7 +21,6 @@ CONTACT = 0.16
 CONTACT_ENCLOSURE = 0.07
 GATE_TO_CONTACT = 0.11
 SD_EXTENSION = 0.23  # active beyond a gate, on x's side only as far as M2 needs
-X_LINE = 0.65        # x's Metal2 line across the row, 0.21 clear of the src and tank columns
 VG_METAL_BOTTOM = -1.0   # vg's Metal1 below the bar
 VCAS_METAL_TOP = 1.0     # vcas's Metal1 above M2
 RING_BOTTOM, RING_TOP = -2.5, 2.1   # the row's guard ring, from M1's active edge and M2's
@@ -228,7 +228,7 @@ w2 = round(um(m2["w"]) / fingers / GRID) * GRID
 assert abs(w1 - FINGER_W_UM) < 1e-6 and abs(um(m1["l"]) - FINGER_L_UM) < 1e-6 and w2 > w1
 assert abs(w2 * fingers / um(m2["w"]) - 1) < 0.005
 gate_l = um(m1["l"])
-kinds = ["src"] + ["g1", "x", "g2", "tank", "g2", "x", "g1", "src"] * (fingers // 2)
+kinds = ["src"] + [*ROW_PERIOD, "src"] * (fingers // 2)
 if fingers % 2:
     kinds += ["g1", "x", "g2", "tank"]
 columns = []
@@ -287,13 +287,7 @@ for kind, height, via_y, column in (("src", w1, y0 + 0.175, (src_bus[1], y0 + 0.
         draw.box("Via1", middle - 0.095, via_y - 0.095, middle + 0.095, via_y + 0.095)
         draw.box("Metal2", middle - 0.105, column[0], middle + 0.105, column[1])
         columns_m2.setdefault(kind, ("Metal2", middle - 0.105, column[0], middle + 0.105, column[1]))
-x_line = y0 + X_LINE
-for left, right in x_of["x"]:
-    middle = (left + right) / 2
-    contact(middle, x_line)
-    draw.box("Metal1", middle - 0.11, x_line - 0.23, middle + 0.11, x_line + 0.21)
-    draw.box("Via1", middle - 0.095, x_line - 0.095, middle + 0.095, x_line + 0.095)
-draw.box("Metal2", x_of["x"][0][0] - 0.15, x_line - 0.11, x_of["x"][-1][1] + 0.15, x_line + 0.11)
+draw.x_line(x_of["x"], y0 + X_LINE_UM)
 
 # vg: Metal1 on the bar, a Metal3 strap over it tied at every tank column, TopMetal1 over both tied down
 # every other period and joined to Cex's top plate, and a stack of 2 x 2 TopVia1 at each end

@@ -78,6 +78,15 @@ class Drawing:
                                                "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1}, x, y)
         return cell.dbbox().transformed(trans)
 
+    def x_line(self, spans, y):
+        """One contact on each x column of a row at height Y, a Metal1 pad and a Via1 on each, joined on Metal2."""
+        for left, right in spans:
+            middle = (left + right) / 2
+            self.box("Cont", middle - 0.08, y - 0.08, middle + 0.08, y + 0.08)
+            self.box("Metal1", middle - 0.11, y - 0.23, middle + 0.11, y + 0.21)
+            self.box("Via1", middle - 0.095, y - 0.095, middle + 0.095, y + 0.095)
+        self.box("Metal2", spans[0][0] - 0.15, y - 0.11, spans[-1][1] + 0.15, y + 0.11)
+
     def shapes(self, cell, trans, name):
         """Merged shapes of one layer of a placed cell as boxes in the top cell, left to right, then bottom to top."""
         region = db.Region(cell.begin_shapes_rec(self.layer(name))).merged()

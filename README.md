@@ -242,7 +242,8 @@ listed in the configurations and compares the lock. Its last line is the verdict
 signed off.** SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
 reason; it is not a sign-off. Today `signoff/prairie_lna.toml` ends SIGNOFF OPEN with one row open, the
 mux's off leakage (out of reach after four recorded attempts, best 20.6 nA), and the four block
-configurations end SIGNOFF PASS.
+configurations end SIGNOFF PASS. `signoff/pending` also lists the parts not built yet (the mux's charge pump, the
+sequencer's clock gate, `lna_top` and the macro), each under a key of its own.
 
 ## Files
 

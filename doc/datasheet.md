@@ -113,7 +113,7 @@ sees vdd plus the tank's swing, 2.04 V at −10 dBm in high gain at ff_m40C_1v32
 beyond the kit's 1.6 V for those pairs. The largest gate pair is M2's gate to vss in high gain, S1's
 gate to its source a in bypass and the shunt Msh's gate to its drain vg in power-down; the largest forward
 bias is S2's drain c over its well in high gain and S1's source a below vss in bypass and in power-down. Above these levels the core is not rated. The bypass path stays
-linear well past 0 dBm (bypass P1dB +9.2 dBm at typical), but the core's devices leave the area there.
+linear well past 0 dBm (bypass P1dB +9.2 dBm at typical), but the ratings were simulated at 0 dBm only.
 
 ## Electrical characteristics
 

@@ -404,10 +404,11 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Fix:** Mn4's source back on vss, and a pull-up from vdd onto vcas in bypass (Mch, gate on byp_n,
   and 50 kOhm of Rch), which sets vcas near vdd/6 over Rcas and discharges through Rcas alone: 0.049 us.
 
-## Ratings: Cnw detuned the tank by 80 MHz
+## Ratings: Cnw detuned the tank by 30 MHz
 - **What:** the high-gain S21 peak moved from 2.39 to 2.36 GHz at tt_27C_1v20, and the gain at 2.44 GHz
   fell 0.1 dB.
-- **Cause:** Cnw in series with the well's capacitance adds about 50 fF on the tank.
+- **Cause:** Cnw in series with the well's junction (about 60 fF, estimated; the extraction carries no
+  well junction) adds about 50 fF on the tank.
 - **Fix:** Ct retuned from 24.9 to 24.3 um square (0.93 to 0.89 pF); the peak is back at 2.39 GHz.
 
 ## Mirror: 2 % high, with 0.9 % left to its row at ff_m40C_1v32
