@@ -324,7 +324,7 @@ to 0.127 uA (J3). The macro's own findings come with its assembly.
      - row detector at every corner (the det bench at ss_85C_1v08 and ff_m40C_1v32 among them); make screen over nine corners
      - fit error 0.042 dB at ss_85C_1v08 and 0.032 dB at ff_m40C_1v32, where the zeroed reading steps 3.14, 3.12 and 3.07 times for each 5 dB (a square law gives 3.16); screen worst error 0.473 dB (was 1.12)
 
-Review of the modes, the model and the screen, and of the plan to the macro (K1 to K11, L1 to L5)
+Review of the modes, the model and the screen, and of the plan to the macro (K1 to K12, L1 to L5)
 -------------------------------------------------------------------------------------------------
 
 The modes read and run again with tone transients at every mode (K), and the plan to the macro read by
@@ -408,6 +408,12 @@ K9, K10 and L3 to L5 belong to the mux's fifth attempt and the macro's assembly 
      - p1db and p1db_bypass write the source's available amplitude, sqrt(2·50·P), and rfpost.p1db refers the gain to it
      - rows p1db and bypass_p1db; tests/test_rfpost_commands.py (a file with the old column is refused)
      - −7.25 dBm in high gain, +9.21 dBm in bypass at typical
+   * - K12
+     - The documents overstate the screen limits and the safe operating area, and omit the supply and ground assumed
+     - medium
+     - conditions stated in the datasheet and README
+     - none; documents only
+     - the screen law stays unrefitted
    * - L1
      - stress_bypass with all six pairs judged cannot be met with the tank's DC at vdd
      - high

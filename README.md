@@ -103,7 +103,7 @@ minimum from 10.5 to 66.8). The redraw keeps rfout 0.16 fF from vg, and K's mini
 | BIAS to ZERO settling, 100 pF tester (us) | ≤ 2 | 1.07 | 1.26 | 1.29 | 0.99 | 1.13 | ext., `mux` |
 | BIAS settling from a pin at 0 V, 100 pF (us) | ≤ 4 | 2.68 | 3.06 | 2.86 | 2.26 | 2.62 | ext., `bias_read` |
 | screen law, high gain (dB) | ≤ 0.5 | 0.34 | 0.08 | 0.37 | 0.45 | 0.32 | ext., `screen_law` at 27 °C, 1.2 V |
-| screen law, bypass (dB) | ≤ 0.5 | 0.06 | 0.08 | 0.29 | 0.37 | 0.21 | ext., `screen_law` at 27 °C, 1.2 V |
+| screen law, bypass (dB) | ≤ 0.5 | 0.06 | 0.08 | 0.29 | 0.37 | 0.21 | ext., `screen_law` at 27 °C, 1.2 V, 1 ohm from the supply to vdd |
 | screen: both readings within the limits | 1 | 1 | 1 | 1 | 1 | 1 | ext., `screen_law` at 27 °C, 1.2 V |
 
 The mux's off leakage at ff_85C_1v08 is unmet and out of reach after four recorded attempts (see
@@ -114,7 +114,11 @@ the zeroed reading within 0.473 dB at high gain and 0.412 dB in bypass over nine
 That law was recorded before the ratings' devices (Msh, Cnw, Cg1) and the redrawn core and bias, and it is
 not refitted here: on this revision the screen rows read 0.08 to 0.45 dB at high gain and 0.06 to 0.37 dB in
 bypass, inside their 0.5 dB but with less margin than the record's nine corners showed (`make screen`, 180
-runs, was not rerun).
+runs, was not rerun), and at typical devices with the capacitors at their bcs corner the high-gain error
+exceeds the 0.473 dB guard band. The bypass limits and their guard band hold only with 1 ohm between the
+supply and vdd, as in the `screen` bench: ZERO is read in high gain, when the core's current drops about
+5 mV across that resistor, and vdet follows the supply, so with a stiffer supply the bypass limits pass
+dies whose bypass gain is below −6 dB (the datasheet's Screen limits).
 
 Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: zero DRC errors in
 the kit's deck, an LVS match and one row on the extracted block at typical and the two process extremes.

@@ -44,8 +44,9 @@ chip's RF bond pad and its ESD pair at rfin.
 ```
 
 Msh holds M1's gate at vss in power-down only, Cnw and Rnw let S2's well follow the tank, and Cg1 (0.1 pF
-from S1's gate to vss) splits S1's swing between its VGS and VGB, so the core stays inside the kit's
-safe operating area under strong signals (Absolute maximum ratings).
+from S1's gate to vss) splits S1's swing between its VGS and VGB, so under strong signals every gate
+pair of the core stays within the kit's 1.6 V and no junction is forward-biased beyond 0.4 V. M2's VDS
+and VDB exceed the kit's 1.6 V for those pairs at the rated levels (Absolute maximum ratings).
 
 ## Pins
 
@@ -91,13 +92,20 @@ reads the tank with the bypass path in place.
 | clk frequency | | 10 | | MHz |
 | en, bypass levels | 0 | | vdd | V |
 
+Every figure in this datasheet assumes vdd and vss ideal at RF: the benches feed vdd from a voltage
+source with no inductance (through 1 ohm in most) and tie vss to the RF source's ground directly. So vdd
+needs decoupling on the die beside the macro, well beyond the macro's own 4 pF (Cdv), because a bond wire
+in vdd resonates with Cdv near the band in series with Lt and detunes the tank. vss needs a return to
+the antenna's ground of negligible inductance, because inductance in vss adds to Ls and can make the
+amplifier unstable.
+
 ## Absolute maximum ratings
 
-The core is held inside the kit's safe operating area for sg13_lv, 1.6 V on every gate pair (VGS, VGD,
-VGB), and no junction of the core is forward-biased beyond 0.4 V, at the RF levels below. The figures
-are the peaks over whole periods of a 2.44 GHz tone from 50 ohm behind the pad, once the bias has settled
-(`stress` bench, extracted blocks, worst of the five corners, from the sign-off run named under
-Electrical characteristics).
+At the RF levels below, every gate pair of the core (VGS, VGD, VGB) stays within the kit's 1.6 V for
+sg13_lv and no junction of the core is forward-biased beyond 0.4 V, while M2's VDS and VDB exceed the
+kit's 1.6 V for those pairs. The figures are the peaks over whole periods of a 2.44 GHz tone from
+50 ohm behind the pad, once the bias has settled (`stress` bench, extracted blocks, worst of the five
+corners, from the sign-off run named under Electrical characteristics).
 
 | parameter | rating | largest gate pair | largest forward bias | VDS, VDB (not judged) |
 |---|---|---|---|---|
@@ -108,10 +116,10 @@ Electrical characteristics).
 | rfin, bypass | 0 dBm available (the receiver's largest wanted signal) | 1.49 V | 0.34 V | 1.67 V, 1.60 V |
 | rfin, power-down | +10 dBm available (a transmitter on the shared antenna pin) | 1.41 V | 0.28 V | 1.29 V, 1.33 V |
 
-VDS and VDB carry no gate oxide and are stated, not judged: the tank's DC is vdd, so M2's drain junction
-sees vdd plus the tank's swing, 2.04 V at −10 dBm in high gain at ff_m40C_1v32 and 1.60 V in bypass,
-beyond the kit's 1.6 V for those pairs. The largest gate pair is M2's gate to vss in high gain, S1's
-gate to its source a in bypass and the shunt Msh's gate to its drain vg in power-down; the largest forward
+VDS and VDB carry no gate oxide and are stated, not judged: the tank's DC is vdd, so M2's drain sees vdd
+plus the tank's swing: at ff_m40C_1v32 a VDB of 2.04 V at −10 dBm in high gain and, at 0 dBm in bypass,
+a VDS of 1.67 V and a VDB of 1.604 V, beyond the kit's 1.6 V for those pairs. The largest gate pair is
+M2's gate to vss in high gain, S1's gate to its source a in bypass and the shunt Msh's gate to its drain vg in power-down; the largest forward
 bias is S2's drain c over its well in high gain and S1's source a below vss in bypass and in power-down. Above these levels the core is not rated. The bypass path stays
 linear well past 0 dBm (bypass P1dB +9.2 dBm at typical), but the ratings were simulated at 0 dBm only.
 
@@ -295,7 +303,8 @@ states read back 01, 10 and 11 at the three readings at every corner.
    screen limits below.
 6. Still in SIGNAL, raise bypass and step the tone to −11 dBm, wait the SIGNAL dwell, and read dcout as
    V(SIGNAL_BYPASS). The bypass gain step is about 19 dB below high gain, so the tank sits near the
-   amplitude of step 4. V(ZERO) − V(SIGNAL_BYPASS) is compared with the bypass screen limits below.
+   amplitude of step 4. V(ZERO) − V(SIGNAL_BYPASS) is compared with the bypass screen limits below,
+   which hold only with 1 ohm between the supply and vdd.
 7. Turn off the tone, drop bypass and drop test_en. The macro returns to mission mode at once.
 
 ### Dwell times
@@ -329,20 +338,35 @@ S11's share of the reading is in the spread.
 
 The predicted gain is a + 10·log10(reading / 1 mV), the detector's square law, with a = 10.587 dB at
 high gain and −8.409 dB in bypass. Its worst error over all the runs is 0.473 dB at high gain and
-0.412 dB in bypass (0.142 and 0.132 dB rms); the limits take the worst error as guard band, so a passing
-die has a gain of 14 to 20 dB and a bypass gain of −6 to 4 dB. Over the process corners alone the worst
-error is 0.246 and 0.241 dB, over the resistor corners 0.473 and 0.412 dB and over the capacitor corners
-0.339 and 0.338 dB. Every simulated sample lies inside both pairs of limits (readings 3.94 to 6.39 mV at
-high gain and 4.35 to 5.89 mV in bypass). The limits hold at 27 °C and 1.2 V only, because the reading
-moves with temperature and supply.
+0.412 dB in bypass (0.142 and 0.132 dB rms), and the limits take the worst error as guard band. Over the
+process corners alone the worst error is 0.246 and 0.241 dB, over the resistor corners 0.473 and
+0.412 dB and over the capacitor corners 0.339 and 0.338 dB. Every simulated sample lies inside both
+pairs of limits (readings 3.94 to 6.39 mV at high gain and 4.35 to 5.89 mV in bypass). The limits hold
+at 27 °C and 1.2 V only, because the reading moves with temperature and supply.
+
+The bypass limits and their guard band hold only with 1 ohm between the supply and vdd, as in the
+`screen` bench, where the law was fitted. ZERO is read in high gain, when the core's current drops about
+5 mV across that resistor and vdet follows the supply down. In bypass the drop goes and vdet rises with
+vdd, which comes off V(ZERO) − V(SIGNAL_BYPASS); the bypass law was fitted with that shift in the
+reading. With a stiffer supply the reading is larger for the same gain, the predicted bypass gain is too
+high, and the bypass limits pass dies whose bypass gain is below −6 dB. The high-gain reading takes ZERO
+and SIGNAL both in high gain, so the supply's resistance barely moves it.
+
+The law and its worst errors come from an earlier revision, recorded before the core gained its ratings'
+devices (Msh, Cnw, Cg1) and was redrawn for assembly, and they are not refitted. On this revision the
+high-gain error exceeds the 0.473 dB guard band at typical devices with the capacitors at their bcs
+corner: there the gain rises while the match at the pin and the detector's conversion fall, so the
+reading barely moves and the upper limit passes dies above 20 dB. It also exceeds the guard band at
+typical devices with the resistors at their bcs corner.
 
 Row `screen_law` of the sign-off holds the recorded law (`screen/law.toml`) in CI: the `screen` bench at
-the five corners' processes and passives, at 27 °C and 1.2 V, predicts each run's own gain within 0.5 dB
-in both steps, and each run's readings lie within the limits (rows `screen_pass` and
-`screen_pass_bypass`). The record above was made before the core gained its ratings' devices and was
-redrawn for assembly, and it has not been rerun. On this revision the rows read a worst error of 0.45 dB
-at high gain and 0.37 dB in bypass over the five corners, inside 0.5 dB, with every reading within the
-recorded limits.
+the five corners' processes and passives, at 27 °C and 1.2 V and with 1 ohm between the supply and vdd,
+predicts each run's own gain within 0.5 dB in both steps, and each run's readings lie within the limits
+(rows `screen_pass` and `screen_pass_bypass`). On this revision the rows read a worst error of 0.45 dB
+at high gain and 0.37 dB in bypass over the five corners, within the guard bands, with every reading
+within the limits. So a passing die has a gain of 14 to 20 dB at the five sign-off corners' processes
+and passives, the conditions these rows cover, and there, with 1 ohm between the supply and vdd, a
+bypass gain of −6 to 4 dB.
 
 ## Layout
 
