@@ -95,7 +95,7 @@ reads the tank with the bypass path in place.
 Every figure in this datasheet assumes vdd and vss ideal at RF: the benches feed vdd from a voltage
 source with no inductance (through 1 ohm in most) and tie vss to the RF source's ground directly. So vdd
 needs decoupling on the die beside the macro, well beyond the macro's own 4 pF (Cdv), because a bond wire
-in vdd resonates with Cdv near the band in series with Lt and detunes the tank. vss needs a return to
+in vdd can resonate with Cdv near the band, in series with Lt, and detune the tank. vss needs a return to
 the antenna's ground of negligible inductance, because inductance in vss adds to Ls and can make the
 amplifier unstable.
 
@@ -119,8 +119,9 @@ corners, from the sign-off run named under Electrical characteristics).
 VDS and VDB carry no gate oxide and are stated, not judged: the tank's DC is vdd, so M2's drain sees vdd
 plus the tank's swing: at ff_m40C_1v32 a VDB of 2.04 V at −10 dBm in high gain and, at 0 dBm in bypass,
 a VDS of 1.67 V and a VDB of 1.604 V, beyond the kit's 1.6 V for those pairs. The largest gate pair is
-M2's gate to vss in high gain, S1's gate to its source a in bypass and the shunt Msh's gate to its drain vg in power-down; the largest forward
-bias is S2's drain c over its well in high gain and S1's source a below vss in bypass and in power-down. Above these levels the core is not rated. The bypass path stays
+M2's gate to vss in high gain, S1's gate to its source a in bypass and the shunt Msh's gate to its drain
+vg in power-down; the largest forward bias is S2's drain c over its well in high gain and S1's source a
+below vss in bypass and in power-down. Above these levels the core is not rated. The bypass path stays
 linear well past 0 dBm (bypass P1dB +9.2 dBm at typical), but the ratings were simulated at 0 dBm only.
 
 ## Electrical characteristics
@@ -356,7 +357,7 @@ The law and its worst errors come from an earlier revision, recorded before the 
 devices (Msh, Cnw, Cg1) and was redrawn for assembly, and they are not refitted. On this revision the
 high-gain error exceeds the 0.473 dB guard band at typical devices with the capacitors at their bcs
 corner: there the gain rises while the match at the pin and the detector's conversion fall, so the
-reading barely moves and the upper limit passes dies above 20 dB. It also exceeds the guard band at
+reading barely moves and the upper limit can pass dies just above 20 dB. It also exceeds the guard band at
 typical devices with the resistors at their bcs corner.
 
 Row `screen_law` of the sign-off holds the recorded law (`screen/law.toml`) in CI: the `screen` bench at
