@@ -446,3 +446,14 @@ showed them (`signoff sim signoff/prairie_lna.toml BENCH --corner CORNER` unless
 - **Fix:** the fault is held by bypass_s11, an AC bench, which it fails as plainly (the shunt is on in
   bypass, −2.4 dB at ss_85C_1v08); stress_pd's figures with the fault (2.60 to 3.08 V) are recorded in the
   patch's header. The stress bench now starts early in the spec check.
+
+## Sign-off: the model bench timed out at 15 minutes
+- **What:** in a CI run on a clean clone (a revision that changed documents only), the model bench at
+  tt_27C_1v20 had not finished after its 15 minutes, so iip3, iip3_transistors, model_gain,
+  model_gain_bypass, model_iip3 and bypass_iip3 gave no value and the run ended SIGNOFF FAIL. The run
+  before it on the same circuits had passed.
+- **Cause:** every bench ran about 1.65 times its usual time on the machine that day (chain 360 to 384 s
+  a corner, was 211 to 220 s). The model bench is a chain of runs at each corner: lna_det alone (3 min
+  there), the core alone in both modes (5.5 min) and the twotone deck on lna_afe at two levels (3.8 min
+  each), then the model in Icarus; it had reached the twotone deck's second level at 15 min.
+- **Fix:** the bench's time-out is 30 minutes, with the times above beside it; no figure or row changed.
